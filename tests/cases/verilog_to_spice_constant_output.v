@@ -1,0 +1,13 @@
+module pair(a, y, z);
+  input a;
+  wire a;
+  output y;
+  wire y;
+  output z;
+  wire z;
+  sky130_fd_sc_hd__inv_1 _0_ (
+    .A(a),
+    .Y(y)
+  );
+  assign z = 1'b0;
+endmodule
