@@ -1,0 +1,65 @@
+# tiadp10 build and checks
+KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+BENCHES     := pattern same_row access retention power sleep_entry
+CORNER      ?= tt
+CONFIGS     := $(wildcard signoff/*.toml)
+CONFIGS     := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all views stimuli test test-scripts test-seq signoff sim clean
+
+all: views stimuli
+
+# VIEWS
+views: build/spice/array.spice build/spice/array_crit.spice build/spice/tiadp10_crit.spice build/spice/tiadp10_seq.spice
+
+build/spice/array.spice build/spice/array_crit.spice: scripts/gen_array.tcl
+	tclsh scripts/gen_array.tcl build/spice
+
+build/spice/tiadp10_crit.spice: spice/tiadp10.spice
+	mkdir -p build/spice
+	sed -e '1s/.*/* tiadp10_crit, written by make from spice\/tiadp10.spice/' \
+	    -e 's/^\.subckt tiadp10 /.subckt tiadp10_crit /' -e 's/ array$$/ array_crit/' $< > $@
+
+build/seq/tiadp10_seq.v: rtl/tiadp10_seq.sv scripts/synth_seq.tcl
+	mkdir -p build/seq
+	yosys -q -l build/seq/synth.log -c scripts/synth_seq.tcl
+
+build/spice/tiadp10_seq.spice: build/seq/tiadp10_seq.v scripts/verilog_to_spice.tcl
+	mkdir -p build/spice
+	tclsh scripts/verilog_to_spice.tcl $< $@
+
+# STIMULI
+stimuli: $(BENCHES:%=build/bench/%.stim.spice)
+
+build/bench/%.stim.spice: scripts/gen_bench.tcl build/spice/tiadp10_seq.spice
+	tclsh scripts/gen_bench.tcl $* build/bench
+
+# TESTS
+test: all test-scripts test-seq signoff
+
+test-scripts:
+	tclsh tests/measure/test_measure.tcl
+	tclsh tests/seq/test_verilog_to_spice.tcl
+
+test-seq: build/seq/tiadp10_seq.v
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o build/seq/tb_seq.vvp \
+	    tests/seq/tb_seq.sv rtl/tiadp10_seq.sv $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
+	vvp -n build/seq/tb_seq.vvp | tee build/seq/tb_seq.log
+	grep -q '^failures = 0$$' build/seq/tb_seq.log
+	iverilog -g2012 -DNETLIST -DFUNCTIONAL -DUNIT_DELAY=#1 -o build/seq/tb_seq_netlist.vvp \
+	    tests/seq/tb_seq.sv build/seq/tiadp10_seq.v $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
+	vvp -n build/seq/tb_seq_netlist.vvp | tee build/seq/tb_seq_netlist.log
+	grep -q '^failures = 0$$' build/seq/tb_seq_netlist.log
+
+signoff: all
+	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+# one bench at one corner while designing: make sim BENCH=same_row CORNER=ss
+sim: all
+	signoff sim signoff/tiadp10.toml $(BENCH) --corner $(CORNER)
+
+clean:
+	rm -rf build

@@ -1,0 +1,578 @@
+#!/usr/bin/env tclsh
+# Writes the stimulus of a transistor bench (FOLDER/BENCH.stim.spice) and the plan that
+# scripts/measure.tcl holds its samples to (FOLDER/BENCH.plan, FOLDER/wake.plan for retention).
+# usage: gen_bench.tcl BENCH FOLDER
+
+set input_pins {clka ena wea addra0 addra1 addra2 addra3 addra4 dina0 dina1 dina2 dina3 dina4 dina5 dina6 dina7
+    clkb enb web addrb0 addrb1 addrb2 addrb3 addrb4 dinb0 dinb1 dinb2 dinb3 dinb4 dinb5 dinb6 dinb7 clk rst_n sleep_req}
+set output_pins {douta0 douta1 douta2 douta3 douta4 douta5 douta6 douta7
+    doutb0 doutb1 doutb2 doutb3 doutb4 doutb5 doutb6 doutb7 ready}
+set macro_pins {clka ena wea addra0 addra1 addra2 addra3 addra4 dina0 dina1 dina2 dina3 dina4 dina5 dina6 dina7
+    douta0 douta1 douta2 douta3 douta4 douta5 douta6 douta7
+    clkb enb web addrb0 addrb1 addrb2 addrb3 addrb4 dinb0 dinb1 dinb2 dinb3 dinb4 dinb5 dinb6 dinb7
+    doutb0 doutb1 doutb2 doutb3 doutb4 doutb5 doutb6 doutb7 clk rst_n sleep_req ready vdd vss}
+
+set edge_ns 0.05      ;# source edge ahead of the kit driver
+set setup_ns 2.0      ;# inputs change this long before their clock edge
+set clock_high_ns 3.0
+set period_ns 10.0    ;# sequencer clock, rising at 5 ns + k periods
+
+# STATE
+set transitions [dict create]
+foreach pin $input_pins { dict set transitions $pin {} }
+set plan {}
+set saved {v(vdd) i(vdd)}
+set initial {}
+set top tiadp10
+set supply_ramp 0
+set sequencer_state {}
+array set memory {}    ;# address -> list of values the word may hold
+
+proc fail {message} {
+    puts stderr "gen_bench: $message"
+    exit 1
+}
+
+proc ns {t} { return [format %.4gn $t] }
+proc seconds {t} { return [format %.6e [expr {$t * 1e-9}]] }
+
+proc save {vector} {
+    global saved
+    if {$vector ni $saved} { lappend saved $vector }
+}
+
+proc drive {pin t value} {
+    global transitions
+    if {![dict exists $transitions $pin]} { fail "no input pin $pin" }
+    dict lappend transitions $pin [list $t $value]
+}
+
+proc drive_bus {prefix width t value} {
+    for {set bit 0} {$bit < $width} {incr bit} {
+        drive $prefix$bit $t [expr {($value >> $bit) & 1}]
+    }
+}
+
+proc clock_pulse {pin t {high {}}} {
+    global clock_high_ns
+    if {$high eq ""} { set high $clock_high_ns }
+    drive $pin $t 1
+    drive $pin [expr {$t + $high}] 0
+}
+
+# CELLS
+# Bit i of word w sits in pair i of row w/2, in that pair's cell w%2.
+proc real_cell {address bit} {
+    global top
+    if {$top eq "tiadp10"} { return 1 }
+    return [expr {$address / 2 == 15 || $bit == 7}]
+}
+
+proc cell_nodes {address bit} {
+    set row [expr {$address / 2}]
+    set cell [expr {$address % 2}]
+    set base xdut.xarray.xr${row}b${bit}.xcell$cell
+    return [list v($base.q) v($base.qn)]
+}
+
+proc real_mask {address} {
+    set mask 0
+    for {set bit 0} {$bit < 8} {incr bit} {
+        if {[real_cell $address $bit]} { set mask [expr {$mask | (1 << $bit)}] }
+    }
+    return $mask
+}
+
+# Preset by the operating point. Only the low node is named, so the latch settles at
+# whatever rail the corner gives it.
+proc preset {address value} {
+    global initial memory
+    set memory($address) [list $value]
+    for {set bit 0} {$bit < 8} {incr bit} {
+        if {![real_cell $address $bit]} { continue }
+        lassign [cell_nodes $address $bit] q qn
+        if {($value >> $bit) & 1} { lappend initial "$qn=0" } else { lappend initial "$q=0" }
+    }
+}
+
+# Sequencer state by the operating point: the flip-flop whose Q is the named state bit
+# holds 1 and every other one 0. The nodes are the slave latch of the kit's dfrtp_1.
+proc preset_sequencer {state_bit netlist} {
+    global initial
+    if {[catch {open $netlist r} channel]} { fail "cannot read $netlist" }
+    set text [read $channel]
+    close $channel
+    set flops 0
+    set found 0
+    foreach line [split $text "\n"] {
+        if {![string match x* $line] || ![string match *dfr* [lindex $line end]]} { continue }
+        if {[lindex $line end] ne "sky130_fd_sc_hd__dfrtp_1"} { fail "sequencer flip-flop [lindex $line 0] is [lindex $line end], not dfrtp_1" }
+        set instance [lindex $line 0]
+        set q [lindex $line end-1]
+        incr flops
+        if {$q eq $state_bit} {
+            incr found
+            lappend initial "v(xdut.xseq.$instance.a_1283_21#)=0"
+        } else {
+            lappend initial "v(xdut.xseq.$instance.a_1108_47#)=0"
+        }
+    }
+    if {$flops == 0 || $found != 1} { fail "no single sequencer flip-flop drives $state_bit in $netlist" }
+}
+
+# Output latch of a port preset to a value, so the first read moves every bit.
+proc preset_dout {port value} {
+    global initial
+    for {set bit 0} {$bit < 8} {incr bit} {
+        if {($value >> $bit) & 1} {
+            lappend initial "v(xdut.xport$port.xctrl.qb$bit)=0"
+        } else {
+            lappend initial "v(xdut.xport$port.xctrl.ql$bit)=0"
+        }
+    }
+}
+
+# ACCESSES
+# op is read, write or idle. A write is taken as done; expect_written checks it.
+proc access {port t op {address 0} {data 0}} {
+    global setup_ns memory
+    set change [expr {$t - $setup_ns}]
+    drive en$port $change [expr {$op ne "idle"}]
+    drive we$port $change [expr {$op eq "write"}]
+    drive_bus addr$port 5 $change $address
+    drive_bus din$port 8 $change $data
+    clock_pulse clk$port $t
+    if {$op eq "write"} { set memory($address) [list $data] }
+}
+
+proc expect_read {port t address} {
+    global memory plan
+    set values $memory($address)
+    if {[llength $values] != 1} { fail "word $address is not known at [ns $t]" }
+    set value [lindex $values 0]
+    set mask [real_mask $address]
+    for {set bit 0} {$bit < 8} {incr bit} {
+        if {!(($mask >> $bit) & 1)} { continue }
+        save v(dout$port$bit)
+        lappend plan "level [seconds $t] v(dout$port$bit) [expr {($value >> $bit) & 1}]"
+    }
+}
+
+proc expect_level {t node value} {
+    global plan
+    save $node
+    lappend plan "level [seconds $t] $node $value"
+}
+
+# every real cell of the listed words, or of all words
+proc expect_cells {t {addresses {}}} {
+    global memory plan
+    if {[llength $addresses] == 0} { set addresses [lsort -integer [array names memory]] }
+    foreach address $addresses {
+        set values $memory($address)
+        set mask [real_mask $address]
+        if {$mask == 0xff} {
+            set pairs {}
+            for {set bit 0} {$bit < 8} {incr bit} {
+                set nodes [cell_nodes $address $bit]
+                foreach node $nodes { save $node }
+                lappend pairs $nodes
+            }
+            lappend plan "word [seconds $t] [list $values] $pairs"
+            continue
+        }
+        if {[llength $values] != 1} { fail "word $address is not known at [ns $t]" }
+        for {set bit 0} {$bit < 8} {incr bit} {
+            if {!(($mask >> $bit) & 1)} { continue }
+            lassign [cell_nodes $address $bit] q qn
+            save $q
+            save $qn
+            lappend plan "cell [seconds $t] $q $qn [expr {([lindex $values 0] >> $bit) & 1}]"
+        }
+    }
+}
+
+proc sequencer_clock {from to} {
+    global period_ns
+    for {set t 5.0} {$t < $to} {set t [expr {$t + $period_ns}]} {
+        if {$t >= $from && $t + $period_ns / 2 + 0.1 < $to} { clock_pulse clk $t [expr {$period_ns / 2}] }
+    }
+}
+
+# Supply ramp with rst_n low, reset released before the edge at 15 ns. WAKE follows at
+# 15 ns and ACTIVE at 25 ns, so ports start at 30 ns.
+proc reset_start {ramp} {
+    global supply_ramp
+    set supply_ramp $ramp
+    drive rst_n 0 0
+    drive rst_n 12.0 1
+    drive sleep_req 0 0
+    return 30.0
+}
+
+proc random_byte {} { return [expr {int(rand() * 256)}] }
+
+# BENCHES
+proc bench_pattern {} {
+    global top
+    set top tiadp10
+    expr {srand(11)}
+    set cycle 6.0
+    set start [reset_start 5.0]
+    for {set address 0} {$address < 32} {incr address} { set ::memory($address) {0 255} }
+
+    for {set step 0} {$step < 16} {incr step} {
+        set t [expr {$start + $step * $cycle}]
+        access a $t write $step [random_byte]
+        access b $t write [expr {16 + $step}] [random_byte]
+    }
+    for {set step 0} {$step < 16} {incr step} {
+        set t [expr {$start + (16 + $step) * $cycle}]
+        access a $t read [expr {16 + $step}]
+        access b $t read $step
+        expect_read a [expr {$t + $cycle - 0.3}] [expr {16 + $step}]
+        expect_read b [expr {$t + $cycle - 0.3}] $step
+    }
+    set end [expr {$start + 32 * $cycle}]
+    sequencer_clock 0 $end
+    return $end
+}
+
+proc bench_same_row {} {
+    global top
+    set top tiadp10_crit
+    expr {srand(23)}
+    set cycle 10.0
+    set t [reset_start 0]
+
+    # opposite data in the two words of every row
+    for {set row 0} {$row < 15} {incr row} {
+        set value [expr {rand() < 0.5 ? 0x00 : 0xff}]
+        preset [expr {2 * $row}] $value
+        preset [expr {2 * $row + 1}] [expr {$value ^ 0xff}]
+    }
+    preset 30 0x00
+    preset 31 0xff
+
+    # role swap in row 15; A's write of 0x00 beside B's read of 0xff is the coupling worst case
+    foreach {writer address data reader other} {
+        a 30 0x00 b 31
+        a 30 0xc3 b 31
+        b 31 0x3c a 30
+        b 31 0xff a 30
+    } {
+        access $writer $t write $address $data
+        access $reader $t read $other
+        expect_read $reader [expr {$t + $cycle - 0.3}] $other
+        set t [expr {$t + $cycle}]
+    }
+    access a $t read 31
+    access b $t read 30
+    expect_read a [expr {$t + $cycle - 0.3}] 31
+    expect_read b [expr {$t + $cycle - 0.3}] 30
+    set t [expr {$t + $cycle}]
+
+    # clkb offset against clka with A writing beside B's read
+    foreach {offset data} {-2.0 0x00 -1.0 0xff 1.0 0x00 2.0 0x00} {
+        access a $t write 30 $data
+        access b [expr {$t + $offset}] read 31
+        expect_read b [expr {$t + $cycle - 0.3}] 31
+        set t [expr {$t + $cycle}]
+    }
+    expect_cells [expr {$t - 0.3}]
+
+    # both ports switch onto word 1 of every row on one edge after a 1 us dwell on word 0
+    access a $t read 0
+    access b $t read 2
+    expect_read a [expr {$t + $cycle - 0.3}] 0
+    expect_read b [expr {$t + $cycle - 0.3}] 2
+    set t [expr {$t + $cycle + 1000.0}]
+    access a $t read 1
+    access b $t read 3
+    expect_read a [expr {$t + $cycle - 0.3}] 1
+    expect_read b [expr {$t + $cycle - 0.3}] 3
+    set t [expr {$t + $cycle}]
+    expect_cells [expr {$t - 0.3}]
+
+    # B's Y line switches onto word 1 while A reads word 31
+    access b $t read 28
+    expect_read b [expr {$t + $cycle - 0.3}] 28
+    set t [expr {$t + $cycle}]
+    access a $t read 31
+    access b [expr {$t + 1.0}] read 29
+    expect_read a [expr {$t + $cycle - 0.3}] 31
+    expect_read b [expr {$t + $cycle - 0.3}] 29
+    set t [expr {$t + $cycle}]
+    expect_cells [expr {$t - 0.3}]
+
+    # second clock edge while the word line of a write is high, carrying row 7 and a0 = 1
+    set value [expr {[lindex $::memory(6) 0] ^ 0xff}]
+    access a $t write 6 $value
+    drive clka [expr {$t + 0.6}] 0
+    drive_bus addra 5 [expr {$t + 0.9}] 15
+    drive_bus dina 8 [expr {$t + 0.9}] [expr {$value ^ 0xff}]
+    clock_pulse clka [expr {$t + 1.4}] 1.0
+    set t [expr {$t + $cycle}]
+    expect_cells [expr {$t - 0.3}]
+
+    # same word: the write completes, the overlapping read is undefined and not checked
+    foreach {writer reader offset data} {
+        a b  0.0 0x3c
+        a b -0.7 0xc3
+        b a  0.7 0x3c
+        b a  0.0 0xc3
+        a b  0.7 0x3c
+        b a -0.7 0xc3
+    } {
+        access $writer $t write 30 $data
+        access $reader [expr {$t + $offset}] read 30
+        set t [expr {$t + $cycle}]
+        expect_cells [expr {$t - 0.3}] 30
+    }
+
+    # same word read by both ports
+    foreach {offset address} {0.0 30 0.7 31 -0.7 30} {
+        access a $t read $address
+        access b [expr {$t + $offset}] read $address
+        expect_read a [expr {$t + $cycle - 0.3}] $address
+        expect_read b [expr {$t + $cycle - 0.3}] $address
+        set t [expr {$t + $cycle}]
+    }
+    expect_cells [expr {$t - 0.3}]
+    sequencer_clock 0 $t
+    return $t
+}
+
+proc bench_access {} {
+    global top plan
+    set top tiadp10_crit
+    set cycle 10.0
+    set t [reset_start 0]
+    preset 30 0x5a
+    preset 31 0xa5
+
+    # write time on the farthest word, every bit flipping
+    access a $t write 31 0x5a
+    set pairs {}
+    for {set bit 0} {$bit < 8} {incr bit} {
+        lassign [cell_nodes 31 $bit] q qn
+        save $q
+        save $qn
+        set value [expr {(0x5a >> $bit) & 1}]
+        lappend pairs [list $q $value] [list $qn [expr {1 - $value}]]
+    }
+    save v(clka)
+    lappend plan "delay twrite_ns v(clka) rise [seconds [expr {$t - 1.0}]] [seconds [expr {$t + $cycle - 0.5}]] $pairs"
+    set t [expr {$t + $cycle}]
+    access a $t write 30 0xa5
+    set t [expr {$t + $cycle}]
+    access a $t read 31
+    expect_read a [expr {$t + $cycle - 0.3}] 31
+    set t [expr {$t + $cycle}]
+
+    # read clock-to-Q with every dout bit moving
+    access a $t read 30
+    expect_read a [expr {$t + $cycle - 0.3}] 30
+    set pairs {}
+    for {set bit 0} {$bit < 8} {incr bit} { lappend pairs [list v(douta$bit) [expr {(0xa5 >> $bit) & 1}]] }
+    lappend plan "delay tcq_ns v(clka) rise [seconds [expr {$t - 1.0}]] [seconds [expr {$t + $cycle - 0.5}]] $pairs"
+    set t [expr {$t + $cycle}]
+    expect_cells [expr {$t - 0.3}]
+    sequencer_clock 0 $t
+    return $t
+}
+
+# Retention and wake share one run: the macro starts in RETAIN on the settled rail, every
+# clock runs at 100 MHz with both ports enabled, and sleep_req falls just after the edge
+# at 25 ns. WAKE follows at 35 ns, ACTIVE at 45 ns and the first read at 55 ns.
+proc bench_retention {folder netlist} {
+    global top plan
+    set top tiadp10
+    expr {srand(31)}
+    for {set address 0} {$address < 32} {incr address} { preset $address [random_byte] }
+    preset_sequencer retain $netlist
+    set first_a [lindex $::memory(31) 0]
+    preset_dout a [expr {$first_a ^ 0xff}]
+    drive rst_n 0 1
+    drive sleep_req 0 1
+    set request 25.2
+    drive sleep_req $request 0
+
+    set end 65.0
+    for {set t 5.0} {$t < $end} {set t [expr {$t + 10.0}]} {
+        access a $t read 31
+        access b $t read 0
+    }
+    expect_read a 64.5 31
+    expect_read b 64.5 0
+    expect_cells 64.7
+    sequencer_clock 0 $end
+
+    save v(xdut.vdda)
+    lappend plan "value vdda_retain_v v(xdut.vdda) [seconds 1.0]"
+    lappend plan "current iddq_ua i(vdd) [seconds 5.0] [seconds 25.0]"
+
+    set pairs {}
+    for {set bit 0} {$bit < 8} {incr bit} { lappend pairs [list v(douta$bit) [expr {($first_a >> $bit) & 1}]] }
+    save v(sleep_req)
+    set wake [open [file join $folder wake.plan] w]
+    puts $wake "# written by scripts/gen_bench.tcl retention"
+    puts $wake "value vdda_retain_v v(xdut.vdda) [seconds 1.0]"
+    puts $wake "delay twake_ns v(sleep_req) fall [seconds [expr {$request - 1.0}]] [seconds 64.5] $pairs"
+    foreach line $plan {
+        if {[string match level* $line]} { puts $wake $line }
+    }
+    close $wake
+    return $end
+}
+
+# Port A writes random words while port B reads random words, from data preset by the
+# operating point and the sequencer in ACTIVE. One cycle settles, ten are measured.
+proc bench_power {netlist} {
+    global top plan
+    set top tiadp10
+    expr {srand(47)}
+    for {set address 0} {$address < 32} {incr address} { preset $address [random_byte] }
+    preset_sequencer ready $netlist
+    drive rst_n 0 1
+    drive sleep_req 0 0
+
+    set end 116.0
+    for {set t 5.0} {$t < 110.0} {set t [expr {$t + 10.0}]} {
+        set write_address [expr {int(rand() * 32)}]
+        set read_address [expr {int(rand() * 32)}]
+        if {$read_address == $write_address} { set read_address [expr {($read_address + 1) % 32}] }
+        access b $t read $read_address
+        expect_read b [expr {$t + 9.5}] $read_address
+        access a $t write $write_address [random_byte]
+    }
+    sequencer_clock 0 $end
+    lappend plan "power power_mw v(vdd) i(vdd) [seconds 15.0] [seconds 115.0]"
+    return $end
+}
+
+# Writes at port phases around the ready fall at sleep entry. Each trial raises sleep_req
+# for one edge and drops it in DRAIN, so the next edge returns to ACTIVE.
+proc bench_sleep_entry {} {
+    global top
+    set top tiadp10_crit
+    set t [reset_start 0]
+    preset 30 0x00
+    preset 31 0xff
+    for {set row 0} {$row < 15} {incr row} {
+        preset [expr {2 * $row}] 0x00
+        preset [expr {2 * $row + 1}] 0xff
+    }
+
+    set edge 35.0
+    foreach {phase_a phase_b data} {-0.5 0.2 0x0f 0.1 0.45 0xf0 0.3 1.0 0x3c 0.6 10.5 0xc3} {
+        drive sleep_req [expr {$edge - 5.0}] 1
+        drive sleep_req [expr {$edge + 2.0}] 0
+        set old30 $::memory(30)
+        set old31 $::memory(31)
+        access a [expr {$edge + $phase_a}] write 30 $data
+        access b [expr {$edge + $phase_b}] write 31 [expr {$data ^ 0xff}]
+        set ::memory(30) [lsort -unique [concat $old30 $::memory(30)]]
+        set ::memory(31) [lsort -unique [concat $old31 $::memory(31)]]
+        expect_level [expr {$edge + 5.0}] v(ready) 0
+        expect_level [expr {$edge + 15.0}] v(ready) 1
+        expect_level [expr {$edge + 15.0}] v(xdut.retain) 0
+        set edge [expr {$edge + 20.0}]
+        expect_cells [expr {$edge - 5.5}]
+    }
+    set end [expr {$edge - 5.0}]
+    sequencer_clock 0 $end
+    return $end
+}
+
+# OUTPUT
+proc pwl {pin end} {
+    global transitions edge_ns
+    set points [list 0 {{vdd}}]
+    set level 0
+    set t_last 0.0
+    foreach change [lsort -real -index 0 [dict get $transitions $pin]] {
+        lassign $change t value
+        if {$t < $t_last} { fail "$pin changes at [ns $t] before [ns $t_last]" }
+        if {$value == $level} { continue }
+        if {$t == 0} {
+            set points [list 0 [expr {$value ? 0 : {{vdd}}}]]
+        } else {
+            if {$t < $t_last + $edge_ns} { fail "$pin changes twice within an edge at [ns $t]" }
+            lappend points [ns $t] [expr {$level ? 0 : {{vdd}}}]
+            lappend points [ns [expr {$t + $edge_ns}]] [expr {$value ? 0 : {{vdd}}}]
+            set t_last [expr {$t + $edge_ns}]
+        }
+        set level $value
+    }
+    if {$t_last > $end} { fail "$pin changes after the end of the run" }
+    return $points
+}
+
+proc write_stimulus {path bench end} {
+    global input_pins output_pins macro_pins top initial saved supply_ramp
+    set out [open $path.partial w]
+    puts $out "* $bench stimulus, written by scripts/gen_bench.tcl"
+    puts $out "* run length [ns $end]"
+    puts $out ""
+    puts $out "* DEVICE UNDER TEST"
+    puts $out "xdut [join $macro_pins] $top"
+    puts $out ""
+    puts $out "* SUPPLIES"
+    puts $out "* the drivers and loads sit on their own supply, so i(vdd) is the macro's alone"
+    if {$supply_ramp > 0} {
+        puts $out "vdd vdd 0 pwl(0 0 [ns $supply_ramp] {vdd})"
+    } else {
+        puts $out "vdd vdd 0 {vdd}"
+    }
+    puts $out "vss vss 0 0"
+    puts $out "vbench vbench 0 {vdd}"
+    puts $out ""
+    puts $out "* INPUT DRIVERS"
+    puts $out "* each source is inverted by a kit inverter, which gives the pin a real edge and source impedance"
+    foreach pin $input_pins {
+        puts $out "v_$pin ${pin}_source 0 pwl([join [pwl $pin $end] { }])"
+        puts $out "xdrive_$pin ${pin}_source vss vss vbench vbench $pin sky130_fd_sc_hd__inv_2"
+    }
+    puts $out ""
+    puts $out "* OUTPUT LOADS"
+    foreach pin $output_pins {
+        puts $out "xload_$pin $pin vss vss vbench vbench ${pin}_load sky130_fd_sc_hd__inv_1"
+        puts $out "c_$pin $pin vss 10f \$ 50 um"
+    }
+    if {[llength $initial] > 0} {
+        puts $out ""
+        puts $out "* PRESET"
+        foreach node $initial { puts $out ".ic $node" }
+    }
+    puts $out ""
+    puts $out ".tran 50p [ns $end] 0 200p"
+    puts $out ".control"
+    puts $out "save [join $saved { }]"
+    puts $out "set checked = ( [join $saved { }] )"
+    puts $out ".endc"
+    close $out
+    file rename -force $path.partial $path
+}
+
+if {$argc != 2} {
+    puts stderr "usage: gen_bench.tcl BENCH FOLDER"
+    exit 2
+}
+lassign $argv bench folder
+file mkdir $folder
+set sequencer_netlist build/spice/tiadp10_seq.spice
+switch -- $bench {
+    pattern     { set end [bench_pattern] }
+    same_row    { set end [bench_same_row] }
+    access      { set end [bench_access] }
+    retention   { set end [bench_retention $folder $sequencer_netlist] }
+    power       { set end [bench_power $sequencer_netlist] }
+    sleep_entry { set end [bench_sleep_entry] }
+    default     { fail "unknown bench $bench" }
+}
+write_stimulus [file join $folder $bench.stim.spice] $bench $end
+set out [open [file join $folder $bench.plan] w]
+puts $out "# written by scripts/gen_bench.tcl $bench"
+foreach line $plan { puts $out $line }
+close $out

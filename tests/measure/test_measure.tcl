@@ -1,0 +1,87 @@
+# Known answers, both orders of a worst case, and bad inputs for the bench measurements.
+set here [file dirname [file normalize [info script]]]
+set cases [file normalize [file join $here .. cases measure]]
+set measure [file normalize [file join $here .. .. scripts measure.tcl]]
+set measure_snm [file normalize [file join $here .. .. scripts measure_snm.tcl]]
+
+set passed 0
+set failed 0
+
+proc report {ok what} {
+    global passed failed
+    if {$ok} { incr passed } else { incr failed; puts "FAIL: $what" }
+}
+
+proc run {script args} {
+    set code [catch {exec tclsh $script {*}$args 2>@1} output]
+    return [list $code $output]
+}
+
+proc figure {output name} {
+    if {[regexp -line "^$name = (\\S+)\$" $output -> value]} { return $value }
+    return {}
+}
+
+proc near {value expected tolerance} {
+    return [expr {$value ne "" && abs($value - $expected) <= $tolerance}]
+}
+
+proc expect_figure {plan samples name expected tolerance} {
+    global measure cases
+    lassign [run $measure $cases/$plan $cases/$samples] code output
+    set value [figure $output $name]
+    report [expr {$code == 0 && [near $value $expected $tolerance]}] "$plan: $name = '$value', expected $expected"
+}
+
+proc expect_failure {what script args} {
+    lassign [run $script {*}$args] code output
+    report [expr {$code != 0}] "$what should fail, printed: $output"
+}
+
+# DELAYS
+# clk crosses 0.9 V at 1.0 ns, q and qn reach 90% and 10% at 3.125 ns, r at 5.125 ns
+expect_figure delay_one.plan ramps.txt d_ns 2.125 0.005
+expect_figure delay_fall.plan ramps.txt d_ns 2.125 0.005
+expect_figure delay_q_r.plan ramps.txt d_ns 4.125 0.005
+expect_figure delay_r_q.plan ramps.txt d_ns 4.125 0.005
+expect_failure "a rising node expected to fall" $measure $cases/delay_swapped.plan $cases/ramps.txt
+
+# SUPPLY
+# 2 uA drawn from 1.8 V is 3.6 uW
+expect_figure supply.plan ramps.txt i_ua 2.0 0.001
+expect_figure supply.plan ramps.txt p_mw 0.0036 0.000001
+
+# LEVELS AND WORDS
+expect_figure levels.plan ramps.txt errors 2 0
+expect_figure levels.plan ramps.txt compared 5 0
+expect_figure word_right.plan ramps.txt errors 0 0
+expect_figure word_wrong.plan ramps.txt errors 8 0
+expect_figure word_either_old_new.plan ramps.txt errors 0 0
+expect_figure word_either_new_old.plan ramps.txt errors 0 0
+
+# BAD INPUTS
+expect_failure "missing samples" $measure $cases/levels.plan $cases/absent.txt
+expect_failure "missing plan" $measure $cases/absent.plan $cases/ramps.txt
+expect_failure "garbled number" $measure $cases/levels.plan $cases/garbled.txt
+expect_failure "short row" $measure $cases/levels.plan $cases/short_row.txt
+expect_failure "time running backwards" $measure $cases/levels.plan $cases/backwards.txt
+expect_failure "unknown vector" $measure $cases/unknown_vector.plan $cases/ramps.txt
+expect_failure "unknown plan line" $measure $cases/unknown_line.plan $cases/ramps.txt
+expect_failure "time outside the samples" $measure $cases/outside.plan $cases/ramps.txt
+expect_failure "empty plan" $measure $cases/empty.plan $cases/ramps.txt
+
+# STATIC NOISE MARGIN
+# ideal halves switching at 0.6 V and 0.9 V of 1.8 V: lobes of 0.6 V and 0.9 V
+foreach {a b} {v(out_a) v(out_b) v(out_b) v(out_a)} {
+    lassign [run $measure_snm $cases/snm_step.txt v(in) $a $b] code output
+    set value [figure $output hsnm_mv]
+    report [expr {$code == 0 && [near $value 600 10]}] "snm with $a first: hsnm_mv = '$value', expected 600"
+    set larger [expr {max([figure $output lobe_a_mv], [figure $output lobe_b_mv])}]
+    report [near $larger 900 10] "snm with $a first: larger lobe $larger, expected 900"
+}
+expect_failure "snm without its curves" $measure_snm $cases/absent.txt v(in) v(out_a) v(out_b)
+expect_failure "snm with a missing vector" $measure_snm $cases/snm_step.txt v(in) v(out_a) v(out_c)
+expect_failure "snm on garbled samples" $measure_snm $cases/garbled.txt v(clk) v(q) v(r)
+
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
