@@ -1,0 +1,97 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and hand calculation, and a second
+reading of the plan and the specification added two cases. Each finding below is written
+as its failing case, with the fix that the design carries and the run that covers it.
+A run named here is in CI unless the table says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Clocked sequencer flip-flops and running port clocks draw more than the retention
+       current limit at ff, 1.98 V, 125 C.
+     - serious
+     - The sequencer clock passes one kit clock-gate cell, closed in RETAIN while sleep_req
+       is high. Each port clock is blocked by retain at the macro input.
+     - retention at ff, with clk and both port clocks at 100 MHz and en high
+   * - R2
+     - array_crit holds too few latches on vdda to show the array leakage and the rail load.
+     - serious
+     - Retention and wake run on the full array, with stored data set through the operating point.
+     - retention (every corner), wake (ss)
+   * - R3
+     - A short run ends long before the array rail droops to its clamped level.
+     - serious
+     - Both benches start from the DC operating point with the sequencer in RETAIN and the
+       header off, and print the rail level they start from (vdda_retain_v).
+     - retention, wake
+   * - R4
+     - Both ports switch onto the same word after a long dwell, or one port's Y line
+       switches onto a cell that the other port is reading, and the shared charge of the
+       internal nodes upsets unaccessed cells.
+     - serious
+     - Internal nodes are minimum devices with short straps. same_row stores opposite data in
+       the two words of every row and runs both disturb steps.
+     - same_row at every corner. The mismatch run of the disturb steps is not built yet
+       and is listed as open.
+   * - R5
+     - The writing port couples into the reading port's bit-lines at ss, -40 C.
+     - serious
+     - vss shields between the port pairs and the Y lines, line-to-line coupling in the tile's
+       wire loads, and a sweep of the clkb offset against clka.
+     - same_row at every corner (offsets -2, -1, 0, +1 and +2 ns)
+   * - R6
+     - The full-array runs overrun the CPU time of CI.
+     - serious
+     - Pattern runs both ports at once over 32 cycles, power runs ten cycles from preset data,
+       retention and wake start from the settled rail, and decks use KLU.
+     - the CPU time of each bench from a whole signoff run, in the README
+   * - R7
+     - The model sums delays that do not set read clock-to-Q.
+     - serious
+     - Clock-to-Q is modelled from the measured delay to tap t2 plus sense and output times.
+     - the model bench, not built yet and listed as open
+   * - R8
+     - Accesses issued while ready falls at sleep entry are lost or half done.
+     - serious
+     - A port takes an edge only when en and ready are high at the edge and the port is idle,
+       through a kit clock-gate cell, so an access is done whole or not at all.
+     - sleep_entry at tt: writes of both ports at eight phases around the ready fall, each
+       word checked to hold its old or its new value whole, every other cell unchanged
+   * - R9
+     - A second clock edge during an access moves the word line to another row.
+     - minor
+     - The port ignores clock edges from the start of an access until its bit-lines are
+       restored, and its registers hold.
+     - same_row: a second clka edge 1.4 ns after a write's edge carrying another row and
+       word, with every other cell unchanged
+   * - R10
+     - The kit's sf and fs sections are the reverse of the plan's first reading.
+     - minor
+     - fs runs at 1.62 V and -40 C and sf at 1.62 V and 125 C. Write margin and the chain taps
+       are sized at fs and ss.
+     - same_row at every corner. The access run at fs, 125 C outside CI has not been made.
+   * - R11
+     - A wake request made during DRAIN is ignored, so the header turns off and the first read
+       comes about 55 ns after the request at ss.
+     - serious
+     - DRAIN returns to ACTIVE at the next clk edge when sleep_req is low, with the header
+       still on.
+     - the sequencer testbench (wake request in the first and in the last DRAIN cycle, one
+       edge to ready), and sleep_entry on transistors (ready high again one cycle later)
+   * - R12
+     - The collision behaviour for one word (a write completes against the other port's
+       read, two reads of one word are both correct) is never simulated on transistors.
+     - serious
+     - same_row writes one word from one port while the other reads it, with both writing
+       ports, both data values in every bit and the clock offset swept, and reads one word from
+       both ports at once. A wrong stored bit or a wrong read of a defined result is an error.
+     - same_row at every corner
