@@ -49,11 +49,14 @@ it. No layout is drawn yet, so no figure is from an extracted netlist, and there
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| hold_snm | at least 200 mV, mean - 3 sigma | 612.7 mV (50 samples, tt, 1.62 V) | `make sim BENCH=snm CORNER=tt` |
+| hold_snm | at least 200 mV, mean - 3 sigma | 612.7 mV (50 samples, tt, 1.62 V), met | first whole `signoff run` |
+| power | at most 1.5 mW | 0.917 mW at tt, met | first whole `signoff run` |
+| same_row | 0 bits | 0 at ff and sf, 2 at fs, 85 at ss (of 420 checked); tt did not finish | first whole `signoff run` |
+| sleep_entry_tt (own row) | 0 bits | 1 at tt | first whole `signoff run` |
 
-The rows of the transistor benches (pattern, same_row, access, retention, wake, power and
-sleep_entry) are run by `make test`. Their figures and the CPU time of each bench come from
-the whole signoff run, and every row not met stands in signoff/pending with its reason.
+pattern, retention at every corner but ff's figure, wake and access gave no figure in that
+run (see signoff/pending for each reason). The CPU time of each bench is not recorded yet.
+Every row not met stands in signoff/pending with its reason.
 
 ## Use
 
