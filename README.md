@@ -54,7 +54,7 @@ it. No layout is drawn yet, so no figure is from an extracted netlist, and there
 | same_row | 0 bits | 0 at ff and sf, 2 at fs, 85 at ss (of 420 checked); tt did not finish | first whole `signoff run` |
 | sleep_entry_tt (own row) | 0 bits | 1 at tt | first whole `signoff run` |
 
-pattern, retention at every corner but ff's figure, wake and access gave no figure in that
+pattern, retention, wake and access gave no figure in that
 run (see signoff/pending for each reason). The CPU time of each bench is not recorded yet.
 Every row not met stands in signoff/pending with its reason.
 
