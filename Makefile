@@ -1,6 +1,6 @@
 # tiadp10 build and checks
 KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
-BENCHES     := pattern same_row access retention power sleep_entry
+BENCHES     := pattern same_row offset disturb second_edge collision access retention power sleep_entry
 CORNER      ?= tt
 CONFIGS     := $(wildcard signoff/*.toml)
 CONFIGS     := $(filter-out %.limits.toml,$(CONFIGS))

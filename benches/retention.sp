@@ -16,6 +16,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata samples.txt $checked
-rusage totcputime
+rusage all
 .endc
 .end

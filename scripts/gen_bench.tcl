@@ -33,7 +33,8 @@ proc fail {message} {
     exit 1
 }
 
-proc ns {t} { return [format %.4gn $t] }
+# Times go out to the femtosecond, because past 100 ns four digits merge a 50 ps edge into one point.
+proc ns {t} { return [format %.6fn $t] }
 proc seconds {t} { return [format %.6e [expr {$t * 1e-9}]] }
 
 proc save {vector} {
@@ -238,150 +239,6 @@ proc bench_pattern {} {
     return $end
 }
 
-proc bench_same_row {} {
-    global top
-    set top tiadp10_crit
-    expr {srand(23)}
-    set cycle 10.0
-    set t [reset_start 0]
-
-    # opposite data in the two words of every row
-    for {set row 0} {$row < 15} {incr row} {
-        set value [expr {rand() < 0.5 ? 0x00 : 0xff}]
-        preset [expr {2 * $row}] $value
-        preset [expr {2 * $row + 1}] [expr {$value ^ 0xff}]
-    }
-    preset 30 0x00
-    preset 31 0xff
-
-    # role swap in row 15; A's write of 0x00 beside B's read of 0xff is the coupling worst case
-    foreach {writer address data reader other} {
-        a 30 0x00 b 31
-        a 30 0xc3 b 31
-        b 31 0x3c a 30
-        b 31 0xff a 30
-    } {
-        access $writer $t write $address $data
-        access $reader $t read $other
-        expect_read $reader [expr {$t + $cycle - 0.3}] $other
-        set t [expr {$t + $cycle}]
-    }
-    access a $t read 31
-    access b $t read 30
-    expect_read a [expr {$t + $cycle - 0.3}] 31
-    expect_read b [expr {$t + $cycle - 0.3}] 30
-    set t [expr {$t + $cycle}]
-
-    # clkb offset against clka with A writing beside B's read
-    foreach {offset data} {-2.0 0x00 -1.0 0xff 1.0 0x00 2.0 0x00} {
-        access a $t write 30 $data
-        access b [expr {$t + $offset}] read 31
-        expect_read b [expr {$t + $cycle - 0.3}] 31
-        set t [expr {$t + $cycle}]
-    }
-    expect_cells [expr {$t - 0.3}]
-
-    # both ports switch onto word 1 of every row on one edge after a 1 us dwell on word 0
-    access a $t read 0
-    access b $t read 2
-    expect_read a [expr {$t + $cycle - 0.3}] 0
-    expect_read b [expr {$t + $cycle - 0.3}] 2
-    set t [expr {$t + $cycle + 1000.0}]
-    access a $t read 1
-    access b $t read 3
-    expect_read a [expr {$t + $cycle - 0.3}] 1
-    expect_read b [expr {$t + $cycle - 0.3}] 3
-    set t [expr {$t + $cycle}]
-    expect_cells [expr {$t - 0.3}]
-
-    # B's Y line switches onto word 1 while A reads word 31
-    access b $t read 28
-    expect_read b [expr {$t + $cycle - 0.3}] 28
-    set t [expr {$t + $cycle}]
-    access a $t read 31
-    access b [expr {$t + 1.0}] read 29
-    expect_read a [expr {$t + $cycle - 0.3}] 31
-    expect_read b [expr {$t + $cycle - 0.3}] 29
-    set t [expr {$t + $cycle}]
-    expect_cells [expr {$t - 0.3}]
-
-    # second clock edge while the word line of a write is high, carrying row 7 and a0 = 1
-    set value [expr {[lindex $::memory(6) 0] ^ 0xff}]
-    access a $t write 6 $value
-    drive clka [expr {$t + 0.6}] 0
-    drive_bus addra 5 [expr {$t + 0.9}] 15
-    drive_bus dina 8 [expr {$t + 0.9}] [expr {$value ^ 0xff}]
-    clock_pulse clka [expr {$t + 1.4}] 1.0
-    set t [expr {$t + $cycle}]
-    expect_cells [expr {$t - 0.3}]
-
-    # same word: the write completes, the overlapping read is undefined and not checked
-    foreach {writer reader offset data} {
-        a b  0.0 0x3c
-        a b -0.7 0xc3
-        b a  0.7 0x3c
-        b a  0.0 0xc3
-        a b  0.7 0x3c
-        b a -0.7 0xc3
-    } {
-        access $writer $t write 30 $data
-        access $reader [expr {$t + $offset}] read 30
-        set t [expr {$t + $cycle}]
-        expect_cells [expr {$t - 0.3}] 30
-    }
-
-    # same word read by both ports
-    foreach {offset address} {0.0 30 0.7 31 -0.7 30} {
-        access a $t read $address
-        access b [expr {$t + $offset}] read $address
-        expect_read a [expr {$t + $cycle - 0.3}] $address
-        expect_read b [expr {$t + $cycle - 0.3}] $address
-        set t [expr {$t + $cycle}]
-    }
-    expect_cells [expr {$t - 0.3}]
-    sequencer_clock 0 $t
-    return $t
-}
-
-proc bench_access {} {
-    global top plan
-    set top tiadp10_crit
-    set cycle 10.0
-    set t [reset_start 0]
-    preset 30 0x5a
-    preset 31 0xa5
-
-    # write time on the farthest word, every bit flipping
-    access a $t write 31 0x5a
-    set pairs {}
-    for {set bit 0} {$bit < 8} {incr bit} {
-        lassign [cell_nodes 31 $bit] q qn
-        save $q
-        save $qn
-        set value [expr {(0x5a >> $bit) & 1}]
-        lappend pairs [list $q $value] [list $qn [expr {1 - $value}]]
-    }
-    save v(clka)
-    lappend plan "delay twrite_ns v(clka) rise [seconds [expr {$t - 1.0}]] [seconds [expr {$t + $cycle - 0.5}]] $pairs"
-    set t [expr {$t + $cycle}]
-    access a $t write 30 0xa5
-    set t [expr {$t + $cycle}]
-    access a $t read 31
-    expect_read a [expr {$t + $cycle - 0.3}] 31
-    set t [expr {$t + $cycle}]
-
-    # read clock-to-Q with every dout bit moving
-    access a $t read 30
-    expect_read a [expr {$t + $cycle - 0.3}] 30
-    set pairs {}
-    for {set bit 0} {$bit < 8} {incr bit} { lappend pairs [list v(douta$bit) [expr {(0xa5 >> $bit) & 1}]] }
-    lappend plan "delay tcq_ns v(clka) rise [seconds [expr {$t - 1.0}]] [seconds [expr {$t + $cycle - 0.5}]] $pairs"
-    set t [expr {$t + $cycle}]
-    expect_cells [expr {$t - 0.3}]
-    sequencer_clock 0 $t
-    return $t
-}
-
 # Retention and wake share one run: the macro starts in RETAIN on the settled rail, every
 # clock runs at 100 MHz with both ports enabled, and sleep_req falls just after the edge
 # at 25 ns. WAKE follows at 35 ns, ACTIVE at 45 ns and the first read at 55 ns.
@@ -451,20 +308,236 @@ proc bench_power {netlist} {
     return $end
 }
 
-# Writes at port phases around the ready fall at sleep entry. Each trial raises sleep_req
-# for one edge and drops it in DRAIN, so the next edge returns to ACTIVE.
-proc bench_sleep_entry {} {
+# Sequencer in ACTIVE and both ports idle by the operating point, for benches whose subject
+# is not reset. The go flip-flop of each port is the kit's dfrtp_2, with dfrtp_1's nodes.
+proc active_start {netlist} {
+    global initial
+    preset_sequencer ready $netlist
+    foreach port {a b} { lappend initial "v(xdut.xport$port.xctrl.xgo.a_1108_47#)=0" }
+    drive rst_n 0 1
+    drive sleep_req 0 0
+    return 5.0
+}
+
+# opposite data in the two words of every row, row 15 holding 0x00 and 0xff
+proc opposite_rows {} {
+    for {set row 0} {$row < 15} {incr row} {
+        set value [expr {rand() < 0.5 ? 0x00 : 0xff}]
+        preset [expr {2 * $row}] $value
+        preset [expr {2 * $row + 1}] [expr {$value ^ 0xff}]
+    }
+    preset 30 0x00
+    preset 31 0xff
+}
+
+# Internal nodes of every real pair at the level that pulls the cells of one word hardest,
+# on both ports: 0 V against a stored 1 and vdd against a stored 0. This stands for the end
+# of a long dwell on the other word, with the floating nodes leaked up from the bit-lines.
+proc preset_internal_against {word} {
+    global initial memory
+    for {set row 0} {$row < 16} {incr row} {
+        set address [expr {2 * $row + $word}]
+        set value [lindex $memory($address) 0]
+        for {set bit 0} {$bit < 8} {incr bit} {
+            if {![real_cell $address $bit]} { continue }
+            set high [expr {($value >> $bit) & 1}]
+            set pair xdut.xarray.xr${row}b${bit}
+            foreach true {ta tb} complement {ca cb} {
+                lappend initial "v($pair.$true)=[expr {$high ? 0 : {{vdd}}}]"
+                lappend initial "v($pair.$complement)=[expr {$high ? {{vdd}} : 0}]"
+            }
+        }
+    }
+}
+
+# A writes one word of row 15 while B reads the other, then the roles swap, then both read
+# back. A's write of 0x00 beside B's read of 0xff is the coupling worst case.
+proc bench_same_row {netlist} {
     global top
     set top tiadp10_crit
-    set t [reset_start 0]
+    expr {srand(23)}
+    set cycle 10.0
+    opposite_rows
+    set t [active_start $netlist]
+    foreach {writer address data reader other} {
+        a 30 0x00 b 31
+        a 30 0xc3 b 31
+        b 31 0x3c a 30
+        b 31 0xff a 30
+    } {
+        access $writer $t write $address $data
+        access $reader $t read $other
+        expect_read $reader [expr {$t + $cycle - 0.3}] $other
+        set t [expr {$t + $cycle}]
+    }
+    access a $t read 31
+    access b $t read 30
+    expect_read a [expr {$t + $cycle - 0.3}] 31
+    expect_read b [expr {$t + $cycle - 0.3}] 30
+    set t [expr {$t + $cycle}]
+    expect_cells [expr {$t - 0.3}]
+    sequencer_clock 0 $t
+    return $t
+}
+
+# clkb against clka with A writing beside B's read, across word-line rise, sense, fall and Y switch
+proc bench_offset {netlist} {
+    global top
+    set top tiadp10_crit
+    expr {srand(29)}
+    set cycle 10.0
+    opposite_rows
+    set t [expr {[active_start $netlist] + 2.0}]
+    foreach {offset data} {-2.0 0x00 -1.0 0xff 1.0 0x00 2.0 0x00} {
+        access a $t write 30 $data
+        access b [expr {$t + $offset}] read 31
+        expect_read b [expr {$t + $cycle - 0.3}] 31
+        set t [expr {$t + $cycle}]
+    }
+    expect_cells [expr {$t - 0.3}]
+    sequencer_clock 0 $t
+    return $t
+}
+
+# Both ports switch onto word 1 of every row on one edge, from internal nodes at their worst
+# level, then B's Y line switches onto word 1 while A reads word 31.
+proc bench_disturb {netlist} {
+    global top
+    set top tiadp10_crit
+    expr {srand(37)}
+    set cycle 10.0
+    opposite_rows
+    preset_internal_against 1
+    set t [active_start $netlist]
+    access a $t read 1
+    access b $t read 3
+    expect_read a [expr {$t + $cycle - 0.3}] 1
+    expect_read b [expr {$t + $cycle - 0.3}] 3
+    set t [expr {$t + $cycle}]
+    expect_cells [expr {$t - 0.3}]
+
+    access b $t read 28
+    expect_read b [expr {$t + $cycle - 0.3}] 28
+    set t [expr {$t + $cycle}]
+    access a $t read 31
+    access b [expr {$t + 1.0}] read 29
+    expect_read a [expr {$t + $cycle - 0.3}] 31
+    expect_read b [expr {$t + $cycle - 0.3}] 29
+    set t [expr {$t + $cycle}]
+    expect_cells [expr {$t - 0.3}]
+    sequencer_clock 0 $t
+    return $t
+}
+
+# A second clka edge while the word line of a write is high, carrying row 7 and a0 = 1.
+# The port must ignore it, so every other cell keeps its value.
+proc bench_second_edge {netlist} {
+    global top
+    set top tiadp10_crit
+    expr {srand(41)}
+    set cycle 10.0
+    opposite_rows
+    set t [expr {[active_start $netlist] + 2.0}]
+    set value [expr {[lindex $::memory(6) 0] ^ 0xff}]
+    access a $t write 6 $value
+    drive clka [expr {$t + 0.6}] 0
+    drive_bus addra 5 [expr {$t + 0.9}] 15
+    drive_bus dina 8 [expr {$t + 0.9}] [expr {$value ^ 0xff}]
+    clock_pulse clka [expr {$t + 1.4}] 1.0
+    set t [expr {$t + $cycle}]
+    access a $t read 6
+    expect_read a [expr {$t + $cycle - 0.3}] 6
+    set t [expr {$t + $cycle}]
+    expect_cells [expr {$t - 0.3}]
+    sequencer_clock 0 $t
+    return $t
+}
+
+# Same word on both ports: the write completes and the overlapping read is undefined and not
+# checked; two reads of one word are both checked.
+proc bench_collision {netlist} {
+    global top
+    set top tiadp10_crit
+    expr {srand(43)}
+    set cycle 10.0
+    opposite_rows
+    set t [expr {[active_start $netlist] + 2.0}]
+    foreach {writer reader offset data} {
+        a b  0.0 0x3c
+        a b -0.7 0xc3
+        b a  0.7 0x3c
+        b a  0.0 0xc3
+        a b  0.7 0x3c
+        b a -0.7 0xc3
+    } {
+        access $writer $t write 30 $data
+        access $reader [expr {$t + $offset}] read 30
+        set t [expr {$t + $cycle}]
+        expect_cells [expr {$t - 0.3}] 30
+    }
+    foreach {offset address} {0.0 30 0.7 31 -0.7 30} {
+        access a $t read $address
+        access b [expr {$t + $offset}] read $address
+        expect_read a [expr {$t + $cycle - 0.3}] $address
+        expect_read b [expr {$t + $cycle - 0.3}] $address
+        set t [expr {$t + $cycle}]
+    }
+    expect_cells [expr {$t - 0.3}]
+    sequencer_clock 0 $t
+    return $t
+}
+
+# Read clock-to-Q and write time on the farthest word, every bit moving, with one
+# definition at every corner (see the delay line of scripts/measure.tcl).
+proc bench_access {netlist} {
+    global top plan
+    set top tiadp10_crit
+    set cycle 10.0
+    preset 30 0x5a
+    preset 31 0xa5
+    set t [active_start $netlist]
+
+    access a $t write 31 0x5a
+    set pairs {}
+    for {set bit 0} {$bit < 8} {incr bit} {
+        lassign [cell_nodes 31 $bit] q qn
+        save $q
+        save $qn
+        set value [expr {(0x5a >> $bit) & 1}]
+        lappend pairs [list $q $value] [list $qn [expr {1 - $value}]]
+    }
+    save v(clka)
+    lappend plan "delay twrite_ns v(clka) rise [seconds [expr {$t - 1.0}]] [seconds [expr {$t + $cycle - 0.5}]] $pairs"
+    set t [expr {$t + $cycle}]
+    access a $t write 30 0xa5
+    set t [expr {$t + $cycle}]
+    access a $t read 31
+    expect_read a [expr {$t + $cycle - 0.3}] 31
+    set t [expr {$t + $cycle}]
+
+    access a $t read 30
+    expect_read a [expr {$t + $cycle - 0.3}] 30
+    set pairs {}
+    for {set bit 0} {$bit < 8} {incr bit} { lappend pairs [list v(douta$bit) [expr {(0xa5 >> $bit) & 1}]] }
+    lappend plan "delay tcq_ns v(clka) rise [seconds [expr {$t - 1.0}]] [seconds [expr {$t + $cycle - 0.5}]] $pairs"
+    set t [expr {$t + $cycle}]
+    expect_cells [expr {$t - 0.3}]
+    sequencer_clock 0 $t
+    return $t
+}
+
+# Writes at port phases around the ready fall at sleep entry. Each trial raises sleep_req
+# for one edge and drops it in DRAIN, so the next edge returns to ACTIVE.
+proc bench_sleep_entry {netlist} {
+    global top
+    set top tiadp10_crit
     preset 30 0x00
     preset 31 0xff
     for {set row 0} {$row < 15} {incr row} {
         preset [expr {2 * $row}] 0x00
         preset [expr {2 * $row + 1}] 0xff
     }
-
-    set edge 35.0
+    set edge [expr {[active_start $netlist] + 10.0}]
     foreach {phase_a phase_b data} {-0.5 0.2 0x0f 0.1 0.45 0xf0 0.3 1.0 0x3c 0.6 10.5 0xc3} {
         drive sleep_req [expr {$edge - 5.0}] 1
         drive sleep_req [expr {$edge + 2.0}] 0
@@ -477,10 +550,11 @@ proc bench_sleep_entry {} {
         expect_level [expr {$edge + 5.0}] v(ready) 0
         expect_level [expr {$edge + 15.0}] v(ready) 1
         expect_level [expr {$edge + 15.0}] v(xdut.retain) 0
+        expect_cells [expr {$edge + 14.5}]
         set edge [expr {$edge + 20.0}]
-        expect_cells [expr {$edge - 5.5}]
     }
-    set end [expr {$edge - 5.0}]
+    # the run must hold the edge at 10 ns after the last trial, which returns to ACTIVE
+    set end [expr {$edge - 3.0}]
     sequencer_clock 0 $end
     return $end
 }
@@ -506,6 +580,12 @@ proc pwl {pin end} {
         set level $value
     }
     if {$t_last > $end} { fail "$pin changes after the end of the run" }
+    set previous -1.0
+    foreach {t value} $points {
+        set t [string trimright $t n]
+        if {$t <= $previous} { fail "$pin has a PWL time $t ns that does not increase" }
+        set previous $t
+    }
     return $points
 }
 
@@ -555,6 +635,8 @@ proc write_stimulus {path bench end} {
     file rename -force $path.partial $path
 }
 
+# sourced by its test without arguments, which then calls the procedures itself
+if {[info exists ::gen_bench_test]} { return }
 if {$argc != 2} {
     puts stderr "usage: gen_bench.tcl BENCH FOLDER"
     exit 2
@@ -564,11 +646,15 @@ file mkdir $folder
 set sequencer_netlist build/spice/tiadp10_seq.spice
 switch -- $bench {
     pattern     { set end [bench_pattern] }
-    same_row    { set end [bench_same_row] }
-    access      { set end [bench_access] }
+    same_row    { set end [bench_same_row $sequencer_netlist] }
+    offset      { set end [bench_offset $sequencer_netlist] }
+    disturb     { set end [bench_disturb $sequencer_netlist] }
+    second_edge { set end [bench_second_edge $sequencer_netlist] }
+    collision   { set end [bench_collision $sequencer_netlist] }
+    access      { set end [bench_access $sequencer_netlist] }
     retention   { set end [bench_retention $folder $sequencer_netlist] }
     power       { set end [bench_power $sequencer_netlist] }
-    sleep_entry { set end [bench_sleep_entry] }
+    sleep_entry { set end [bench_sleep_entry $sequencer_netlist] }
     default     { fail "unknown bench $bench" }
 }
 write_stimulus [file join $folder $bench.stim.spice] $bench $end
