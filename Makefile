@@ -2,6 +2,8 @@
 KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 BENCHES     := pattern same_row offset disturb second_edge collision access retention power sleep_entry
 CORNER      ?= tt
+# five transistor runs at once fit the 24 GB of the machine at 3.7 GB each
+JOBS        ?= 5
 CONFIGS     := $(wildcard signoff/*.toml)
 CONFIGS     := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -39,6 +41,8 @@ test: all test-scripts test-seq signoff
 
 test-scripts:
 	tclsh tests/measure/test_measure.tcl
+	tclsh tests/bench/test_gen_bench.tcl
+	tclsh tests/costs/test_run_costs.tcl
 	tclsh tests/seq/test_verilog_to_spice.tcl
 
 test-seq: build/seq/tiadp10_seq.v
@@ -53,7 +57,10 @@ test-seq: build/seq/tiadp10_seq.v
 
 signoff: all
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	for config in $(CONFIGS); do \
+	    signoff run -j $(JOBS) $$config || exit 1; \
+	    tclsh scripts/run_costs.tcl build/signoff/$$(basename $$config .toml)/spec || exit 1; \
+	done
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

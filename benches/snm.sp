@@ -20,5 +20,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata curves.txt v(in) v(out_a) v(out_b)
+rusage all
 .endc
 .end

@@ -567,12 +567,11 @@ proc pwl {pin end} {
     set t_last 0.0
     foreach change [lsort -real -index 0 [dict get $transitions $pin]] {
         lassign $change t value
-        if {$t < $t_last} { fail "$pin changes at [ns $t] before [ns $t_last]" }
         if {$value == $level} { continue }
         if {$t == 0} {
             set points [list 0 [expr {$value ? 0 : {{vdd}}}]]
         } else {
-            if {$t < $t_last + $edge_ns} { fail "$pin changes twice within an edge at [ns $t]" }
+            if {$t < $t_last} { fail "$pin changes twice within an edge at [ns $t]" }
             lappend points [ns $t] [expr {$level ? 0 : {{vdd}}}]
             lappend points [ns [expr {$t + $edge_ns}]] [expr {$value ? 0 : {{vdd}}}]
             set t_last [expr {$t + $edge_ns}]

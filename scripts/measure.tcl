@@ -104,6 +104,30 @@ proc last_crossing {samples name level direction from to} {
     return $found
 }
 
+# First crossing of level in the given direction inside [from, to], for a reference edge,
+# which may go back before the end of the window (a clock pulse)
+proc first_crossing {samples name level direction from to} {
+    set values [vector $samples $name]
+    set scale [dict get $samples scale]
+    set first [index_at $samples $from]
+    set last [index_at $samples $to]
+    for {set index $first} {$index < $last} {incr index} {
+        set v0 [lindex $values $index]
+        set v1 [lindex $values [expr {$index + 1}]]
+        if {$direction eq "rise"} {
+            set crossed [expr {$v0 < $level && $v1 >= $level}]
+        } else {
+            set crossed [expr {$v0 > $level && $v1 <= $level}]
+        }
+        if {$crossed} {
+            set t0 [lindex $scale $index]
+            set t1 [lindex $scale [expr {$index + 1}]]
+            return [expr {$t0 + ($t1 - $t0) * ($level - $v0) / ($v1 - $v0)}]
+        }
+    }
+    fail "$name does not $direction through $level between $from and $to"
+}
+
 proc average {samples name from to} {
     set values [vector $samples $name]
     set scale [dict get $samples scale]
@@ -237,14 +261,14 @@ foreach line $plan {
             }
         }
         delay {
-            # delay NAME REFERENCE EDGE FROM TO {NODE BIT} ...: reference at 50% of the supply to the
-            # last node settled at 90% (rising) or 10% (falling) of the supply, in ns
+            # delay NAME REFERENCE EDGE FROM TO {NODE BIT} ...: first reference edge at 50% of the
+            # supply to the last node settled at 90% (rising) or 10% (falling) of the supply, in ns
             set pairs [lassign $fields name reference edge from to]
             if {[llength $pairs] == 0 || $edge ni {rise fall}} { fail "$where: delay needs an edge and nodes" }
             number $from "$where start"
             number $to "$where end"
             set rail [value_at $samples $supply $from]
-            set t_reference [last_crossing $samples $reference [expr {0.5 * $rail}] $edge $from $to]
+            set t_reference [first_crossing $samples $reference [expr {0.5 * $rail}] $edge $from $to]
             set latest $t_reference
             foreach pair $pairs {
                 if {[llength $pair] != 2} { fail "$where: '$pair' is not a node and a bit" }

@@ -45,6 +45,11 @@ expect_figure delay_fall.plan ramps.txt d_ns 2.125 0.005
 expect_figure delay_q_r.plan ramps.txt d_ns 4.125 0.005
 expect_figure delay_r_q.plan ramps.txt d_ns 4.125 0.005
 expect_failure "a rising node expected to fall" $measure $cases/delay_swapped.plan $cases/ramps.txt
+# a clock pulse inside the window: clk rises through 0.9 V at 1.0 ns and falls at 4.0 ns,
+# q and qn settle at 2.9 ns, so the rising edge gives 1.9 ns and the falling one nothing
+expect_figure delay_pulse.plan pulse.txt d_ns 1.9 0.005
+expect_failure "a delay from the clock's falling edge" $measure $cases/delay_pulse_fall.plan $cases/pulse.txt
+expect_failure "a reference that never moves" $measure $cases/delay_no_edge.plan $cases/pulse.txt
 
 # SUPPLY
 # 2 uA drawn from 1.8 V is 3.6 uW

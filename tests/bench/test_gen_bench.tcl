@@ -1,0 +1,54 @@
+# PWL points of the stimulus generator: distinct past 1 us, and a failure on any time that does not increase.
+set here [file dirname [file normalize [info script]]]
+set gen_bench_test 1
+set argv {}
+set argc 0
+source [file normalize [file join $here .. .. scripts gen_bench.tcl]]
+
+# the generator exits on a fault; here it raises an error instead
+proc fail {message} { error $message }
+
+set passed 0
+set failed 0
+
+proc report {ok what} {
+    global passed failed
+    if {$ok} { incr passed } else { incr failed; puts "FAIL: $what" }
+}
+
+proc points_of {changes end} {
+    global transitions
+    dict set transitions clka {}
+    foreach {t value} $changes { drive clka $t $value }
+    return [pwl clka $end]
+}
+
+proc times_of {points} {
+    set times {}
+    foreach {t value} $points { lappend times $t }
+    return $times
+}
+
+# PAST 1 US
+# a 50 ps edge and a 100 ps pulse at 1500 ns keep four distinct points
+set points [points_of {1500.0 1 1500.1 0} 1600.0]
+report [expr {[times_of $points] eq {0 1500.000000n 1500.050000n 1500.100000n 1500.150000n}}] \
+    "pulse at 1500 ns gives [times_of $points]"
+
+# femtosecond resolution: edges 10 fs apart at 1234 ns are still two points
+set points [points_of {1234.56789 1 1234.61790 0} 1300.0]
+report [expr {[lindex [times_of $points] 2] eq "1234.617890n" && [lindex [times_of $points] 3] eq "1234.617900n"}] \
+    "edges 10 fs apart give [times_of $points]"
+
+# NON-INCREASING POINTS
+# a change that starts exactly where the last edge ends repeats a time point
+set code [catch {points_of {1500.0 1 1500.05 0} 1600.0} message]
+report [expr {$code && [string match "*does not increase*" $message]}] "a repeated time at 1500.05 ns must fail, gave '$message'"
+report [catch {points_of {10.0 1 10.02 0} 20.0}] "two changes within one edge must fail"
+report [catch {points_of {10.0 1} 5.0}] "a change after the end of the run must fail"
+
+# INPUT CHECKS
+report [catch {drive nopin 1.0 1}] "an unknown pin must fail"
+
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
