@@ -40,14 +40,15 @@ A run named here is in CI unless the table says otherwise.
      - serious
      - Internal nodes are minimum devices with short straps. same_row stores opposite data in
        the two words of every row and runs both disturb steps.
-     - same_row at every corner. The mismatch run of the disturb steps is not built yet
-       and is listed as open.
+     - disturb at every corner, from internal nodes preset at their worst level by .ic in
+       place of the dwell. The mismatch run of the disturb steps is not built yet and is
+       listed as open.
    * - R5
      - The writing port couples into the reading port's bit-lines at ss, -40 C.
      - serious
      - vss shields between the port pairs and the Y lines, line-to-line coupling in the tile's
        wire loads, and a sweep of the clkb offset against clka.
-     - same_row at every corner (offsets -2, -1, 0, +1 and +2 ns)
+     - same_row (offset 0) and offset (-2, -1, +1 and +2 ns) at every corner
    * - R6
      - The full-array runs overrun the CPU time of CI.
      - serious
@@ -71,8 +72,8 @@ A run named here is in CI unless the table says otherwise.
      - minor
      - The port ignores clock edges from the start of an access until its bit-lines are
        restored, and its registers hold.
-     - same_row: a second clka edge 1.4 ns after a write's edge carrying another row and
-       word, with every other cell unchanged
+     - second_edge at every corner: a second clka edge 1.4 ns after a write's edge carrying
+       another row and word, with every other cell unchanged
    * - R10
      - The kit's sf and fs sections are the reverse of the plan's first reading.
      - minor
@@ -94,4 +95,4 @@ A run named here is in CI unless the table says otherwise.
      - same_row writes one word from one port while the other reads it, with both writing
        ports, both data values in every bit and the clock offset swept, and reads one word from
        both ports at once. A wrong stored bit or a wrong read of a defined result is an error.
-     - same_row at every corner
+     - collision at every corner
