@@ -2,8 +2,10 @@ Design review
 =============
 
 The plan was reviewed before design work by reading and hand calculation, and a second
-reading of the plan and the specification added two cases. Each finding below is written
-as its failing case, with the fix that the design carries and the run that covers it.
+reading of the plan and the specification added two cases. Runs of the first landing gave
+R13 to R16, and the read path that answers R13 was reviewed by reading before it was built,
+which gave R17 to R19. Each finding below is written as its failing case, with the fix
+that the design carries and the run that covers it.
 A run named here is in CI unless the table says otherwise.
 
 .. list-table::
@@ -96,3 +98,53 @@ A run named here is in CI unless the table says otherwise.
        ports, both data values in every bit and the clock offset swept, and reads one word from
        both ports at once. A wrong stored bit or a wrong read of a defined result is an error.
      - collision at every corner
+   * - R13
+     - At ss, 1.62 V, -40 C the word line reaches the farthest row 0.7 ns after tap t1, so the
+       sense amplifier fires on about 80 mV, still tied to the bit-lines through isolation
+       devices gated by sae itself, after the bit-lines floated unequal from the clock edge.
+     - serious
+     - The sense enable follows a dummy word line, the precharge holds until t1, and the latch
+       is cut from the bit-lines before its tail opens (the read path design note).
+     - sense at every corner (split at sae and resolved value), same_row at every corner,
+       wake at ss
+   * - R14
+     - Stimulus times printed with four digits merge the points of an edge past 100 ns.
+     - serious
+     - Times printed to the femtosecond, and the generator fails on a time point that does
+       not increase.
+     - the generator test in make test, with a pulse at 1500 ns
+   * - R15
+     - Eight full-array runs at once pass the memory of the machine, and the dwell of
+       same_row costs most of its CPU time.
+     - serious
+     - signoff runs five simulations at once, the dwell end state is set by .ic, benches whose
+       subject is not reset start in ACTIVE, and same_row is split into its row and own rows.
+     - the cost report after each signoff run in CI, with the time and peak memory of
+       every run
+   * - R16
+     - Retention current at ff, 1.98 V, 125 C is twice the limit, drawn by the periphery.
+     - serious
+     - The periphery's share is split by block and cut (the retention current note).
+     - retention at every corner, retention_current at ff
+   * - R17
+     - The other port's write in the same row couples about 25 mV per edge into the reading
+       port's bit-lines, and two edges can fall in one development window when clka lags
+       clkb by 0.6 to 0.95 ns.
+     - serious
+     - The development time is sized for 50 mV of coupling on top of twice the sense
+       amplifier's 3-sigma offset, and the short read bench carries the aggressor pair and Y line.
+     - sense at every corner, offset
+   * - R18
+     - With the dummy word line driven by wlen, t3 feeds back through wlen and falls again
+       while t1 is high, so the word line, precharge release and write enable pulse once more
+       and the edge lockout reopens early.
+     - serious
+     - The dummy row falls only with t1, so t3 cannot fall before t1.
+     - sense, second_edge
+   * - R19
+     - The pair's internal nodes left in the opposite polarity cannot set the read's worst
+       start, because the Y line restores them before the word line rises.
+     - minor
+     - The development time is sized from the split printed by the read bench, and the
+       opposite preset stays as a disturb check.
+     - sense, disturb
