@@ -7,7 +7,7 @@ JOBS        ?= 5
 CONFIGS     := $(wildcard signoff/*.toml)
 CONFIGS     := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all views stimuli test test-scripts test-seq signoff sim clean
+.PHONY: all views stimuli test test-scripts test-seq signoff sim crossings clean
 
 all: views stimuli
 
@@ -67,6 +67,19 @@ signoff: all
 # one bench at one corner while designing: make sim BENCH=same_row CORNER=ss
 sim: all
 	signoff sim signoff/tiadp10.toml $(BENCH) --corner $(CORNER)
+
+# each block's shortest bench once at the crossings of the supply and temperature ranges,
+# outside CI; results are recorded in doc/crossings.md
+CROSSING_BENCHES ?= snm sense access
+crossings: all
+	mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do \
+	    for crossing in "ss" "ff --at vdd=1.62" "sf" "fs" "ss --at temp=125"; do \
+	        echo "== $$bench $$crossing"; \
+	        signoff sim signoff/tiadp10.toml $$bench --corner $$crossing --samples 0 \
+	            | tee -a build/crossings/$$bench.log; \
+	    done; \
+	done
 
 clean:
 	rm -rf build
