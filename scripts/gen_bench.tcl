@@ -23,6 +23,7 @@ foreach pin $input_pins { dict set transitions $pin {} }
 set plan {}
 set saved {v(vdd) i(vdd)}
 set initial {}
+set guesses {}
 set top tiadp10
 set supply_ramp 0
 set sequencer_state {}
@@ -84,15 +85,22 @@ proc real_mask {address} {
     return $mask
 }
 
-# Preset by the operating point. Only the low node is named, so the latch settles at
-# whatever rail the corner gives it.
+# Preset by the operating point. Only the low node is held, so the latch settles at
+# whatever rail the corner gives it. The high node gets a nodeset at vdd, which only guides
+# the first Newton steps; without it the full array needs minutes of gmin stepping.
 proc preset {address value} {
-    global initial memory
+    global initial guesses memory
     set memory($address) [list $value]
     for {set bit 0} {$bit < 8} {incr bit} {
         if {![real_cell $address $bit]} { continue }
         lassign [cell_nodes $address $bit] q qn
-        if {($value >> $bit) & 1} { lappend initial "$qn=0" } else { lappend initial "$q=0" }
+        if {($value >> $bit) & 1} {
+            lappend initial "$qn=0"
+            lappend guesses "$q={vdd}"
+        } else {
+            lappend initial "$q=0"
+            lappend guesses "$qn={vdd}"
+        }
     }
 }
 
@@ -589,7 +597,7 @@ proc pwl {pin end} {
 }
 
 proc write_stimulus {path bench end} {
-    global input_pins output_pins macro_pins top initial saved supply_ramp
+    global input_pins output_pins macro_pins top initial guesses saved supply_ramp
     set out [open $path.partial w]
     puts $out "* $bench stimulus, written by scripts/gen_bench.tcl"
     puts $out "* run length [ns $end]"
@@ -623,6 +631,11 @@ proc write_stimulus {path bench end} {
         puts $out ""
         puts $out "* PRESET"
         foreach node $initial { puts $out ".ic $node" }
+    }
+    if {[llength $guesses] > 0} {
+        puts $out ""
+        puts $out "* OPERATING POINT GUESSES"
+        foreach node $guesses { puts $out ".nodeset $node" }
     }
     puts $out ""
     puts $out ".tran 50p [ns $end] 0 200p"

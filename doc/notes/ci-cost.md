@@ -1,0 +1,37 @@
+# Runs killed for memory, and CI over its CPU time
+
+## Memory
+
+One transistor run of the whole macro peaks at 2.97 GB on array_crit and 3.63 GB on the
+full array (Maximum ngspice program size, from the rusage report of same_row at tt and
+pattern at tt, `signoff sim`). signoff started one run per core, so eight full-array runs
+at once passed the 24 GB of the machine and the kernel killed them with signal 9. That is
+the likely cause of the killed pattern, retention and same_row runs of the first whole run.
+`make signoff` now passes `-j 5` (JOBS in the Makefile), which holds five runs at 18.2 GB.
+
+## CPU time
+
+same_row cost 786 CPU-s at tt and 883 at ss, and 1000 of its 1260 ns were a dwell. The dwell
+now ends by .ic (every internal node of the real pairs preset at the level that pulls the
+next word's cells hardest), benches whose subject is not reset start in ACTIVE by .ic, and
+same_row is split into its own row and the rows offset, disturb, second_edge and collision.
+
+Every deck ends with `rusage all`, and `scripts/run_costs.tcl` prints the time and peak
+memory of each run after `signoff run`, with their sum. Each run costs about 50 s of netlist
+expansion and parsing before it simulates, so the own rows run at the corners that bound
+them and not at all five.
+
+The full-array runs that start from a preset operating point (retention, wake, power) spent
+most of their time in dynamic gmin stepping. We tried three things, each at ff (retention)
+or tt (power), on the schematic:
+
+| Attempt | Operating point | Whole run |
+|---|---|---|
+| none | gmin stepping, about 340 s | retention 495 s, power 613 s |
+| `.options rshunt=1e12` | gmin stepping still, about 275 s | retention 387 s |
+| `.options itl1=500` | plain Newton, but about 440 s | retention 541 s |
+| `.nodeset` of every preset cell's high node at vdd | plain Newton, about 100 s | retention 203 s, power 390 s |
+
+The nodeset only guides the first Newton steps and is released for the final solution, so
+the rail still settles where the leakage puts it: vdda_retain_v = 1.6158 V and iddq_ua =
+40.575 with it, 1.616 V and 40.573 without. We keep the nodeset and neither option.
