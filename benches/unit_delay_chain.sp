@@ -7,7 +7,9 @@ vstart start vss pwl(0 {vdd} 1n {vdd} 1.02n 0 6n 0 6.02n {vdd})
 xdrive start vss vss vdd vdd in sky130_fd_sc_hd__inv_2
 
 * CHAIN AND TAP LOADS
-xchain in t1 t2 t3 vdd vss delay_chain
+xchain in t1 detect t2 t3 vdd vss delay_chain
+xstart t1 vss vss vdd vdd dummy_start sky130_fd_sc_hd__buf_4
+xdummy dummy_start detect vdd vss dummy_wordline
 xload1 t1 vss vss vdd vdd load1 sky130_fd_sc_hd__inv_2
 xload2 t2 vss vss vdd vdd load2 sky130_fd_sc_hd__inv_2
 xload3 t3 vss vss vdd vdd load3 sky130_fd_sc_hd__inv_2

@@ -6,9 +6,10 @@
 * CONTROL AND TIMING
 xctrl clk en we a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7
 + so0 so1 so2 so3 so4 so5 so6 so7 sob0 sob1 sob2 sob3 sob4 sob5 sob6 sob7
-+ ready retain rst_n t1 t2 t3 go ra0 ra1 ra2 ra3 ra4 wlen yen pch_n wen sae
++ ready retain rst_n t1 t2 t3 go ra0 ra1 ra2 ra3 ra4 wlen dummy_start yen pch_n wen sae
 + dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 q0 q1 q2 q3 q4 q5 q6 q7 vdd vss port_ctrl
-xchain go t1 t2 t3 vdd vss delay_chain
+xchain go t1 detect t2 t3 vdd vss delay_chain
+xdummy dummy_start detect vdd vss dummy_wordline
 
 * DECODERS
 xrow ra1 ra2 ra3 ra4 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss row_decoder

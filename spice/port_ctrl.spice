@@ -1,7 +1,7 @@
 * port_ctrl
 .subckt port_ctrl clk en we a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7
 + so0 so1 so2 so3 so4 so5 so6 so7 sob0 sob1 sob2 sob3 sob4 sob5 sob6 sob7
-+ ready retain rst_n t1 t2 t3 go ra0 ra1 ra2 ra3 ra4 wlen yen pch_n wen sae
++ ready retain rst_n t1 t2 t3 go ra0 ra1 ra2 ra3 ra4 wlen dummy_start yen pch_n wen sae
 + dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 q0 q1 q2 q3 q4 q5 q6 q7 vdd vss
 
 * CLOCK BLOCKED IN RETENTION
@@ -37,15 +37,24 @@ xdq6 gclk d6 vss vss vdd vdd dq6 sky130_fd_sc_hd__dfxtp_1
 xdq7 gclk d7 vss vss vdd vdd dq7 sky130_fd_sc_hd__dfxtp_1
 
 * PULSE TIMING
+* Precharge, write driver and word line all switch at t1, so the bit-lines float only
+* from the release of the precharge to the word line.
 xwlen  t3 t1 vss vss vdd vdd wlen_int sky130_fd_sc_hd__and2b_1
 xwlenb wlen_int vss vss vdd vdd wlen sky130_fd_sc_hd__buf_4 $ 16 word-line NAND inputs
-xpch  t3 go vss vss vdd vdd pch_int sky130_fd_sc_hd__and2b_1
+xpch  t3 t1 vss vss vdd vdd pch_int sky130_fd_sc_hd__and2b_1
 xpchb pch_int vss vss vdd vdd pch_n sky130_fd_sc_hd__buf_4 $ 24 precharge gates
-xwen  t3 go weq vss vss vdd vdd wen_int sky130_fd_sc_hd__and3b_1
+xwen  t3 t1 weq vss vss vdd vdd wen_int sky130_fd_sc_hd__and3b_1
 xwenb wen_int vss vss vdd vdd wen sky130_fd_sc_hd__buf_4 $ 16 write-driver gates
+
+* DUMMY ROW START
+* The dummy follows t1 alone and not wlen. Gated by t3 it would fall as soon as t3 rose,
+* drop t2 and t3 while t1 is still high, and turn the word line on again.
+xdummy  vss t1 vss vss vdd vdd dummy_int sky130_fd_sc_hd__and2b_1 $ as xwlen, for equal delay
+xdummyb dummy_int vss vss vdd vdd dummy_start sky130_fd_sc_hd__buf_4 $ as xwlenb
+
 * sae stays up until the chain drains, because the fired latch is cut from the bit-lines and holds its outputs
 xsae  weq t2 vss vss vdd vdd sae_int sky130_fd_sc_hd__and2b_1
-xsaeb sae_int vss vss vdd vdd sae sky130_fd_sc_hd__buf_4 $ 8 sense-amplifier tails
+xsaeb sae_int vss vss vdd vdd sae sky130_fd_sc_hd__buf_4 $ 8 sense-amplifier stages
 xyen go vss vss vdd vdd yen sky130_fd_sc_hd__buf_2
 
 * OUTPUT LATCHES

@@ -1,10 +1,16 @@
 * sense_amp
 .subckt sense_amp bl blb sae out outn vdd vss
 * BIT-LINE ISOLATION
-* The pass devices close only as the tail opens, so the latch pulls the lower bit-line
-* down by about 80 mV first. That widens the split and is restored by the precharge.
 xiso_bl  sense_t sae bl  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26 $ latch node follows bl while sae is low
 xiso_blb sense_c sae blb vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26 $ matches xiso_bl
+
+* TAIL ENABLE
+* The tail waits two stages behind sae, so the isolation devices are off before the latch
+* evaluates. The first stage has a high trip point, because at ff the margin is only 15 to 20 ps.
+xfire1_p fire_n sae vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 as=0.365 ad=0.365 ps=3.1 pd=3.1 $ strong pull-up, trips late on the sae rise
+xfire1_n fire_n sae vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ weak long pull-down, same reason
+xfire2_p fire fire_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 as=0.365 ad=0.365 ps=3.1 pd=3.1 $ drives the 2 um tail gate
+xfire2_n fire fire_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ minimum
 
 * LATCH
 xlatch_pt sense_t sense_c vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ long like the NMOS pair for matching
@@ -13,7 +19,7 @@ xlatch_nt sense_t sense_c tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 as=0.58 ad=
 xlatch_nc sense_c sense_t tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ matches xlatch_nt
 
 * TAIL
-xtail tail sae vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ resolves 120 mV in 0.22 ns at ss
+xtail tail fire vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ resolves 120 mV in 0.22 ns at ss
 
 * OUTPUT BUFFERS
 xout_p  out  sense_c vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 as=0.365 ad=0.365 ps=3.1 pd=3.1 $ 3x, only the rising edge is timed
@@ -25,4 +31,6 @@ xoutn_n outn sense_t vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0
 c_sense_t sense_t vss 0.6f $ 3 um
 c_sense_c sense_c vss 0.6f $ 3 um
 c_tail    tail    vss 0.4f $ 2 um
+c_fire_n  fire_n  vss 0.2f $ 1 um
+c_fire    fire    vss 0.2f $ 1 um
 .ends

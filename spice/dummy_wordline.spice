@@ -1,0 +1,83 @@
+* dummy_wordline
+.subckt dummy_wordline start detect vdd vss
+
+* ROW SIZES
+* Copied from row 15 of row_decoder (xrow15_* and xwl15_*). Change them here together with
+* that row, or the sense enable no longer tracks the real word line.
+.param gate_n=1.26 gate_p=0.84 driver_p=3.6 driver_n=1.26
+
+* ROW GATE
+* the two predecode inputs are tied high, so only start switches the stack
+xrow_ne row_n start row_s1 vss sky130_fd_pr__nfet_01v8 w={gate_n} l=0.15 as={0.29*gate_n} ad={0.29*gate_n} ps={2*gate_n+0.58} pd={2*gate_n+0.58} $ as xrow15_ne
+xrow_nb row_s1 vdd row_s2 vss sky130_fd_pr__nfet_01v8 w={gate_n} l=0.15 as={0.29*gate_n} ad={0.29*gate_n} ps={2*gate_n+0.58} pd={2*gate_n+0.58} $ as xrow15_nb
+xrow_na row_s2 vdd vss vss sky130_fd_pr__nfet_01v8 w={gate_n} l=0.15 as={0.29*gate_n} ad={0.29*gate_n} ps={2*gate_n+0.58} pd={2*gate_n+0.58} $ as xrow15_na
+xrow_pe row_n start vdd vdd sky130_fd_pr__pfet_01v8 w={gate_p} l=0.15 as={0.29*gate_p} ad={0.29*gate_p} ps={2*gate_p+0.58} pd={2*gate_p+0.58} $ as xrow15_pe
+xrow_pb row_n vdd vdd vdd sky130_fd_pr__pfet_01v8 w={gate_p} l=0.15 as={0.29*gate_p} ad={0.29*gate_p} ps={2*gate_p+0.58} pd={2*gate_p+0.58} $ as xrow15_pb, off, drain load only
+xrow_pa row_n vdd vdd vdd sky130_fd_pr__pfet_01v8 w={gate_p} l=0.15 as={0.29*gate_p} ad={0.29*gate_p} ps={2*gate_p+0.58} pd={2*gate_p+0.58} $ as xrow15_pa, off, drain load only
+
+* WORD-LINE DRIVER
+xwl_p wl row_n vdd vdd sky130_fd_pr__pfet_01v8 w={driver_p} l=0.15 as={0.29*driver_p} ad={0.29*driver_p} ps={2*driver_p+0.58} pd={2*driver_p+0.58} $ as xwl15_p
+xwl_n wl row_n vss vss sky130_fd_pr__nfet_01v8 w={driver_n} l=0.15 as={0.29*driver_n} ad={0.29*driver_n} ps={2*driver_n+0.58} pd={2*driver_n+0.58} $ as xwl15_n
+
+* WORD-LINE LOAD
+* 16 X-device gates with source and drain on vss. They invert earlier than the X devices
+* of a read row, whose bit-line side is high, so the dummy runs slightly slow.
+xx0  vss wl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.061 ad=0.061 ps=0.71 pd=0.71 $ as xxb_t of dp10_pair
+xx1  vss wl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.061 ad=0.061 ps=0.71 pd=0.71 $ as xxb_c of dp10_pair
+xx2  vss wl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.061 ad=0.061 ps=0.71 pd=0.71
+xx3  vss wl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.061 ad=0.061 ps=0.71 pd=0.71
+xx4  vss wl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.061 ad=0.061 ps=0.71 pd=0.71
+xx5  vss wl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.061 ad=0.061 ps=0.71 pd=0.71
+xx6  vss wl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.061 ad=0.061 ps=0.71 pd=0.71
+xx7  vss wl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.061 ad=0.061 ps=0.71 pd=0.71
+xx8  vss wl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.061 ad=0.061 ps=0.71 pd=0.71
+xx9  vss wl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.061 ad=0.061 ps=0.71 pd=0.71
+xx10 vss wl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.061 ad=0.061 ps=0.71 pd=0.71
+xx11 vss wl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.061 ad=0.061 ps=0.71 pd=0.71
+xx12 vss wl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.061 ad=0.061 ps=0.71 pd=0.71
+xx13 vss wl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.061 ad=0.061 ps=0.71 pd=0.71
+xx14 vss wl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.061 ad=0.061 ps=0.71 pd=0.71
+xx15 vss wl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.061 ad=0.061 ps=0.71 pd=0.71
+cwl wl vss 8.8f $ eight 5.6 um tiles, as cawl of dp10_wires
+cwl_cpl wl vss 0.8f $ coupling to the other port's word line, taken as quiet
+
+* FAR-END DETECTOR
+* placed beyond bit 7, so it sees the word line after the whole row
+xdet_p detect wl vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26 $ one chain input
+xdet_n detect wl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ minimum
+cdetect detect vss 6f $ 30 um back to the chain
+
+* START LINE LOAD
+* start sees the gate load and the wire of wlen, so its buffer has the delay of the real one
+xstart_n0  vss start vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.365 ad=0.365 ps=3.1 pd=3.1 $ as xrow_ne, one per other row
+xstart_p0  vdd start vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26 $ as xrow_pe, one per other row
+xstart_n1  vss start vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.365 ad=0.365 ps=3.1 pd=3.1
+xstart_p1  vdd start vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xstart_n2  vss start vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.365 ad=0.365 ps=3.1 pd=3.1
+xstart_p2  vdd start vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xstart_n3  vss start vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.365 ad=0.365 ps=3.1 pd=3.1
+xstart_p3  vdd start vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xstart_n4  vss start vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.365 ad=0.365 ps=3.1 pd=3.1
+xstart_p4  vdd start vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xstart_n5  vss start vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.365 ad=0.365 ps=3.1 pd=3.1
+xstart_p5  vdd start vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xstart_n6  vss start vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.365 ad=0.365 ps=3.1 pd=3.1
+xstart_p6  vdd start vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xstart_n7  vss start vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.365 ad=0.365 ps=3.1 pd=3.1
+xstart_p7  vdd start vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xstart_n8  vss start vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.365 ad=0.365 ps=3.1 pd=3.1
+xstart_p8  vdd start vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xstart_n9  vss start vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.365 ad=0.365 ps=3.1 pd=3.1
+xstart_p9  vdd start vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xstart_n10 vss start vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.365 ad=0.365 ps=3.1 pd=3.1
+xstart_p10 vdd start vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xstart_n11 vss start vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.365 ad=0.365 ps=3.1 pd=3.1
+xstart_p11 vdd start vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xstart_n12 vss start vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.365 ad=0.365 ps=3.1 pd=3.1
+xstart_p12 vdd start vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xstart_n13 vss start vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.365 ad=0.365 ps=3.1 pd=3.1
+xstart_p13 vdd start vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xstart_n14 vss start vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.365 ad=0.365 ps=3.1 pd=3.1
+xstart_p14 vdd start vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+cstart start vss 10f $ 50 um, as cwlen of periphery
+.ends
