@@ -13,25 +13,25 @@ v_a0_a a0_a_source 0 pwl(0.000000n {vdd})
 xdrive_a0_a a0_a_source vss vss vbench vbench a0_a sky130_fd_sc_hd__inv_2
 v_a0_b a0_b_source 0 pwl(0.000000n {vdd} 3.000000n {vdd} 3.050000n 0)
 xdrive_a0_b a0_b_source vss vss vbench vbench a0_b sky130_fd_sc_hd__inv_2
-v_clk_a clk_a_source 0 pwl(0.000000n {vdd} 4.400000n {vdd} 4.450000n 0 7.400000n 0 7.450000n {vdd} 14.100000n {vdd} 14.150000n 0 17.100000n 0 17.150000n {vdd} 35.400000n {vdd} 35.450000n 0 38.400000n 0 38.450000n {vdd} 45.500000n {vdd} 45.550000n 0 48.500000n 0 48.550000n {vdd} 55.600000n {vdd} 55.650000n 0 58.600000n 0 58.650000n {vdd} 65.700000n {vdd} 65.750000n 0 68.700000n 0 68.750000n {vdd} 75.800000n {vdd} 75.850000n 0 78.800000n 0 78.850000n {vdd} 85.900000n {vdd} 85.950000n 0 88.900000n 0 88.950000n {vdd} 96.000000n {vdd} 96.050000n 0 99.000000n 0 99.050000n {vdd})
+v_clk_a clk_a_source 0 pwl(0.000000n {vdd} 4.400000n {vdd} 4.450000n 0 7.400000n 0 7.450000n {vdd} 14.100000n {vdd} 14.150000n 0 17.100000n 0 17.150000n {vdd} 23.800000n {vdd} 23.850000n 0 26.800000n 0 26.850000n {vdd} 45.400000n {vdd} 45.450000n 0 48.400000n 0 48.450000n {vdd} 55.500000n {vdd} 55.550000n 0 58.500000n 0 58.550000n {vdd} 65.600000n {vdd} 65.650000n 0 68.600000n 0 68.650000n {vdd} 75.700000n {vdd} 75.750000n 0 78.700000n 0 78.750000n {vdd} 85.800000n {vdd} 85.850000n 0 88.800000n 0 88.850000n {vdd} 95.900000n {vdd} 95.950000n 0 98.900000n 0 98.950000n {vdd} 106.000000n {vdd} 106.050000n 0 109.000000n 0 109.050000n {vdd})
 xdrive_clk_a clk_a_source vss vss vbench vbench clk_a sky130_fd_sc_hd__inv_2
-v_clk_b clk_b_source 0 pwl(0.000000n {vdd} 5.000000n {vdd} 5.050000n 0 8.000000n 0 8.050000n {vdd} 15.000000n {vdd} 15.050000n 0 18.000000n 0 18.050000n {vdd} 25.000000n {vdd} 25.050000n 0 28.000000n 0 28.050000n {vdd} 35.000000n {vdd} 35.050000n 0 38.000000n 0 38.050000n {vdd} 45.000000n {vdd} 45.050000n 0 48.000000n 0 48.050000n {vdd} 55.000000n {vdd} 55.050000n 0 58.000000n 0 58.050000n {vdd} 65.000000n {vdd} 65.050000n 0 68.000000n 0 68.050000n {vdd} 75.000000n {vdd} 75.050000n 0 78.000000n 0 78.050000n {vdd} 85.000000n {vdd} 85.050000n 0 88.000000n 0 88.050000n {vdd} 95.000000n {vdd} 95.050000n 0 96.000000n 0 96.050000n {vdd})
+v_clk_b clk_b_source 0 pwl(0.000000n {vdd} 5.000000n {vdd} 5.050000n 0 8.000000n 0 8.050000n {vdd} 15.000000n {vdd} 15.050000n 0 18.000000n 0 18.050000n {vdd} 25.000000n {vdd} 25.050000n 0 28.000000n 0 28.050000n {vdd} 35.000000n {vdd} 35.050000n 0 38.000000n 0 38.050000n {vdd} 45.000000n {vdd} 45.050000n 0 48.000000n 0 48.050000n {vdd} 55.000000n {vdd} 55.050000n 0 58.000000n 0 58.050000n {vdd} 65.000000n {vdd} 65.050000n 0 68.000000n 0 68.050000n {vdd} 75.000000n {vdd} 75.050000n 0 78.000000n 0 78.050000n {vdd} 85.000000n {vdd} 85.050000n 0 88.000000n 0 88.050000n {vdd} 95.000000n {vdd} 95.050000n 0 98.000000n 0 98.050000n {vdd} 105.000000n {vdd} 105.050000n 0 106.000000n 0 106.050000n {vdd})
 xdrive_clk_b clk_b_source vss vss vbench vbench clk_b_main sky130_fd_sc_hd__inv_2
 v_d0_a d0_a_source 0 pwl(0.000000n {vdd} 2.400000n {vdd} 2.450000n 0)
 xdrive_d0_a d0_a_source vss vss vbench vbench d0_a sky130_fd_sc_hd__inv_2
-v_d0_b d0_b_source 0 pwl(0.000000n {vdd} 23.000000n {vdd} 23.050000n 0 33.000000n 0 33.050000n {vdd})
+v_d0_b d0_b_source 0 pwl(0.000000n {vdd} 33.000000n {vdd} 33.050000n 0 43.000000n 0 43.050000n {vdd})
 xdrive_d0_b d0_b_source vss vss vbench vbench d0_b sky130_fd_sc_hd__inv_2
-v_en_a en_a_source 0 pwl(0.000000n {vdd} 2.400000n {vdd} 2.450000n 0 18.100000n 0 18.150000n {vdd} 33.400000n {vdd} 33.450000n 0 100.000000n 0 100.050000n {vdd})
+v_en_a en_a_source 0 pwl(0.000000n {vdd} 2.400000n {vdd} 2.450000n 0 27.800000n 0 27.850000n {vdd} 43.400000n {vdd} 43.450000n 0 110.000000n 0 110.050000n {vdd})
 xdrive_en_a en_a_source vss vss vbench vbench en_a sky130_fd_sc_hd__inv_2
-v_en_b en_b_source 0 pwl(0.000000n {vdd} 3.000000n {vdd} 3.050000n 0 99.000000n 0 99.050000n {vdd})
+v_en_b en_b_source 0 pwl(0.000000n {vdd} 3.000000n {vdd} 3.050000n 0)
 xdrive_en_b en_b_source vss vss vbench vbench en_b sky130_fd_sc_hd__inv_2
 v_we_a we_a_source 0 pwl(0.000000n {vdd} 2.400000n {vdd} 2.450000n 0)
 xdrive_we_a we_a_source vss vss vbench vbench we_a sky130_fd_sc_hd__inv_2
-v_we_b we_b_source 0 pwl(0.000000n {vdd} 23.000000n {vdd} 23.050000n 0 33.000000n 0 33.050000n {vdd})
+v_we_b we_b_source 0 pwl(0.000000n {vdd} 33.000000n {vdd} 33.050000n 0 43.000000n 0 43.050000n {vdd})
 xdrive_we_b we_b_source vss vss vbench vbench we_b sky130_fd_sc_hd__inv_2
 v_rst rst_source 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
 xdrive_rst rst_source vss vss vbench vbench rst_n sky130_fd_sc_hd__inv_2
-v_glitch glitch_source 0 pwl(0 {vdd} 96.500000n {vdd} 96.550000n 0)
+v_glitch glitch_source 0 pwl(0 {vdd} 106.500000n {vdd} 106.550000n 0)
 xdrive_glitch glitch_source vss vss vbench vbench glitch_en sky130_fd_sc_hd__inv_2
 
 * GLITCH EDGE AT THE FALL OF T3
@@ -40,7 +40,9 @@ xdrive_glitch glitch_source vss vss vbench vbench glitch_en sky130_fd_sc_hd__inv
 xglitch_delay t3_b vss vss vbench vbench t3_late sky130_fd_sc_hd__clkdlybuf4s50_1
 xglitch_inv t3_late vss vss vbench vbench t3_late_n sky130_fd_sc_hd__inv_1
 xglitch_pulse t3_b t3_late_n vss vss vbench vbench glitch_pulse sky130_fd_sc_hd__nor2_1
-xglitch_gate glitch_pulse glitch_en vss vss vbench vbench glitch sky130_fd_sc_hd__and2_1
+xglitch_gate glitch_done glitch_pulse glitch_en vss vss vbench vbench glitch sky130_fd_sc_hd__and3b_1
+* one glitch only, or each access it starts would start the next at its own t3 fall
+xglitch_once glitch vbench rst_n vss vss vbench vbench glitch_done sky130_fd_sc_hd__dfrtn_1
 xglitch_or clk_b_main glitch vss vss vbench vbench clk_b sky130_fd_sc_hd__or2_2
 
 * PORT B CONTROL
@@ -240,7 +242,7 @@ c_by1 by1 vss 160f
 .ic v(xpair.tb)={vdd} v(xpair.cb)=0
 
 .options klu
-.tran 20p 109.000000n 0 100p
+.tran 20p 119.000000n 0 100p
 .control
 set num_threads=1
 save v(vdd) v(bbl) v(bblb) v(sae_b) v(q0_b) v(t1_b) v(t3_b) v(wlen_b) v(bwl15) v(abl) v(ablb) v(ay0) v(xpair.xcell0.q) v(xpair.xcell1.q) v(xsa_b0.sense_t) v(xsa_b0.sense_c) v(xsa_b0.fire) v(detect_b) v(t2_b) v(pch_n_b) v(by0) v(by1) v(awl15) v(t3_a) v(clk_b) v(clk_a)
@@ -281,21 +283,21 @@ end
 if sae1 gt 25.000e-9
   let wrong = wrong + 1
 end
-* clka 0.4 ns after clkb, reads 1
-meas tran sae2 when v(sae_b)=$&half rise=1 td=35.000n
+* clka 1.2 ns before clkb, the write's end in the development window, reads 0
+meas tran sae2 when v(sae_b)=$&half rise=1 td=25.000n
 meas tran split2 find bit_split at=sae2
-meas tran dout2 find v(q0_b) at=44.700n
-let split = split2
+meas tran dout2 find v(q0_b) at=34.700n
+let split = -split2
 if split lt split_min
   let split_min = split
 end
-if abs((dout2 gt half) - 1) gt 0.5
+if abs((dout2 gt half) - 0) gt 0.5
   let wrong = wrong + 1
 end
-if sae2 gt 45.000e-9
+if sae2 gt 35.000e-9
   let wrong = wrong + 1
 end
-* clka 0.5 ns after clkb, reads 1
+* clka 0.4 ns after clkb, reads 1
 meas tran sae3 when v(sae_b)=$&half rise=1 td=45.000n
 meas tran split3 find bit_split at=sae3
 meas tran dout3 find v(q0_b) at=54.700n
@@ -309,7 +311,7 @@ end
 if sae3 gt 55.000e-9
   let wrong = wrong + 1
 end
-* clka 0.6 ns after clkb, reads 1
+* clka 0.5 ns after clkb, reads 1
 meas tran sae4 when v(sae_b)=$&half rise=1 td=55.000n
 meas tran split4 find bit_split at=sae4
 meas tran dout4 find v(q0_b) at=64.700n
@@ -323,7 +325,7 @@ end
 if sae4 gt 65.000e-9
   let wrong = wrong + 1
 end
-* clka 0.7 ns after clkb, reads 1
+* clka 0.6 ns after clkb, reads 1
 meas tran sae5 when v(sae_b)=$&half rise=1 td=65.000n
 meas tran split5 find bit_split at=sae5
 meas tran dout5 find v(q0_b) at=74.700n
@@ -337,7 +339,7 @@ end
 if sae5 gt 75.000e-9
   let wrong = wrong + 1
 end
-* clka 0.8 ns after clkb, reads 1
+* clka 0.7 ns after clkb, reads 1
 meas tran sae6 when v(sae_b)=$&half rise=1 td=75.000n
 meas tran split6 find bit_split at=sae6
 meas tran dout6 find v(q0_b) at=84.700n
@@ -351,7 +353,7 @@ end
 if sae6 gt 85.000e-9
   let wrong = wrong + 1
 end
-* clka 0.9 ns after clkb, reads 1
+* clka 0.8 ns after clkb, reads 1
 meas tran sae7 when v(sae_b)=$&half rise=1 td=85.000n
 meas tran split7 find bit_split at=sae7
 meas tran dout7 find v(q0_b) at=94.700n
@@ -365,10 +367,10 @@ end
 if sae7 gt 95.000e-9
   let wrong = wrong + 1
 end
-* clka 1.0 ns after clkb, with a glitch edge on clkb at the fall of t3, reads 1
+* clka 0.9 ns after clkb, reads 1
 meas tran sae8 when v(sae_b)=$&half rise=1 td=95.000n
 meas tran split8 find bit_split at=sae8
-meas tran dout8 find v(q0_b) at=108.700n
+meas tran dout8 find v(q0_b) at=104.700n
 let split = split8
 if split lt split_min
   let split_min = split
@@ -377,6 +379,20 @@ if abs((dout8 gt half) - 1) gt 0.5
   let wrong = wrong + 1
 end
 if sae8 gt 105.000e-9
+  let wrong = wrong + 1
+end
+* clka 1.0 ns after clkb, with a glitch edge on clkb at the fall of t3, reads 1
+meas tran sae9 when v(sae_b)=$&half rise=1 td=105.000n
+meas tran split9 find bit_split at=sae9
+meas tran dout9 find v(q0_b) at=118.700n
+let split = split9
+if split lt split_min
+  let split_min = split
+end
+if abs((dout9 gt half) - 1) gt 0.5
+  let wrong = wrong + 1
+end
+if sae9 gt 115.000e-9
   let wrong = wrong + 1
 end
 
@@ -401,10 +417,18 @@ let up = later gt earlier
 let t3_rises = mean(up)*length(up)
 let extra = abs(wlen_rises - t1_rises) + abs(t3_rises - t1_rises)
 let errors = wrong + extra
+
+* ISOLATION AHEAD OF THE TAIL
+* from sae at vdd - 0.45 V (isolation devices off) to the tail gate at 0.45 V, last read
+let iso_off = vsup - 0.45
+meas tran iso_time when v(sae_b)=$&iso_off rise=1 td=105.000n
+meas tran tail_time when v(xsa_b0.fire)=0.45 rise=1 td=105.000n
+let tail_margin_ps = (tail_time - iso_time)*1e12
 let split_mv = split_min*1e3
 echo "accesses = $&t1_rises"
 echo "split_mv = $&split_mv"
 echo "errors = $&errors"
+echo "tail_margin_ps = $&tail_margin_ps"
 rusage all
 .endc
 .end

@@ -95,3 +95,14 @@ A run named here is in CI unless the table says otherwise.
        ports, both data values in every bit and the clock offset swept, and reads one word from
        both ports at once. A wrong stored bit or a wrong read of a defined result is an error.
      - same_row at every corner
+   * - R13
+     - Reads fail at ss, 1.62 V, -40 C: the word line reaches its row late in the fixed t1 to
+       t2 interval, and the latch fires on about 80 mV while still tied to the bit-lines.
+     - serious
+     - A dummy word line per port, started from t1, sets t2. Precharge, write driver and word
+       line switch at t1, and the sense amplifier's tail fires two stages behind its
+       isolation. The split at sae must cover twice the 3-sigma offset plus 50 mV of coupling
+       from the other port's write.
+     - sense at every corner (split and resolved values with the other port writing beside
+       the read at ten clock offsets, and a glitch edge at the fall of t3), same_row at
+       every corner

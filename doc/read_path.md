@@ -1,59 +1,98 @@
-# Read path timed from the word line
+# Read path
 
-The first cut fired the sense amplifier at a fixed tap of an inverter chain started by the
-clock. At ss, 1.62 V, -40 C the word line reached the farthest row 0.7 to 0.75 ns after tap
-t1, so most of the t1 to t2 interval was spent in the decoder and the latch fired with about
-80 mV of split. Its isolation devices were gated by sae itself, so the latch was still tied to
-both bit-lines while it resolved. The bit-lines also floated from the clock edge to the word
-line, about 1.7 ns at ss, and were found 20 to 60 mV above vdd and unequal when the word line
-rose. This note gives the read path that replaces it.
+Each port times its sense amplifier from a dummy word line. The dummy copies the gate and
+driver of a real row and carries the load of a real word line, so the sense enable follows
+the decoder and the word-line RC at every corner instead of an inverter chain started by the
+clock.
 
 ## Timing chain
 
 | Step | Started by | Ends at |
 |---|---|---|
 | Decode and Y settling | go (clock edge) | t1 |
-| Precharge and equaliser off, wlen on | t1 | row driver input |
-| Word line to the farthest pair | wlen | dummy word line far end |
-| Bit-line development | dummy word line detector | t2 (sae) |
-| Latch cut from the bit-lines, then tail on | sae | latch resolved |
+| Precharge and equaliser off, write driver enabled, wlen on | t1 | row driver input |
+| Word line to the farthest pair | wlen | dummy word-line far end |
+| Bit-line development | far-end detector (detect) | t2 |
+| Latch cut from the bit-lines, then tail on | sae (t2 on a read) | latch resolved |
 | Word line off, precharge on | t3, after t2 | bit-lines restored |
 
-We keep the precharge and equaliser on until t1 instead of releasing them at the clock edge,
-so the bit-lines sit equal at vdd until just before the word line rises. The write driver is
-enabled from the same point, because it must not fight the precharge.
+The precharge and equaliser stay on until t1, so the bit-lines sit equal at vdd until shortly
+before the word line rises. The write driver is enabled at the same point, because it must not
+fight the precharge. The Y line rises about 0.8 ns after go at ss, before t1, so the cell has
+restored the pair's internal nodes before any X device opens.
+
+wlen, pch_n and wen are all t1 and not t3. go is cleared while t3 is high, t1 falls after go,
+and the dummy row falls after t1. t2 and t3 therefore fall only after t1 has fallen, and no
+enable can turn on a second time within one access. The lockout (idle = NOR(go, t3)) reopens
+when t3 falls, which is after the bit-lines have been restored.
 
 ## Dummy word line
 
-Each port has one dummy row: the same NAND3 gate and word-line driver as a real row, with its
-two predecode inputs tied high, driven by wlen. Its word line carries the load of a real one
-(16 X-device gates with their sources and drains tied off, and eight tiles of wire with the
-coupling to the other port's word line), and it is tapped at the far end, beyond bit 7. An
-inverter there detects its rise and starts the development delay, so the sense enable follows
-the decoder and the word-line RC at every corner instead of a chain started by the clock.
+The dummy_wordline block holds one row gate (NAND3) and one word-line driver with the sizes of
+row 15 of the row decoder. The sizes are kept in one parameter line of the block, which must
+change together with that row. The two predecode inputs are tied high. The word line carries
+16 X-device gates and eight tiles of wire with the coupling to the other port's word line, and
+an inverter at its far end (detect) starts the development chain. The X-device loads have
+their source and drain on vss, so they invert earlier than the X devices of a row being read
+and the dummy runs slightly slow, which only adds development time.
 
-The development delay is a short inverter chain. It is sized so that, at ss and fs at -40 C
-with the weakest cell at -3 sigma, the split at sae is at least twice the sense amplifier's
-offset at 3 sigma plus the coupled differential from the other port's write. The pair's
-internal nodes are taken as left in the opposite polarity by the previous access of the other
-word on the same port, because that is the worst start.
+The dummy is started from t1 through its own and2b gate and buf_4 buffer, the same cells as
+the wlen path, and its input line is loaded like wlen (15 more row-gate inputs and 50 um of
+wire). It is not gated by t3. If it were, t3 would pull the dummy down as soon as it rose,
+t2 and t3 would fall while t1 was still high, and wlen, the precharge release and wen would
+turn on again.
 
-t3 is taken from t2, so the word line stays high long enough for both a read and a write. The
-write path uses the same dummy, and its word line must stay high until the cell has flipped
-through the X and Y stack at fs, -40 C.
+The development chain is three minimum inverters from detect to t2. With the sae gate and its
+buffer behind them, sae rises about 0.6 ns after the dummy word line at ss, which is already
+far more development than the sense amplifier needs, so the chain has no added delay. t3 is
+two more inverters of 0.3 um length behind t2, so the word line of a write stays high until the
+cell has flipped through the X and Y stack.
 
 ## Sense amplifier
 
-The isolation devices are gated by sae directly, and the latch tail by sae delayed through two
-small inverters inside each sense amplifier, so the latch is cut from the bit-lines before its
-tail opens. Each sense amplifier has its own delay, so the eight stay matched to their own
-loads.
+The isolation devices are gated by sae directly. The latch tail is gated by sae through two
+inverters inside each sense amplifier, so each amplifier's tail delay matches its own load and
+the latch is cut from the bit-lines before it evaluates. The first inverter has a strong
+pull-up and a long, weak pull-down, so it trips late on the sae rise. The margin between the
+isolation turning off and the tail turning on is smallest at ff, 1.98 V, 125 C.
+
+The latch NMOS pair is 2 um by 0.3 um for an offset of about 9 mV sigma, 27 mV at 3 sigma.
+
+## Split required at sae
+
+The split at sae must be at least 104 mV: twice the 3-sigma offset (54 mV) plus 50 mV of
+coupling from the other port. The tile wire model couples 0.03 fF per row from ablb to bbl and
+from ay0 to bblb past the vss shields, 0.48 fF over 16 rows against 20 to 30 fF of bit-line,
+which is about 25 mV for each full-swing aggressor edge at 1.62 V. Two edges of a write on the
+other port (its Y line and bit-line at the start, or their restore at the end) can both fall
+inside one development window, hence 50 mV. This is more than the 15 mV of coupled
+differential that the architecture budgets, and the difference is carried by the development
+time rather than by the shields.
 
 ## Checks
 
-- A short bench of the read path alone (one column with its precharge, write driver, sense
-  amplifier, a real cell and the bit-line load of 15 more rows, the port's control and the
-  dummy row) prints the split at sae and the resolved value, at every corner, with the
-  internal nodes preset opposite. Its rows are the project's own.
-- same_row at every corner and wake at ss cover the read path in the whole macro.
-- A mismatch row: the sense amplifier resolving the split it gets at ss, -40 C, in every sample.
+The sense bench runs one port's read path alone: one column with its precharge, write driver
+and sense amplifier, a real pair on row 15 and load tiles on rows 0 to 14, seven more columns
+loading the control lines, and the port's control (port_ctrl, delay chain, dummy row, row
+and Y decoders). The other port is built the same way, without sense amplifiers, and writes a
+1 into the other word of the same pair, so its bit-line and its Y line switch beside the read.
+Every input comes through a kit inverter.
+
+| Access | Port B | Port A | Checks |
+|---|---|---|---|
+| 1 to 3 | reads 0 from word 1, internal nodes preset against it on the first | writes word 0 with clka 0.6, 0.9 and 1.2 ns before clkb, so its bit-line and Y-line restore falls into B's development | split, value |
+| 4 | writes 1 into word 1 | idle | |
+| 5 to 11 | reads 1 from word 1 | writes word 0 with clka 0.4 to 1.0 ns after clkb in 0.1 ns steps | split, value |
+| 12 | a second clkb edge at the fall of t3 of access 11, taken as a new read of word 1 | idle | value, one wlen and one t3 pulse per t1 pulse |
+
+A write of 1 pulls ablb low, which couples into bbl, and raises ay0, which couples into bblb,
+so the start of port A's write works against a read of 1 and its restore against a read of 0.
+
+It prints split_mv, the smallest split at the sae 50% crossing over all reads taken in the
+direction of the stored value, and errors, the wrong read values plus any wlen or t3 pulse
+beyond one per t1 pulse. It also prints tail_margin_ps, the time from sae reaching vdd - 0.45 V
+(isolation off) to the tail gate reaching 0.45 V on the last read. Each measure has its own
+name, so a failed one voids the run. The rows
+sense_split (at least 104 mV) and sense_resolve (0) hold at every corner.
+
+same_row at every corner and wake at ss cover the read path in the whole macro.
