@@ -18,8 +18,8 @@ clock.
 
 The precharge and equaliser stay on until t1, so the bit-lines sit equal at vdd until shortly
 before the word line rises. The write driver is enabled at the same point, because it must not
-fight the precharge. The Y line rises about 0.8 ns after go at ss, before t1, so the cell has
-restored the pair's internal nodes before any X device opens.
+fight the precharge. The Y line is up before t1 at ss, so the cell has restored the pair's
+internal nodes before any X device opens.
 
 wlen, pch_n and wen are all t1 and not t3. go is cleared while t3 is high, t1 falls after go,
 and the dummy row falls after t1. t2 and t3 therefore fall only after t1 has fallen, and no
@@ -43,7 +43,7 @@ t2 and t3 would fall while t1 was still high, and wlen, the precharge release an
 turn on again.
 
 The development chain is three minimum inverters from detect to t2. With the sae gate and its
-buffer behind them, sae rises about 0.6 ns after the dummy word line at ss, which is already
+buffer behind them, sae rises about 0.6 ns after the far-end detector at ss, which is already
 far more development than the sense amplifier needs, so the chain has no added delay. t3 is
 two more inverters of 0.3 um length behind t2, so the word line of a write stays high until the
 cell has flipped through the X and Y stack.
@@ -54,7 +54,8 @@ The isolation devices are gated by sae directly. The latch tail is gated by sae 
 inverters inside each sense amplifier, so each amplifier's tail delay matches its own load and
 the latch is cut from the bit-lines before it evaluates. The first inverter has a strong
 pull-up and a long, weak pull-down, so it trips late on the sae rise. The margin between the
-isolation turning off and the tail turning on is smallest at ff, 1.98 V, 125 C.
+isolation turning off and the tail turning on is smallest at 125 C, about 14 ps at ff and sf
+in the sense bench.
 
 The latch NMOS pair is 2 um by 0.3 um for an offset of about 9 mV sigma, 27 mV at 3 sigma.
 

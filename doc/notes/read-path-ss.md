@@ -63,17 +63,36 @@ The read path of the block note on the read path was built:
 
 ## Figures after the fix
 
-All from the schematic with estimated wire loads.
+All from the schematic with estimated wire loads, each run made with `signoff sim` at one
+corner on the committed circuits.
 
 | Run | Corner | Figure |
 |---|---|---|
-| sense | ss | split_mv 956, errors 0 |
-| sense | fs | split_mv 784, errors 0 |
+| sense | tt | split_mv 944, errors 0, tail_margin_ps 29 |
+| sense | ss | split_mv 953, errors 0, tail_margin_ps 56 |
+| sense | fs | split_mv 771, errors 0, tail_margin_ps 26 |
+| sense | sf | split_mv 854, errors 0, tail_margin_ps 14 |
+| sense | ff | split_mv 993, errors 0, tail_margin_ps 14 |
 | same_row | ss | errors 0 of 94 compared |
-| access | ss, -40 C | tcq_ns 3.83, twrite_ns 2.69 (read by hand from samples.txt, see below) |
-| access | ss, 125 C | tcq_ns 3.71, twrite_ns 2.84 (same) |
+| same_row | fs | errors 0 of 94 compared |
+| access | ss, -40 C | tcq_ns 3.83, twrite_ns 2.69, read by hand from samples.txt |
+| access | ss, 125 C | tcq_ns 3.71, twrite_ns 2.84, read by hand from samples.txt |
+
+Every sense run made 12 accesses, so the glitch edge at the fall of t3 was taken as a new read
+at every corner, and it read the right value with one wlen and one t3 pulse per access.
+
+The smallest split is far above the 104 mV row, because the sae gate and buffer alone take
+about 0.45 ns at ss after the far-end detector, so the development chain has no added delay.
+Read clock-to-Q is still within the 4 ns stretch figure at ss.
+
+The isolation-to-tail margin is thinnest at ff and sf, both at 125 C (14 ps from sae at vdd - 0.45 V to the tail
+gate at 0.45 V). With a split near 1 V at sae it does not set the read, but a sense amplifier
+with a smaller split would need a longer first tail-enable stage.
 
 The access post stopped on its measurement window (clka falls before the end of the window),
 so tcq and twrite were taken from each run's samples.txt with the post's own definition
 (clka 50% rising to the last listed node past 90% or 10% of the supply), using the first
 rising clka crossing in the window.
+
+Not run here: same_row at tt, ff and sf, wake at ss, and any mismatch run of the sense
+amplifier. One sense run costs about 3 CPU-minutes and 1.7 GB.
