@@ -21,7 +21,7 @@ before the word line rises. The write driver is enabled at the same point, becau
 fight the precharge. The Y line is up before t1 at ss, so the cell has restored the pair's
 internal nodes before any X device opens.
 
-wlen, pch_n and wen are all t1 and not t3. go is cleared while t3 is high, t1 falls after go,
+wlen, pch_n and wen are each t1 AND NOT t3. go is cleared while t3 is high, t1 falls after go,
 and the dummy row falls after t1. t2 and t3 therefore fall only after t1 has fallen, and no
 enable can turn on a second time within one access. The lockout (idle = NOR(go, t3)) reopens
 when t3 falls, which is after the bit-lines have been restored.

@@ -85,9 +85,9 @@ The smallest split is far above the 104 mV row, because the sae gate and buffer 
 about 0.45 ns at ss after the far-end detector, so the development chain has no added delay.
 Read clock-to-Q is still within the 4 ns stretch figure at ss.
 
-The isolation-to-tail margin is thinnest at ff and sf, both at 125 C (14 ps from sae at vdd - 0.45 V to the tail
-gate at 0.45 V). With a split near 1 V at sae it does not set the read, but a sense amplifier
-with a smaller split would need a longer first tail-enable stage.
+The isolation-to-tail margin is thinnest at ff and sf, both at 125 C (14 ps from sae at
+vdd - 0.45 V to the tail gate at 0.45 V). With a split near 1 V at sae it does not set the
+read, but a sense amplifier with a smaller split would need a longer first tail-enable stage.
 
 The access post stopped on its measurement window (clka falls before the end of the window),
 so tcq and twrite were taken from each run's samples.txt with the post's own definition
