@@ -103,10 +103,12 @@ A run named here is in CI unless the table says otherwise.
        sense amplifier fires on about 80 mV, still tied to the bit-lines through isolation
        devices gated by sae itself, after the bit-lines floated unequal from the clock edge.
      - serious
-     - The sense enable follows a dummy word line, the precharge holds until t1, and the latch
-       is cut from the bit-lines before its tail opens (the read path design note).
-     - sense at every corner (split at sae and resolved value), same_row at every corner,
-       wake at ss
+     - A dummy word line per port, started from t1, sets t2. Precharge, write driver and word
+       line switch at t1, and the sense amplifier's tail fires two stages behind its
+       isolation (the read path design note).
+     - sense at every corner (split and resolved values with the other port writing beside
+       the read at ten clock offsets, and a glitch edge at the fall of t3), same_row at
+       every corner, wake at ss
    * - R14
      - Stimulus times printed with four digits merge the points of an edge past 100 ns.
      - serious
