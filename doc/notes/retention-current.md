@@ -97,6 +97,8 @@ The unit decks of the two decoders, before and after, from the schematic:
 | Y-line rise, 10 to 90% (ns) | ss, -40 C | 0.335 | 0.328 |
 | yen driver input to Y line at 50% (ns) | ss, 125 C | 0.462 | 0.446 |
 
+Both decks select correctly at tt, ff, sf and fs as well.
+
 The word line is 9 ps later at ss and -40 C. Read clock-to-Q and write time are not
 measured here, because the access bench gives no figure yet.
 
@@ -107,6 +109,12 @@ The retention bench on the full array (schematic) gives:
 | Corner | iddq_ua | vdda_retain_v | Cells and outputs wrong |
 |---|---|---|---|
 | ff, 1.98 V, 125 C | 10.26 | 1.616 | 0 of 272 |
+| tt, 1.8 V, 25 C | 0.99 | 1.528 | 0 of 272 |
+| ss, 1.62 V, -40 C | 1.07 | 1.122 | 0 of 272 |
+| sf, 1.62 V, 125 C | 1.25 | 1.363 | 0 of 272 |
+| fs, 1.62 V, -40 C | 0.92 | 1.243 | 0 of 272 |
+
+The current at ff is within the 16 uA that we aim at, and the data are kept at every corner.
 
 ## Remaining load
 
