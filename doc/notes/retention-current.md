@@ -99,8 +99,15 @@ The unit decks of the two decoders, before and after, from the schematic:
 
 Both decks select correctly at tt, ff, sf and fs as well.
 
-The word line is 9 ps later at ss and -40 C. Read clock-to-Q and write time are not
-measured here, because the access bench gives no figure yet.
+The word line is 9 ps later at ss and -40 C. The access bench gives no figure yet, so we
+read its samples by hand (array_crit, schematic, ss, -40 C). With the first-cut decoders
+the write took 2.53 ns and the read 3.25 ns with correct data. With the present decoders
+the write took 2.54 ns, but the first read returned the other word's data. A probe of that
+read showed the Y line, the word line and the bit-line split right (bit 0 at 0.66 V against
+1.57 V when sae rises) and the sense amplifier resolving against the split. The same probe
+deck with the first-cut decoders also resolved one of its two reads against the split, so
+we take this to be in the sense path, but it is open and must be checked before this change
+is taken as safe. At 125 C the present decoders read correctly (write 2.58 ns, read 3.16 ns).
 
 ## Full bench
 
