@@ -4,19 +4,19 @@
 * ROW SIZES
 * Copied from row 15 of row_decoder (xrow15_* and xwl15_*). Change them here together with
 * that row, or the sense enable no longer tracks the real word line.
-.param gate_n=1.26 gate_p=0.84 driver_p=3.6 driver_n=1.26
+.param gate_n=1.26 stack_n=1.68 gate_p=0.84 driver_p=5.46 driver_n=1.26
 
 * ROW GATE
 * the two predecode inputs are tied high, so only start switches the stack
 xrow_ne row_n start row_s1 vss sky130_fd_pr__nfet_01v8 w={gate_n} l=0.15 as={0.29*gate_n} ad={0.29*gate_n} ps={2*gate_n+0.58} pd={2*gate_n+0.58} $ as xrow15_ne
-xrow_nb row_s1 vdd row_s2 vss sky130_fd_pr__nfet_01v8 w={gate_n} l=0.15 as={0.29*gate_n} ad={0.29*gate_n} ps={2*gate_n+0.58} pd={2*gate_n+0.58} $ as xrow15_nb
-xrow_na row_s2 vdd vss vss sky130_fd_pr__nfet_01v8 w={gate_n} l=0.15 as={0.29*gate_n} ad={0.29*gate_n} ps={2*gate_n+0.58} pd={2*gate_n+0.58} $ as xrow15_na
+xrow_nb row_s1 vdd row_s2 vss sky130_fd_pr__nfet_01v8 w={stack_n} l=0.15 as={0.29*stack_n} ad={0.29*stack_n} ps={2*stack_n+0.58} pd={2*stack_n+0.58} $ as xrow15_nb
+xrow_na row_s2 vdd vss vss sky130_fd_pr__nfet_01v8 w={stack_n} l=0.15 as={0.29*stack_n} ad={0.29*stack_n} ps={2*stack_n+0.58} pd={2*stack_n+0.58} $ as xrow15_na
 xrow_pe row_n start vdd vdd sky130_fd_pr__pfet_01v8 w={gate_p} l=0.15 as={0.29*gate_p} ad={0.29*gate_p} ps={2*gate_p+0.58} pd={2*gate_p+0.58} $ as xrow15_pe
 xrow_pb row_n vdd vdd vdd sky130_fd_pr__pfet_01v8 w={gate_p} l=0.15 as={0.29*gate_p} ad={0.29*gate_p} ps={2*gate_p+0.58} pd={2*gate_p+0.58} $ as xrow15_pb, off, drain load only
 xrow_pa row_n vdd vdd vdd sky130_fd_pr__pfet_01v8 w={gate_p} l=0.15 as={0.29*gate_p} ad={0.29*gate_p} ps={2*gate_p+0.58} pd={2*gate_p+0.58} $ as xrow15_pa, off, drain load only
 
 * WORD-LINE DRIVER
-xwl_p wl row_n vdd vdd sky130_fd_pr__pfet_01v8 w={driver_p} l=0.15 as={0.29*driver_p} ad={0.29*driver_p} ps={2*driver_p+0.58} pd={2*driver_p+0.58} $ as xwl15_p
+xwl_p wl row_n vdd vdd sky130_fd_pr__pfet_01v8_hvt w={driver_p} l=0.15 as={0.29*driver_p} ad={0.29*driver_p} ps={2*driver_p+0.58} pd={2*driver_p+0.58} $ as xwl15_p
 xwl_n wl row_n vss vss sky130_fd_pr__nfet_01v8 w={driver_n} l=0.15 as={0.29*driver_n} ad={0.29*driver_n} ps={2*driver_n+0.58} pd={2*driver_n+0.58} $ as xwl15_n
 
 * WORD-LINE LOAD

@@ -1,7 +1,7 @@
 * write_driver
 .subckt write_driver bl blb din wen vdd vss
 * DATA COMPLEMENT
-xinv_p din_n din vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26 $ 2x for balanced edges
+xinv_p din_n din vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.15 as=0.365 ad=0.365 ps=3.1 pd=3.1 $ high Vt, it holds off the supply in retention whenever the register holds a 1
 xinv_n din_n din vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ minimum, din settles before wen
 
 * The cross device sits below wen, so its channel stays at vss and the line left high sees
