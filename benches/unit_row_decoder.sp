@@ -157,5 +157,6 @@ echo "unselected_max_v = $&unselected_max_v"
 echo "decode_ns = $&decode_ns"
 echo "rise_ns = $&rise_ns"
 echo "margin_ns = $&margin_ns"
+rusage all
 .endc
 .end
