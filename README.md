@@ -36,6 +36,7 @@ sequencer handles power-down and a defined wake-up.
 | dp10_wires, dp10_load | spice/dp10_wires.spice, spice/dp10_load.spice | Tile wire loads with line coupling, load tile of array_crit |
 | array, array_crit | build/spice, from scripts/gen_array.tcl | Full array, and real cells on row 15 and bit 7 only |
 | precharge, write_driver, sense_amp, delay_chain | spice/ | Column circuits and access timing |
+| dummy_wordline | spice/dummy_wordline.spice | Dummy row per port whose far end times the sense enable |
 | row_decoder, y_decoder | spice/ | Static NAND decoders, break-before-make Y drivers |
 | port_ctrl, periphery | spice/ | Clock blocking, edge lockout, registers, pulses, output latches |
 | retention_switch | spice/retention_switch.spice | Header and clamp of the array rail |
@@ -44,19 +45,65 @@ sequencer handles power-down and a defined wake-up.
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, in the run named beside
-it. No layout is drawn yet, so no figure is from an extracted netlist, and there is no model.
+Every figure below is from the schematic with estimated wire loads, in the whole
+`signoff run signoff/tiadp10.toml` of this landing (made in the work tree before the clean-clone
+CI run, with the same sources). No layout is drawn yet, so no figure is from an extracted
+netlist, and there is no model yet.
 
-| Row | Limit | Figure | Run |
+| Row | Limit | Figure | Corners |
 |---|---|---|---|
-| hold_snm | at least 200 mV, mean - 3 sigma | 612.7 mV (50 samples, tt, 1.62 V), met | first whole `signoff run` |
-| power | at most 1.5 mW | 0.917 mW at tt, met | first whole `signoff run` |
-| same_row | 0 bits | 0 at ff and sf, 2 at fs, 85 at ss (of 420 checked); tt did not finish | first whole `signoff run` |
-| sleep_entry_tt (own row) | 0 bits | 1 at tt | first whole `signoff run` |
+| pattern_tt | 0 bits | 0 of 256 | tt |
+| same_row | 0 bits | 0 of 94 at each corner | tt, ss, ff, sf, fs |
+| read_cq | at most 5 ns | 3.93 ns (-40 C), 3.73 ns (125 C) | ss, 1.62 V |
+| read_cq_stretch (gates nothing) | at most 4 ns | 3.93 ns | ss, 1.62 V |
+| write_time | at most 4 ns | 2.72 ns (-40 C), 2.83 ns (125 C) | ss, 1.62 V |
+| hold_snm | at least 200 mV, mean - 3 sigma | 612.7 mV, 50 samples | tt, 1.62 V |
+| retention_current | at most 20 uA | 2.87 uA | ff, 1.98 V, 125 C |
+| retention_data | 0 bits | 0 of 272 at each corner | tt, ss, ff, sf, fs |
+| wake_up | at most 50 ns | 33.6 ns | ss, 1.62 V, -40 C |
+| power | at most 1.5 mW | 1.031 mW | tt |
 
-pattern, retention, wake and access gave no figure in that
-run (see signoff/pending for each reason). The CPU time of each bench is not recorded yet.
-Every row not met stands in signoff/pending with its reason.
+The project's own rows, from the same run:
+
+| Row | Limit | Figure | Corners |
+|---|---|---|---|
+| sense_split | at least 104 mV | 791 mV at the worst corner (fs) | every corner |
+| sense_resolve | 0 | 0 | every corner |
+| clock_offset | 0 bits | 0 | ss, fs |
+| disturb | 0 bits | 0 | sf, fs |
+| second_edge | 0 bits | 0 | ss, ff |
+| collision | 0 bits | 0 | fs, ss |
+| sleep_entry_tt | 0 bits | 0 of 196 | tt |
+| row_decode, row_decode_margin | 0, at least 0.3 ns | 0, 0.531 ns at the worst corner | every corner |
+| hold_snm_sf | at least 200 mV, mean - 3 sigma | 533.3 mV, 30 samples | sf, 1.62 V, 125 C |
+
+## Cost of each bench
+
+Each run is one ngspice thread. The time is the elapsed time that ngspice reports for the whole
+run (parsing, operating point and transient), which on an idle core is its CPU time, and the
+memory is its peak program size. `make signoff` prints both for every run with their sum.
+
+| Bench | Netlist | Time per run (s) | Peak memory (MB) |
+|---|---|---|---|
+| pattern | full array | 725 | 3752 |
+| power | full array | 560 | 3751 |
+| retention | full array | 169 to 263, 1159 at fs | 3757 |
+| wake | full array | 317 | 3757 |
+| same_row | array_crit | 155 to 250 | 3091 |
+| offset | array_crit | 186 (ss), 278 (fs) | 3090 |
+| disturb | array_crit | 127 (sf), 475 (fs) | 3090 |
+| second_edge | array_crit | 113 to 144 | 3090 |
+| collision | array_crit | 295 (ss), 390 (fs) | 3093 |
+| access | array_crit | 115 to 117 | 3088 |
+| sleep_entry | array_crit | 240 | 3092 |
+| sense | one column of each port | 149 to 187 | 1673 |
+| unit_row_decoder | row decoder | 16 to 18 | 370 |
+| snm | one cell, 80 samples | 76 in all | small |
+
+The 114 runs took 133.7 minutes in all, over the 120 CPU-minutes that CI may spend, and the
+signoff process itself took 134 CPU-minutes. At fs, -40 C the operating point of the full-array
+and array_crit runs still needs gmin stepping (1046 s of retention's 1159 s), and that is
+listed as open.
 
 ## Use
 

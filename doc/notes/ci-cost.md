@@ -35,3 +35,14 @@ or tt (power), on the schematic:
 The nodeset only guides the first Newton steps and is released for the final solution, so
 the rail still settles where the leakage puts it: vdda_retain_v = 1.6158 V and iddq_ua =
 40.575 with it, 1.616 V and 40.573 without. We keep the nodeset and neither option.
+
+## Whole run
+
+The whole `signoff run` of this landing (schematic, every row of the configuration) took 133.7
+minutes of ngspice time over 114 runs, and 27.8 minutes of wall time with five runs at once.
+The largest run peaked at 3757 MB. The nodeset removes gmin stepping at tt, ss, ff and sf, but
+not at fs, -40 C, where the operating point still dominates: retention 1046 s of its 1159 s,
+disturb 360 s of 475 s, collision 130 s of 390 s, offset 132 s of 278 s. Without those four
+operating points the run would fit in 120 minutes. The likely cause is the floating internal
+nodes of the pairs (word and Y lines low), whose only paths are leakage of femtoamperes at
+-40 C with slow NMOS. This stays open until they get a guess of their own.
