@@ -126,7 +126,9 @@ A run named here is in CI unless the table says otherwise.
    * - R16
      - Retention current at ff, 1.98 V, 125 C is twice the limit, drawn by the periphery.
      - serious
-     - The periphery's share is split by block and cut (the retention current note).
+     - The periphery's share was split by block. Every hand-written PMOS that holds off the
+       full supply in retention (word-line, Y and predecode drivers, sense-amplifier pull-ups,
+       the write driver's data inverter) is high Vt, about 1.5 times as wide.
      - retention at every corner, retention_current at ff
    * - R17
      - The other port's write in the same row couples about 25 mV per edge into the reading

@@ -64,7 +64,8 @@ The read path of the block note on the read path was built:
 ## Figures after the fix
 
 All from the schematic with estimated wire loads, each run made with `signoff sim` at one
-corner on the committed circuits.
+corner, before the high-Vt decoders and sense-amplifier pull-ups of the retention repair. The
+README gives the figures of the whole signoff run with both repairs.
 
 | Run | Corner | Figure |
 |---|---|---|

@@ -109,6 +109,11 @@ deck with the first-cut decoders also resolved one of its two reads against the 
 we take this to be in the sense path, but it is open and must be checked before this change
 is taken as safe. At 125 C the present decoders read correctly (write 2.58 ns, read 3.16 ns).
 
+That read was made with the first-cut read path, which fired the sense amplifier at a fixed
+tap. With the read path timed from the dummy word line and the present decoders, the whole
+signoff run reads correctly at every corner (access at ss gives 3.93 ns at -40 C and 3.73 ns
+at 125 C, same_row 0 errors at all five corners, schematic).
+
 ## Full bench
 
 The retention bench on the full array (schematic) gives:
@@ -130,3 +135,7 @@ xoutn_p, pfet_01v8, 1.26 um) are off in retention with the full supply across th
 scratch copy with both made pfet_01v8_hvt at 1.8 um, the split bench gives 0.006 uA for the
 eight amplifiers of a port and 2.3 uA for the macro, and the sense amplifier's unit bench
 at ss gives 0.230 ns against 0.218 ns at -40 C and 0.232 ns against 0.218 ns at 125 C.
+
+The sense amplifiers' pull-ups (xout_p, xoutn_p and the tail driver xfire2_p) and the write
+driver's data inverter are now high Vt, 1.5 times as wide. The whole signoff run of this
+landing gives 2.87 uA at ff, 1.98 V, 125 C, with the data kept at every corner (schematic).
