@@ -74,9 +74,8 @@ proc value_at {samples name t} {
     return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
 }
 
-# Last crossing of level in the given direction inside [from, to]. The signal must end
-# the window on the far side of the level, so a late glitch is not taken as settled.
-proc last_crossing {samples name level direction from to} {
+# Every crossing of level in the given direction inside [from, to], in time order
+proc crossings {samples name level direction from to} {
     set values [vector $samples $name]
     set scale [dict get $samples scale]
     set first [index_at $samples $from]
@@ -93,10 +92,17 @@ proc last_crossing {samples name level direction from to} {
         if {$crossed} {
             set t0 [lindex $scale $index]
             set t1 [lindex $scale [expr {$index + 1}]]
-            set found [expr {$t0 + ($t1 - $t0) * ($level - $v0) / ($v1 - $v0)}]
+            lappend found [expr {$t0 + ($t1 - $t0) * ($level - $v0) / ($v1 - $v0)}]
         }
     }
-    if {$found eq ""} { fail "$name does not $direction through $level between $from and $to" }
+    if {[llength $found] == 0} { fail "$name does not $direction through $level between $from and $to" }
+    return $found
+}
+
+# Last crossing, for a node that settles. The signal must end the window on the far side of
+# the level, so a late glitch is not taken as settled.
+proc last_crossing {samples name level direction from to} {
+    set found [lindex [crossings $samples $name $level $direction $from $to] end]
     set end [value_at $samples $name $to]
     if {($direction eq "rise" && $end < $level) || ($direction eq "fall" && $end > $level)} {
         fail "$name leaves $level again before $to"
@@ -104,28 +110,10 @@ proc last_crossing {samples name level direction from to} {
     return $found
 }
 
-# First crossing of level in the given direction inside [from, to], for a reference edge,
-# which may go back before the end of the window (a clock pulse)
+# First crossing, for a reference edge, which may go back before the end of the window (a
+# clock pulse)
 proc first_crossing {samples name level direction from to} {
-    set values [vector $samples $name]
-    set scale [dict get $samples scale]
-    set first [index_at $samples $from]
-    set last [index_at $samples $to]
-    for {set index $first} {$index < $last} {incr index} {
-        set v0 [lindex $values $index]
-        set v1 [lindex $values [expr {$index + 1}]]
-        if {$direction eq "rise"} {
-            set crossed [expr {$v0 < $level && $v1 >= $level}]
-        } else {
-            set crossed [expr {$v0 > $level && $v1 <= $level}]
-        }
-        if {$crossed} {
-            set t0 [lindex $scale $index]
-            set t1 [lindex $scale [expr {$index + 1}]]
-            return [expr {$t0 + ($t1 - $t0) * ($level - $v0) / ($v1 - $v0)}]
-        }
-    }
-    fail "$name does not $direction through $level between $from and $to"
+    return [lindex [crossings $samples $name $level $direction $from $to] 0]
 }
 
 proc average {samples name from to} {
