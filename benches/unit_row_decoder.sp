@@ -82,12 +82,17 @@ let decode_ns = 0
 let rise_ns = 0
 let errors = 0
 let margin_ns = 5
+
+* Each measure reuses its name in every access, and a failed one keeps its old value, so
+* every name is first set to a value that fails its check.
 let k = 0
 while k < 16
   let row = rows[k]
   let t_start = 1.2e-9 + 5e-9*k
   let t_stop = t_start + 4.6e-9
+  let wlen_in = -1
   meas tran wlen_in when v(wlen_source)=$&half rise=1 td=$&t_start
+  let wlen_up = -1
   meas tran wlen_up when v(wlen)=$&half rise=1 td=$&t_start
 
   * predecode lines that change must settle before wlen rises
@@ -99,7 +104,9 @@ while k < 16
     let high_new = floor(row/4)
     let t_edge = t_start - 0.2e-9
     if low_old <> low_new
+      let old_low = 1
       meas tran old_low when v(xrow.pre12_$&low_old)=$&low fall=1 td=$&t_edge
+      let new_low = 1
       meas tran new_low when v(xrow.pre12_$&low_new)=$&high rise=1 td=$&t_edge
       if wlen_up-old_low < margin_ns*1e-9
         let margin_ns = (wlen_up-old_low)*1e9
@@ -109,7 +116,9 @@ while k < 16
       end
     end
     if high_old <> high_new
+      let old_high = 1
       meas tran old_high when v(xrow.pre34_$&high_old)=$&low fall=1 td=$&t_edge
+      let new_high = 1
       meas tran new_high when v(xrow.pre34_$&high_new)=$&high rise=1 td=$&t_edge
       if wlen_up-old_high < margin_ns*1e-9
         let margin_ns = (wlen_up-old_high)*1e9
@@ -120,6 +129,7 @@ while k < 16
     end
   end
   foreach j 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let peak = half
     meas tran peak max v(wl$j) from=$&t_start to=$&t_stop
     if row = $j
       if peak < selected_min_v
@@ -128,8 +138,11 @@ while k < 16
       if peak < high
         let errors = errors + 1
       end
+      let up = 1
       meas tran up when v(wl$j)=$&half rise=1 td=$&t_start
+      let up10 = 1
       meas tran up10 when v(wl$j)=$&low rise=1 td=$&t_start
+      let up90 = 1
       meas tran up90 when v(wl$j)=$&high rise=1 td=$&t_start
       if (up-wlen_in)*1e9 > decode_ns
         let decode_ns = (up-wlen_in)*1e9
