@@ -42,7 +42,7 @@ A run named here is in CI unless the table says otherwise.
      - serious
      - Internal nodes are minimum devices with short straps. same_row stores opposite data in
        the two words of every row and runs both disturb steps.
-     - disturb at every corner, from internal nodes preset at their worst level by .ic in
+     - disturb at sf and fs, from internal nodes preset at their worst level by .ic in
        place of the dwell. The mismatch run of the disturb steps is not built yet and is
        listed as open.
    * - R5
@@ -50,7 +50,8 @@ A run named here is in CI unless the table says otherwise.
      - serious
      - vss shields between the port pairs and the Y lines, line-to-line coupling in the tile's
        wire loads, and a sweep of the clkb offset against clka.
-     - same_row (offset 0) and offset (-2, -1, +1 and +2 ns) at every corner
+     - same_row (offset 0) at every corner, offset (-2, -1, +1 and +2 ns) at ss and fs, and
+       sense (0.4 to 1.0 ns in 0.1 ns steps, and the end of the write) at every corner
    * - R6
      - The full-array runs overrun the CPU time of CI.
      - serious
@@ -74,7 +75,7 @@ A run named here is in CI unless the table says otherwise.
      - minor
      - The port ignores clock edges from the start of an access until its bit-lines are
        restored, and its registers hold.
-     - second_edge at every corner: a second clka edge 1.4 ns after a write's edge carrying
+     - second_edge at ss and ff: a second clka edge 1.4 ns after a write's edge carrying
        another row and word, with every other cell unchanged
    * - R10
      - The kit's sf and fs sections are the reverse of the plan's first reading.
@@ -97,7 +98,7 @@ A run named here is in CI unless the table says otherwise.
      - same_row writes one word from one port while the other reads it, with both writing
        ports, both data values in every bit and the clock offset swept, and reads one word from
        both ports at once. A wrong stored bit or a wrong read of a defined result is an error.
-     - collision at every corner
+     - collision at fs and ss
    * - R13
      - At ss, 1.62 V, -40 C the word line reaches the farthest row 0.7 ns after tap t1, so the
        sense amplifier fires on about 80 mV, still tied to the bit-lines through isolation
