@@ -101,8 +101,8 @@ memory is its peak program size. `make signoff` prints both for every run with t
 | snm | one cell, 80 samples | 76 in all | small |
 
 The times above are from the work-tree run. Its 114 runs took 133.7 minutes in all, and the
-same runs took 143.7 minutes in the clean-clone `.ci/run` (27.8 and 30.4 minutes of wall time
-with five at once). Both are over the 120 CPU-minutes that CI may spend. At fs, -40 C the operating point of the full-array
+same runs took 143.7 and 154.1 minutes in two clean-clone `.ci/run` runs (27.8 to 32.1 minutes
+of wall time with five at once). Every one is over the 120 CPU-minutes that CI may spend. At fs, -40 C the operating point of the full-array
 and array_crit runs still needs gmin stepping (1046 s of retention's 1159 s), and that is
 listed as open.
 
