@@ -26,6 +26,7 @@ set initial {}
 set guesses {}
 set top tiadp10
 set supply_ramp 0
+set dout_preset {}
 set sequencer_state {}
 array set memory {}    ;# address -> list of values the word may hold
 
@@ -131,7 +132,8 @@ proc preset_sequencer {state_bit netlist} {
 
 # Output latch of a port preset to a value, so the first read moves every bit.
 proc preset_dout {port value} {
-    global initial
+    global initial dout_preset
+    lappend dout_preset $port
     for {set bit 0} {$bit < 8} {incr bit} {
         if {($value >> $bit) & 1} {
             lappend initial "v(xdut.xport$port.xctrl.qb$bit)=0"
@@ -597,7 +599,17 @@ proc pwl {pin end} {
 }
 
 proc write_stimulus {path bench end} {
-    global input_pins output_pins macro_pins top initial guesses saved supply_ramp
+    global input_pins output_pins macro_pins top initial guesses saved supply_ramp dout_preset
+
+    # An output latch that the operating point leaves free settles at its metastable point
+    # (0.78 V on both nodes at fs, -40 C), which costs minutes of gmin stepping and starts
+    # dout undefined. Every bench that starts from an operating point sets both ports.
+    if {$supply_ramp == 0} {
+        foreach port {a b} {
+            if {$port ni $dout_preset} { preset_dout $port 0x00 }
+        }
+    }
+
     set out [open $path.partial w]
     puts $out "* $bench stimulus, written by scripts/gen_bench.tcl"
     puts $out "* run length [ns $end]"
