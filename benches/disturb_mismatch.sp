@@ -1,0 +1,150 @@
+* disturb_mismatch
+.include $ROOT/spice/dp10_cell.spice
+.include $ROOT/spice/dp10_pair.spice
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+vbench vbench 0 {vdd}
+
+* INPUT DRIVERS
+* Port A reads word 1 of row 15 while port B switches its Y line onto word 1 for a read of
+* another row, first on the same edge and then 1.0 ns into A's read.
+.param clock_a=0.6n clock_b=0.6n
+v_clk_a clk_a_source 0 pwl(0 {vdd} {clock_a} {vdd} {clock_a+50p} 0)
+xdrive_clk_a clk_a_source vss vss vbench vbench gclk_a sky130_fd_sc_hd__inv_4
+v_clk_b clk_b_source 0 pwl(0 {vdd} {clock_b} {vdd} {clock_b+50p} 0)
+xdrive_clk_b clk_b_source vss vss vbench vbench gclk_b sky130_fd_sc_hd__inv_4
+v_rst rst_source 0 pwl(0 {vdd} 0.300n {vdd} 0.350n 0)
+xdrive_rst rst_source vss vss vbench vbench rst_n sky130_fd_sc_hd__inv_2
+
+* PORT A TIMING
+* the gates of port_ctrl that start an access and shape its pulses, with weq low for a read
+xgorst_a t3_a rst_n vss vss vdd vdd go_reset_n_a sky130_fd_sc_hd__and2b_1
+xgo_a gclk_a vdd go_reset_n_a vss vss vdd vdd go_a sky130_fd_sc_hd__dfrtp_2
+xchain_a go_a t1_a detect_a t2_a t3_a vdd vss delay_chain
+xwlen_a t3_a t1_a vss vss vdd vdd wlen_int_a sky130_fd_sc_hd__and2b_1
+xwlenb_a wlen_int_a vss vss vdd vdd wlen_a sky130_fd_sc_hd__buf_4
+xpch_a t3_a t1_a vss vss vdd vdd pch_int_a sky130_fd_sc_hd__and2b_1
+xpchb_a pch_int_a vss vss vdd vdd pch_n_a sky130_fd_sc_hd__buf_4
+xdummy_a vss t1_a vss vss vdd vdd dummy_int_a sky130_fd_sc_hd__and2b_1
+xdummyb_a dummy_int_a vss vss vdd vdd dummy_start_a sky130_fd_sc_hd__buf_4
+xwen_a t3_a t1_a vss vss vss vdd vdd wen_int_a sky130_fd_sc_hd__and3b_1
+xwenb_a wen_int_a vss vss vdd vdd wen_a sky130_fd_sc_hd__buf_4
+xsae_a vss t2_a vss vss vdd vdd sae_int_a sky130_fd_sc_hd__and2b_1
+xsaeb_a sae_int_a vss vss vdd vdd sae_a sky130_fd_sc_hd__buf_4
+xyen_a go_a vss vss vdd vdd yen_a sky130_fd_sc_hd__buf_2
+xbusy_a go_a t3_a vss vss vdd vdd idle_a sky130_fd_sc_hd__nor2_1
+xdummy_row_a dummy_start_a detect_a vdd vss dummy_wordline
+xy_a vdd yen_a ay0 ay1 vdd vss y_decoder
+
+* PORT B Y LINES
+* B reads another row, so only its Y lines reach the pair. Its go is not cleared within the
+* run, which holds by1 up past the end of A's access.
+xgo_b gclk_b vdd rst_n vss vss vdd vdd go_b sky130_fd_sc_hd__dfrtp_2
+xyen_b go_b vss vss vdd vdd yen_b sky130_fd_sc_hd__buf_2
+xy_b vdd yen_b by0 by1 vdd vss y_decoder
+
+* ROW 15 GATE AND DRIVER
+* Copied from row 15 of row_decoder with both predecode lines high. The other 15 rows only
+* load wlen, and leaving them out halves the devices of the bench.
+xrow15_ne row15_n wlen_a row15_s1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.365 ad=0.365 ps=3.1 pd=3.1
+xrow15_nb row15_s1 vdd row15_s2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.487 ad=0.487 ps=3.94 pd=3.94
+xrow15_na row15_s2 vdd vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.487 ad=0.487 ps=3.94 pd=3.94
+xrow15_pe row15_n wlen_a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xrow15_pb row15_n vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xrow15_pa row15_n vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xwl15_p awl15 row15_n vdd vdd sky130_fd_pr__pfet_01v8_hvt w=5.46 l=0.15 as=1.583 ad=1.583 ps=11.5 pd=11.5
+xwl15_n awl15 row15_n vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.365 ad=0.365 ps=3.1 pd=3.1
+
+* COLUMNS
+* word 1 holds 1 in bit 0 and 0 in bit 1, so both sides of the cell are disturbed
+xpre_a0 abl0 ablb0 pch_n_a vdd precharge
+xwd_a0 abl0 ablb0 vss wen_a vdd vss write_driver
+xsa_a0 abl0 ablb0 sae_a soa0 soba0 vdd vss sense_amp
+xpre_a1 abl1 ablb1 pch_n_a vdd precharge
+xwd_a1 abl1 ablb1 vss wen_a vdd vss write_driver
+xsa_a1 abl1 ablb1 sae_a soa1 soba1 vdd vss sense_amp
+xpre_b0 bbl0 bblb0 vss vdd precharge
+xpre_b1 bbl1 bblb1 vss vdd precharge
+c_soa0 soa0 vss 4f
+c_soba0 soba0 vss 4f
+c_soa1 soa1 vss 4f
+c_soba1 soba1 vss 4f
+
+* ROW-15 PAIRS
+xpair0 abl0 ablb0 bbl0 bblb0 awl15 vss ay0 ay1 by0 by1 vdd vdd vss dp10_pair
+xpair1 abl1 ablb1 bbl1 bblb1 awl15 vss ay0 ay1 by0 by1 vdd vdd vss dp10_pair
+
+* LOADS OF THE REST OF THE ARRAY
+* Per tile, from dp10_load at fs: 1.25 fF of bit-line (1.07 fF to ground, the rest the
+* coupling below), 1.79 fF of word line and 1.78 fF of Y line. Per column, 4.35 fF of
+* precharge gates, 4.2 fF of sense amplifier on sae and 9.6 fF of write driver on wen.
+c_abl0 abl0 vss 16.0f $ rows 0 to 14
+c_ablb0 ablb0 vss 16.0f
+c_apair0 abl0 ablb0 2.25f
+c_abl1 abl1 vss 16.0f
+c_ablb1 ablb1 vss 16.0f
+c_apair1 abl1 ablb1 2.25f
+c_bbl0 bbl0 vss 16.0f
+c_bblb0 bblb0 vss 16.0f
+c_bpair0 bbl0 bblb0 2.25f
+c_cross0 ablb0 bbl0 0.45f
+c_ycross0 bblb0 ay0 0.45f
+c_bbl1 bbl1 vss 16.0f
+c_bblb1 bblb1 vss 16.0f
+c_bpair1 bbl1 bblb1 2.25f
+c_cross1 ablb1 bbl1 0.45f
+c_ycross1 bblb1 ay0 0.45f
+c_awl15 awl15 vss 10.7f $ six more pairs of row 15
+c_ay0 ay0 vss 225f $ 126 more tiles
+c_ay1 ay1 vss 225f
+c_by0 by0 vss 225f
+c_by1 by1 vss 225f
+c_pch_n_a pch_n_a vss 35f $ 45 um and six more columns
+c_wen_a wen_a vss 67f
+c_sae_a sae_a vss 34f
+c_wlen_a wlen_a vss 37f $ 50 um along the decoder and the gates of 15 rows
+c_yen_a yen_a vss 4f $ 20 um
+c_yen_b yen_b vss 4f
+
+* PRESET
+* word 0 and word 1 hold opposite data, and all four internal nodes of each pair sit at the
+* level that pulls word 1 hardest: 0 V against a stored 1 and vdd against a stored 0. Both
+* runs start from this preset, so A's nodes also start against word 1 in the second run, where
+* the disturb bench has them left with word 1 by A's first read.
+.ic v(xpair0.xcell0.q)=0 v(xpair0.xcell1.q)={vdd} v(xpair1.xcell0.q)={vdd} v(xpair1.xcell1.q)=0
+.ic v(xpair0.ta)=0 v(xpair0.ca)={vdd} v(xpair0.tb)=0 v(xpair0.cb)={vdd}
+.ic v(xpair1.ta)={vdd} v(xpair1.ca)=0 v(xpair1.tb)={vdd} v(xpair1.cb)=0
+
+.options klu
+.tran 10p 3.4n 0 40p
+.control
+set num_threads=1
+save v(vdd) v(awl15) v(ay1) v(by1) v(abl0) v(ablb0) v(abl1) v(ablb1) v(xpair0.ta) v(xpair0.ca) v(xpair0.tb) v(xpair0.cb) v(xpair1.ta) v(xpair1.ca) v(xpair1.tb) v(xpair1.cb) v(xpair0.xcell0.q) v(xpair0.xcell0.qn) v(xpair0.xcell1.q) v(xpair0.xcell1.qn) v(xpair1.xcell0.q) v(xpair1.xcell0.qn) v(xpair1.xcell1.q) v(xpair1.xcell1.qn)
+let flipped = 0
+let low_mv = 10000
+
+* BOTH Y LINES ON ONE EDGE, THEN B'S Y LINE INSIDE A'S READ
+foreach clock 0.6n 1.6n
+  alterparam clock_b = $clock
+  reset
+  run
+  let last = length(v(vdd)) - 1
+  let held0 = v(xpair0.xcell0.qn) - v(xpair0.xcell0.q)
+  let held1 = v(xpair0.xcell1.q) - v(xpair0.xcell1.qn)
+  let held2 = v(xpair1.xcell0.q) - v(xpair1.xcell0.qn)
+  let held3 = v(xpair1.xcell1.qn) - v(xpair1.xcell1.q)
+  let flipped = flipped + (held0[last] lt 0) + (held1[last] lt 0) + (held2[last] lt 0) + (held3[last] lt 0)
+  foreach cell 0 1 2 3
+    let lowest = 1e3*vecmin(held$cell)
+    if lowest lt low_mv
+      let low_mv = lowest
+    end
+  end
+  destroy
+end
+echo "hold_mv = $&low_mv"
+echo "errors = $&flipped"
+rusage all
+.endc
+.end
