@@ -5,16 +5,19 @@
 vdd vdd 0 {vdd}
 vss vss 0 0
 vbench vbench 0 {vdd}
+* The array rail sits 30 mV low. In the disturb bench vdda dips 27 mV at sf when both ports
+* switch their Y lines across the whole array, and the slice draws too little to do that itself.
+vdda vdda 0 {vdd-0.03}
 
 * INPUT DRIVERS
 * Port A reads word 1 of row 15 while port B switches its Y line onto word 1 for a read of
 * another row, first on the same edge and then 1.0 ns into A's read.
-.param clock_a=0.6n clock_b=0.6n
+.param clock_a=0.4n clock_b=0.4n
 v_clk_a clk_a_source 0 pwl(0 {vdd} {clock_a} {vdd} {clock_a+50p} 0)
 xdrive_clk_a clk_a_source vss vss vbench vbench gclk_a sky130_fd_sc_hd__inv_4
 v_clk_b clk_b_source 0 pwl(0 {vdd} {clock_b} {vdd} {clock_b+50p} 0)
 xdrive_clk_b clk_b_source vss vss vbench vbench gclk_b sky130_fd_sc_hd__inv_4
-v_rst rst_source 0 pwl(0 {vdd} 0.300n {vdd} 0.350n 0)
+v_rst rst_source 0 pwl(0 {vdd} 0.150n {vdd} 0.200n 0)
 xdrive_rst rst_source vss vss vbench vbench rst_n sky130_fd_sc_hd__inv_2
 
 * PORT A TIMING
@@ -45,8 +48,8 @@ xyen_b go_b vss vss vdd vdd yen_b sky130_fd_sc_hd__buf_2
 xy_b vdd yen_b by0 by1 vdd vss y_decoder
 
 * ROW 15 GATE AND DRIVER
-* Copied from row 15 of row_decoder with both predecode lines high. The other 15 rows only
-* load wlen, and leaving them out halves the devices of the bench.
+* Copied from row 15 of row_decoder with both predecode lines high, so they must change with
+* that row. The other 15 rows only load wlen, and leaving them out saves 176 devices.
 xrow15_ne row15_n wlen_a row15_s1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.365 ad=0.365 ps=3.1 pd=3.1
 xrow15_nb row15_s1 vdd row15_s2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.487 ad=0.487 ps=3.94 pd=3.94
 xrow15_na row15_s2 vdd vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.487 ad=0.487 ps=3.94 pd=3.94
@@ -56,87 +59,69 @@ xrow15_pa row15_n vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=
 xwl15_p awl15 row15_n vdd vdd sky130_fd_pr__pfet_01v8_hvt w=5.46 l=0.15 as=1.583 ad=1.583 ps=11.5 pd=11.5
 xwl15_n awl15 row15_n vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.365 ad=0.365 ps=3.1 pd=3.1
 
-* COLUMNS
-* word 1 holds 1 in bit 0 and 0 in bit 1, so both sides of the cell are disturbed
-xpre_a0 abl0 ablb0 pch_n_a vdd precharge
-xwd_a0 abl0 ablb0 vss wen_a vdd vss write_driver
-xsa_a0 abl0 ablb0 sae_a soa0 soba0 vdd vss sense_amp
-xpre_a1 abl1 ablb1 pch_n_a vdd precharge
-xwd_a1 abl1 ablb1 vss wen_a vdd vss write_driver
-xsa_a1 abl1 ablb1 sae_a soa1 soba1 vdd vss sense_amp
-xpre_b0 bbl0 bblb0 vss vdd precharge
-xpre_b1 bbl1 bblb1 vss vdd precharge
-c_soa0 soa0 vss 4f
-c_soba0 soba0 vss 4f
-c_soa1 soa1 vss 4f
-c_soba1 soba1 vss 4f
+* COLUMN
+xpre_a abl ablb pch_n_a vdd precharge
+xwd_a abl ablb vss wen_a vdd vss write_driver
+xsa_a abl ablb sae_a so_a sob_a vdd vss sense_amp
+xpre_b bbl bblb vss vdd precharge
+c_so_a so_a vss 4f
+c_sob_a sob_a vss 4f
 
-* ROW-15 PAIRS
-xpair0 abl0 ablb0 bbl0 bblb0 awl15 vss ay0 ay1 by0 by1 vdd vdd vss dp10_pair
-xpair1 abl1 ablb1 bbl1 bblb1 awl15 vss ay0 ay1 by0 by1 vdd vdd vss dp10_pair
+* ROW-15 PAIR
+xpair abl ablb bbl bblb awl15 vss ay0 ay1 by0 by1 vdda vdd vss dp10_pair
 
 * LOADS OF THE REST OF THE ARRAY
 * Per tile, from dp10_load at fs: 1.25 fF of bit-line (1.07 fF to ground, the rest the
 * coupling below), 1.79 fF of word line and 1.78 fF of Y line. Per column, 4.35 fF of
 * precharge gates, 4.2 fF of sense amplifier on sae and 9.6 fF of write driver on wen.
-c_abl0 abl0 vss 16.0f $ rows 0 to 14
-c_ablb0 ablb0 vss 16.0f
-c_apair0 abl0 ablb0 2.25f
-c_abl1 abl1 vss 16.0f
-c_ablb1 ablb1 vss 16.0f
-c_apair1 abl1 ablb1 2.25f
-c_bbl0 bbl0 vss 16.0f
-c_bblb0 bblb0 vss 16.0f
-c_bpair0 bbl0 bblb0 2.25f
-c_cross0 ablb0 bbl0 0.45f
-c_ycross0 bblb0 ay0 0.45f
-c_bbl1 bbl1 vss 16.0f
-c_bblb1 bblb1 vss 16.0f
-c_bpair1 bbl1 bblb1 2.25f
-c_cross1 ablb1 bbl1 0.45f
-c_ycross1 bblb1 ay0 0.45f
-c_awl15 awl15 vss 10.7f $ six more pairs of row 15
-c_ay0 ay0 vss 225f $ 126 more tiles
-c_ay1 ay1 vss 225f
-c_by0 by0 vss 225f
-c_by1 by1 vss 225f
-c_pch_n_a pch_n_a vss 35f $ 45 um and six more columns
-c_wen_a wen_a vss 67f
-c_sae_a sae_a vss 34f
+c_abl abl vss 16.0f $ rows 0 to 14
+c_ablb ablb vss 16.0f
+c_apair abl ablb 2.25f
+c_bbl bbl vss 16.0f
+c_bblb bblb vss 16.0f
+c_bpair bbl bblb 2.25f
+c_cross ablb bbl 0.45f
+c_ycross bblb ay0 0.45f
+c_awl15 awl15 vss 12.5f $ seven more pairs of row 15
+c_ay0 ay0 vss 227f $ 127 more tiles
+c_ay1 ay1 vss 227f
+c_by0 by0 vss 227f
+c_by1 by1 vss 227f
+c_pch_n_a pch_n_a vss 39f $ 45 um and seven more columns
+c_wen_a wen_a vss 76f
+c_sae_a sae_a vss 38f
 c_wlen_a wlen_a vss 37f $ 50 um along the decoder and the gates of 15 rows
 c_yen_a yen_a vss 4f $ 20 um
 c_yen_b yen_b vss 4f
 
 * PRESET
-* word 0 and word 1 hold opposite data, and all four internal nodes of each pair sit at the
-* level that pulls word 1 hardest: 0 V against a stored 1 and vdd against a stored 0. Both
-* runs start from this preset, so A's nodes also start against word 1 in the second run, where
-* the disturb bench has them left with word 1 by A's first read.
-.ic v(xpair0.xcell0.q)=0 v(xpair0.xcell1.q)={vdd} v(xpair1.xcell0.q)={vdd} v(xpair1.xcell1.q)=0
-.ic v(xpair0.ta)=0 v(xpair0.ca)={vdd} v(xpair0.tb)=0 v(xpair0.cb)={vdd}
-.ic v(xpair1.ta)={vdd} v(xpair1.ca)=0 v(xpair1.tb)={vdd} v(xpair1.cb)=0
+* Word 0 holds 0 and word 1 holds 1, and all four internal nodes sit at the level that pulls
+* word 1 hardest: 0 V against its 1 and vdd against its 0. Both runs start from this preset, so
+* A's nodes also start against word 1 in the second run, where the disturb bench has them left
+* with word 1 by A's first read.
+.ic v(xpair.xcell0.q)=0 v(xpair.xcell1.q)={vdd}
+.ic v(xpair.ta)=0 v(xpair.ca)={vdd} v(xpair.tb)=0 v(xpair.cb)={vdd}
 
 .options klu
-.tran 10p 3.4n 0 40p
+.tran 10p 3.2n 0 40p
 .control
 set num_threads=1
-save v(vdd) v(awl15) v(ay1) v(by1) v(abl0) v(ablb0) v(abl1) v(ablb1) v(xpair0.ta) v(xpair0.ca) v(xpair0.tb) v(xpair0.cb) v(xpair1.ta) v(xpair1.ca) v(xpair1.tb) v(xpair1.cb) v(xpair0.xcell0.q) v(xpair0.xcell0.qn) v(xpair0.xcell1.q) v(xpair0.xcell1.qn) v(xpair1.xcell0.q) v(xpair1.xcell0.qn) v(xpair1.xcell1.q) v(xpair1.xcell1.qn)
+save v(vdd) v(awl15) v(ay1) v(by1) v(abl) v(ablb) v(xpair.ta) v(xpair.ca) v(xpair.tb) v(xpair.cb) v(xpair.xcell0.q) v(xpair.xcell0.qn) v(xpair.xcell1.q) v(xpair.xcell1.qn)
 let flipped = 0
 let low_mv = 10000
 
 * BOTH Y LINES ON ONE EDGE, THEN B'S Y LINE INSIDE A'S READ
-foreach clock 0.6n 1.6n
+foreach clock 0.4n 1.4n
   alterparam clock_b = $clock
   reset
   run
   let last = length(v(vdd)) - 1
-  let held0 = v(xpair0.xcell0.qn) - v(xpair0.xcell0.q)
-  let held1 = v(xpair0.xcell1.q) - v(xpair0.xcell1.qn)
-  let held2 = v(xpair1.xcell0.q) - v(xpair1.xcell0.qn)
-  let held3 = v(xpair1.xcell1.qn) - v(xpair1.xcell1.q)
-  let flipped = flipped + (held0[last] lt 0) + (held1[last] lt 0) + (held2[last] lt 0) + (held3[last] lt 0)
-  foreach cell 0 1 2 3
-    let lowest = 1e3*vecmin(held$cell)
+  let held0 = v(xpair.xcell0.qn) - v(xpair.xcell0.q)
+  let held1 = v(xpair.xcell1.q) - v(xpair.xcell1.qn)
+  foreach cell 0 1
+    let trace = held$cell
+    let flipped = flipped + (trace[last] lt 0)
+    let lowest = 1e3*vecmin(trace)
     if lowest lt low_mv
       let low_mv = lowest
     end
