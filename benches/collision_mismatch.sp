@@ -8,7 +8,7 @@ vbench vbench 0 {vdd}
 
 * INPUT DRIVERS
 * Port A writes word 0 of row 15 and port B reads the same word 0.7 ns later, so B's word
-* line rises while the cell flips and stays up after A's has fallen.
+* line rises while the cell settles from its flip and stays up after A's has fallen.
 .param clock_a=0.4n clock_b=1.1n
 v_clk_a clk_a_source 0 pwl(0 {vdd} {clock_a} {vdd} {clock_a+50p} 0)
 xdrive_clk_a clk_a_source vss vss vbench vbench gclk_a sky130_fd_sc_hd__inv_4
@@ -57,8 +57,8 @@ xdummy_row_b dummy_start_b detect_b vdd vss dummy_wordline
 xy_b vss yen_b by0 by1 vdd vss y_decoder
 
 * ROW 15 GATES AND DRIVERS
-* Copied from row 15 of row_decoder with both predecode lines high. The other 15 rows only
-* load wlen, and leaving them out halves the devices of the bench.
+* Copied from row 15 of row_decoder with both predecode lines high, so they must change with
+* that row. The other 15 rows only load wlen, and leaving them out saves 176 devices a port.
 xrow15_ne_a row15_n_a wlen_a row15_s1_a vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.365 ad=0.365 ps=3.1 pd=3.1
 xrow15_nb_a row15_s1_a vdd row15_s2_a vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.487 ad=0.487 ps=3.94 pd=3.94
 xrow15_na_a row15_s2_a vdd vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.487 ad=0.487 ps=3.94 pd=3.94

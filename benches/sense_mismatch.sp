@@ -35,8 +35,8 @@ xdummy_row dummy_start detect vdd vss dummy_wordline
 xy a0 yen by0 by1 vdd vss y_decoder
 
 * ROW 15 GATE AND DRIVER
-* Copied from row 15 of row_decoder with both predecode lines high. The other 15 rows only
-* load wlen, and leaving them out halves the devices of the bench.
+* Copied from row 15 of row_decoder with both predecode lines high, so they must change with
+* that row. The other 15 rows only load wlen, and leaving them out saves 176 devices.
 xrow15_ne row15_n wlen row15_s1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.365 ad=0.365 ps=3.1 pd=3.1
 xrow15_nb row15_s1 vdd row15_s2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.487 ad=0.487 ps=3.94 pd=3.94
 xrow15_na row15_s2 vdd vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.487 ad=0.487 ps=3.94 pd=3.94
