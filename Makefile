@@ -70,7 +70,7 @@ sim: all
 
 # each block's shortest bench once at the crossings of the supply and temperature ranges,
 # outside CI; results are recorded in doc/crossings.md
-CROSSING_BENCHES ?= snm sense access
+CROSSING_BENCHES ?= snm sense unit_row_decoder access
 crossings: all
 	mkdir -p build/crossings
 	for bench in $(CROSSING_BENCHES); do \
