@@ -43,8 +43,7 @@ A run named here is in CI unless the table says otherwise.
      - Internal nodes are minimum devices with short straps. same_row stores opposite data in
        the two words of every row and runs both disturb steps.
      - disturb at sf and fs, from internal nodes preset at their worst level by .ic in
-       place of the dwell. The mismatch run of the disturb steps is not built yet and is
-       listed as open.
+       place of the dwell, and disturb_mismatch at sf (30 samples on a row-15 slice)
    * - R5
      - The writing port couples into the reading port's bit-lines at ss, -40 C.
      - serious
@@ -98,7 +97,7 @@ A run named here is in CI unless the table says otherwise.
      - same_row writes one word from one port while the other reads it, with both writing
        ports, both data values in every bit and the clock offset swept, and reads one word from
        both ports at once. A wrong stored bit or a wrong read of a defined result is an error.
-     - collision at fs and ss
+     - collision at fs and ss, and collision_mismatch at fs (30 samples on a column slice)
    * - R13
      - At ss, 1.62 V, -40 C the word line reaches the farthest row 0.7 ns after tap t1, so the
        sense amplifier fires on about 80 mV, still tied to the bit-lines through isolation
@@ -109,7 +108,7 @@ A run named here is in CI unless the table says otherwise.
        isolation (the read path design note).
      - sense at every corner (split and resolved values with the other port writing beside
        the read at ten clock offsets, and a glitch edge at the fall of t3), same_row at
-       every corner, wake at ss
+       every corner, wake at ss, and sense_mismatch at ss (30 samples on a column slice)
    * - R14
      - Stimulus times printed with four digits merge the points of an edge past 100 ns.
      - serious

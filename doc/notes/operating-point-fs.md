@@ -1,0 +1,47 @@
+# Operating points at fs, -40 C
+
+Every bench that starts from an operating point at fs, 1.62 V and -40 C goes through dynamic
+gmin stepping, and on the transistor arrays that costs minutes: retention 1046 s of 1159 s,
+disturb 360 s of 475 s, and about 125 s in same_row, offset and collision (whole run of the
+previous landing). The other corners converge by plain Newton in 50 to 75 iterations.
+
+## What the operating point looked like
+
+We wrote every node of disturb at fs after its first 0.2 ns (a copy of the signoff deck with the
+run cut short and every node saved) and listed the nodes that were not at a rail. Seven of port
+B's eight output latches sat at 0.78 V on both sides. The two NOR2 gates of each latch see sense
+outputs that are both low while sae is off, so the latch holds, and the operating point had
+settled on its metastable point. dout therefore started undefined in every bench that does not
+preset it, which only retention did. The generator now presets both ports' latches (to 0x00
+where a bench does not choose a value) in every bench that starts from an operating point. The
+gmin stepping of disturb at fs fell from 527 to 406 iterations and that of same_row from 433 to
+406, so the latches were a cause but not the main one.
+
+## Where the rest comes from
+
+- Each iteration of the transient's operating point costs 0.7 s on array_crit and 1.6 to 2.8 s
+  on the full array, against 0.02 s for a transient iteration and 0.1 s for an iteration of a
+  plain `op` of the same deck. The array's devices are evaluated in full at every one of them,
+  so the count of iterations, not the array, is what to cut.
+- Without the array the periphery alone still needs gmin stepping at fs (437 iterations in
+  13 s), and so do the sense bench and the row decoder's unit bench.
+- In the row decoder's unit deck the cause is a row gate whose middle device is on while the
+  devices above and below it are off (row 1 with wlen low, pre34_0 high and pre12_1 low). The
+  two stack nodes float together on femtoamperes. A `.nodeset` of 0.05 V on the decoder's stack
+  nodes takes the unit deck to plain Newton (89 iterations with the run, against 306).
+- The same nodesets on both ports' decoders, Y decoders and dummy rows in the macro leave its
+  periphery in gmin stepping (439 iterations), so other stacks of that shape, most likely inside
+  kit cells of port_ctrl and the sequencer, remain. We did not find them.
+
+## What was tried on disturb at fs
+
+| Attempt | Operating point |
+|---|---|
+| `.nodeset` of 0.1 V on the internal nodes of the 105 load tiles | gmin stepping |
+| `.options itl1=400` | 400 Newton iterations fail, then gmin stepping |
+| `.options gminsteps=8` (fixed steps) | fails, then source stepping |
+| `.options gminsteps=0` (source stepping) | 797 iterations, more than gmin stepping |
+| no `.nodeset` at all | gmin stepping, 460 iterations |
+| output latches preset | gmin stepping, 406 iterations (kept) |
+
+The cost stays open in the CI time, which is listed as open.
