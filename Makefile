@@ -2,8 +2,9 @@
 KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 BENCHES     := pattern same_row offset disturb second_edge collision access retention power sleep_entry
 CORNER      ?= tt
-# five transistor runs at once fit the 24 GB of the machine at 3.7 GB each
-JOBS        ?= 5
+# three transistor runs at once: five fit the 24 GB of the machine at 3.7 GB each, but five at once
+# share the memory bandwidth and each run takes longer
+JOBS        ?= 3
 CONFIGS     := $(wildcard signoff/*.toml)
 CONFIGS     := $(filter-out %.limits.toml,$(CONFIGS))
 
