@@ -43,5 +43,6 @@ gmin stepping of disturb at fs fell from 527 to 406 iterations and that of same_
 | `.options gminsteps=0` (source stepping) | 797 iterations, more than gmin stepping |
 | no `.nodeset` at all | gmin stepping, 460 iterations |
 | output latches preset | gmin stepping, 406 iterations (kept) |
+| every `.ic` turned into a `.nodeset` | gmin stepping, 392 iterations at 0.27 s each in place of 0.7 s, but the preset cells end metastable at 0.80 V on both nodes, so the preset is lost |
 
 The cost stays open in the CI time, which is listed as open.
