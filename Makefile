@@ -7,15 +7,26 @@ JOBS        ?= 5
 CONFIGS     := $(wildcard signoff/*.toml)
 CONFIGS     := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all views stimuli test test-scripts test-seq signoff sim crossings clean
+.PHONY: all views layout stimuli test test-scripts test-seq signoff sim crossings clean
 
-all: views stimuli
+all: views layout stimuli
 
 # VIEWS
 views: build/spice/array.spice build/spice/array_crit.spice build/spice/tiadp10_crit.spice build/spice/tiadp10_seq.spice
 
-build/spice/array.spice build/spice/array_crit.spice: scripts/gen_array.tcl
+DRAWN_TILES := spice/dp10_half.spice spice/dp10_cell.spice spice/dp10_pair_drawn.spice spice/dp10_load_drawn.spice
+
+build/spice/array.spice build/spice/array_crit.spice build/spice/drawn/array.spice build/spice/drawn/array_crit.spice: scripts/gen_array.tcl $(DRAWN_TILES)
 	tclsh scripts/gen_array.tcl build/spice
+
+# LAYOUT
+layout: build/layout/array.gds build/layout/array_crit.gds build/spice/drawn/array.spice
+
+build/layout/array.gds build/layout/array_crit.gds: layout/array.tcl
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	    layout/array.tcl build/layout > build/layout/magic.log 2>&1
+	test -s build/layout/array.gds && test -s build/layout/array_crit.gds
 
 build/spice/tiadp10_crit.spice: spice/tiadp10.spice
 	mkdir -p build/spice
