@@ -1,4 +1,3 @@
-
 set out_folder [lindex $argv end]
 file mkdir $out_folder
 cd $out_folder
