@@ -1,0 +1,42 @@
+* array_crit_read
+vdd vdd 0 {vdd}
+vdda vdda 0 {vdd}
+vss vss 0 0
+
+* SENSE-AMPLIFIER END OF THE BIT-LINES
+* bit 7 of each port is fed through a zero source that counts the cell current
+vabl7 vdd abl7 0
+vbbl7 vdd bbl7 0
+
+* ROW 15, WORD 1: PORT A FROM 0.5 NS, PORT B FROM 2.5 NS
+vawl15 awl15 0 pwl(0 0 0.5n 0 0.55n {vdd} 2.0n {vdd} 2.05n 0)
+vay1 ay1 0 pwl(0 0 0.5n 0 0.55n {vdd} 2.0n {vdd} 2.05n 0)
+vbwl15 bwl15 0 pwl(0 0 2.5n 0 2.55n {vdd} 4.0n {vdd} 4.05n 0)
+vby1 by1 0 pwl(0 0 2.5n 0 2.55n {vdd} 4.0n {vdd} 4.05n 0)
+
+xarr vdd vdd vdd vdd vdd vdd vdd abl7 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ bbl7 vdd vdd vdd vdd vdd vdd vdd vdd vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
++ awl15 vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss bwl15 vss ay1 vss by1 vdda vdd
++ vss array_crit
+
+* the farthest cell holds 0, so the read pulls from abl7 and bbl7
+.ic v(xarr.xr15b7.xcell1.q)=0 v(xarr.xr15b7.xcell1.qn)={vdd}
+
+.tran 10p 4.2n
+.control
+set num_threads=1
+save i(vabl7) i(vbbl7) v(xarr.xr15b7.xcell1.q)
+run
+meas tran iread_a find i(vabl7) at=1.9n
+meas tran iread_b find i(vbbl7) at=3.9n
+meas tran q_after find v(xarr.xr15b7.xcell1.q) at=4.2n
+let iread_ua = 1e6 * min(iread_a, iread_b)
+let iread_a_ua = 1e6 * iread_a
+let iread_b_ua = 1e6 * iread_b
+echo "iread_a_ua = $&iread_a_ua"
+echo "iread_b_ua = $&iread_b_ua"
+echo "iread_ua = $&iread_ua"
+echo "q_after_v = $&q_after"
+rusage all
+.endc
+.end
