@@ -121,8 +121,8 @@ proc draw_half {port} {
 # One cell's inverter pair, drawn in the port-A half; the port-B half holds the
 # other cell's pair turned over, so both PMOS pairs share the nwell band.
 proc draw_core {q_column qn_column} {
-    rect ndiff 4.07 0.50 5.47 1.34
-    rect pdiff 4.07 2.49 5.47 2.91
+    rect ndiff 4.07 0.50 5.45 1.34
+    rect pdiff 4.07 2.49 5.45 2.91
     foreach x {4.215 4.77 5.325} {
         contact ndiffc $x 0.92
         contact pdiffc $x 2.70
@@ -220,16 +220,22 @@ proc draw_load {} {
 }
 
 # ARRAYS
-# Row r sits at r tiles up; odd rows are turned over so that the bit-line
-# contacts (port A) and the tap edge (port B) are shared with the next row.
+# Odd rows are turned over, so each row shares its bit-line contacts with the
+# next row on one edge and its taps on the other. Odd pairs are mirrored, so a
+# pair's by1 track meets the next pair's by1 and abl meets abl, and no port-B Y
+# line runs beside a port-A bit-line.
 proc place_tile {cell row bit} {
     global width height
-    set x [expr {$bit * $width}]
-    if {$row % 2 == 0} {
-        getcell $cell child 0 0 parent [format %.3fum $x] [format %.3fum [expr {$row * $height}]]
-    } else {
-        getcell $cell child 0 0 parent [format %.3fum $x] [format %.3fum [expr {($row + 1) * $height}]] v
-    }
+    if {$bit % 2 == 0} { set x [expr {$bit * $width}] } else { set x [expr {($bit + 1) * $width}] }
+    if {$row % 2 == 0} { set y [expr {$row * $height}] } else { set y [expr {($row + 1) * $height}] }
+    set orientation [lindex {0 v h 180} [expr {2 * ($bit % 2) + ($row % 2)}]]
+    getcell $cell child 0 0 parent [format %.3fum $x] [format %.3fum $y] $orientation
+}
+
+proc track_at {bit index} {
+    global width
+    if {$bit % 2 == 0} { return [expr {$bit * $width + [track_x $index]}] }
+    return [expr {($bit + 1) * $width - [track_x $index]}]
 }
 
 # y of a tile line drawn at y_low..y_high in the port-A half, in row row
@@ -266,7 +272,7 @@ proc draw_array {name tile_of} {
     foreach line {ay0 ay1 by0 by1} track {6 7 8 9} y $bus_y {
         top_rect m3 -0.4 [expr {$y - 0.2}] $right [expr {$y + 0.2}]
         for {set bit 0} {$bit < $bits} {incr bit} {
-            set x [expr {$bit * $width + [track_x $track]}]
+            set x [track_at $bit $track]
             top_rect m2 [expr {$x - 0.13}] [expr {$y - 0.185}] [expr {$x + 0.13}] -0.1
             top_rect m2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
             top_rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
@@ -294,7 +300,7 @@ proc draw_array {name tile_of} {
     # PORT LABELS
     for {set bit 0} {$bit < $bits} {incr bit} {
         foreach line {abl ablb bbl bblb} track {0 1 3 4} {
-            set x [expr {$bit * $width + [track_x $track]}]
+            set x [track_at $bit $track]
             top_label $line$bit m2 [expr {$x - 0.13}] -0.2 [expr {$x + 0.13}] 0.1
         }
     }
