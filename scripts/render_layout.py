@@ -1,4 +1,3 @@
-"""Render the pair tile and the array from the GDS that make layout writes, for doc/."""
 import os
 import sys
 

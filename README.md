@@ -35,6 +35,8 @@ sequencer handles power-down and a defined wake-up.
 | dp10_pair | spice/dp10_pair.spice | Two cells and the four shared word-line devices |
 | dp10_wires, dp10_load | spice/dp10_wires.spice, spice/dp10_load.spice | Tile wire loads with line coupling, load tile of array_crit |
 | array, array_crit | build/spice, from scripts/gen_array.tcl | Full array, and real cells on row 15 and bit 7 only |
+| dp10_pair_drawn, dp10_load_drawn | spice/ | The tiles' devices without wire loads, for LVS of the drawn arrays |
+| array, array_crit layout | layout/array.tcl, build/layout by make layout | Drawn arrays in Magic, each with its own analog configuration |
 | precharge, write_driver, sense_amp, delay_chain | spice/ | Column circuits and access timing |
 | dummy_wordline | spice/dummy_wordline.spice | Dummy row per port whose far end times the sense enable |
 | row_decoder, y_decoder | spice/ | Static NAND decoders, break-before-make Y drivers |
@@ -47,8 +49,10 @@ sequencer handles power-down and a defined wake-up.
 
 Every figure below is from the schematic with estimated wire loads, in the whole
 `signoff run signoff/tiadp10.toml` of this landing (made in the work tree before the clean-clone
-CI run, with the same sources). No layout is drawn yet, so no figure is from an extracted
-netlist, and there is no model yet.
+CI run, with the same sources). The arrays are now drawn and pass DRC and LVS in their own
+configurations (signoff/array.toml and signoff/array_crit.toml), but the rows below still run
+on the schematic arrays, so no figure here is from an extracted netlist, and there is no model
+yet.
 
 | Row | Limit | Figure | Corners |
 |---|---|---|---|
@@ -125,3 +129,4 @@ every failing item is on the open list in signoff/pending.
 
 - doc/design_review.rst: the review of the plan, with the run that covers each finding
 - doc/notes/: a short note on each design failure met, with its cause and fix
+- doc/layout.md: the drawn tile and arrays, their checks, and the extracted wiring against the estimate

@@ -1,0 +1,141 @@
+# Layout
+
+The array is drawn by layout/array.tcl in Magic from the kit's devices under the ordinary
+logic rules. `make layout` writes build/layout/array.gds and array_crit.gds. The pair tile
+holds the 20 transistors of dp10_pair with the sizes of the schematic, and the load tile holds
+the 12 transistors of dp10_load. Both arrays are 16 rows by 8 pairs.
+
+![pair tile](layout_tile.png)
+
+## Pair tile
+
+The tile is 5.6 um wide and 6.3 um tall (35.28 um2). Its lower half belongs to port A and its
+upper half to port B, and the upper half is the lower half turned over.
+
+Each half holds two storage strips. The t strip runs q0, word-0 Y gate, t node, word-1 Y gate,
+q1 from left to right, and the c strip runs qn1, Y gate, c node, Y gate, qn0. An X device
+hangs down from the middle of each strip to the shared edge, so the internal nodes ta, ca, tb
+and cb are diffusion only and carry no contact. The word-line poly crosses both X branches
+and is contacted once per tile between them.
+
+- The storage contacts sit 0.34 um from the Y gates instead of the minimum 0.215 um. This
+  makes room for the li columns that carry q0, q1, qn1 and qn0 from the port-A strips to the
+  port-B strips past the Y gate contacts.
+- The two inverter pairs sit at the right, one per half, with both PMOS pairs in one nwell
+  band across the middle of the tile. The storage columns reach them on four met1 lines.
+- Every tile has a substrate tap on each edge, shared with the next row, and an nwell tap on
+  the vdd line.
+
+Rows alternate in orientation, so each row shares its bit-line contacts with the next row on
+one edge (port A on even boundaries, port B on odd ones) and its substrate taps on the other.
+Odd pairs are mirrored left to right. A pair's by1 track then meets the next pair's by1, and
+its abl track meets the next pair's abl, so no port-B Y line runs beside a port-A bit-line.
+
+### Tracks
+
+Vertical tracks are met2, 0.26 um wide on a 0.56 um pitch.
+
+| Track | x (um) | Net |
+|---|---|---|
+| 0 | 0.28 | abl |
+| 1 | 0.84 | ablb |
+| 2 | 1.40 | vss shield |
+| 3 | 1.96 | bbl |
+| 4 | 2.52 | bblb |
+| 5 | 3.08 | vss shield |
+| 6 | 3.64 | ay0 |
+| 7 | 4.20 | ay1 |
+| 8 | 4.76 | by0 |
+| 9 | 5.32 | by1 |
+
+Horizontal lines are met1 and run the full tile width, except the Y gate straps and the
+storage lines. The port-B half holds the same lines at 6.3 um minus these heights.
+
+| Line | y (um), port-A half | Net |
+|---|---|---|
+| Bit-line straps on the shared edge | -0.13 to 0.13 | abl, ablb |
+| Word line | 0.27 to 0.50 | awl |
+| vss line, with vias to both shields | 0.64 to 0.90 | vss |
+| Y gate strap to track 6 | 1.195 to 1.455 | ay0 |
+| Y gate strap to track 7 | 1.595 to 1.855 | ay1 |
+| Storage lines | 2.00 to 2.23, 2.37 to 2.60 | q0, qn0 |
+| Array rail | 2.74 to 2.97 | vdda |
+
+## Arrays
+
+The top cell places the tiles, carries the four Y lines of all eight pairs to met3 buses
+below row 0, and ties the vdda and vdd lines of every row to two met2 straps right of the
+array. Ports are labelled on metal in the top cell: the bit-lines at the row-0 end (the sense
+amplifier side), the word lines at the bit-0 end (the decoder side), the Y buses, the two
+straps and the first vss shield.
+
+array_crit has pair tiles on row 15 and bit 7 and load tiles elsewhere. The LVS schematics are
+build/spice/drawn/array.spice and array_crit.spice, which scripts/gen_array.tcl writes from the
+wire-free tiles dp10_pair_drawn and dp10_load_drawn.
+
+## Results
+
+Every figure is from `signoff run signoff/array.toml` and `signoff run signoff/array_crit.toml`
+on this layout, with the extracted capacitance. Times and memory of drc and lvs are from runs
+with `--only drc` and `--only lvs` under `/usr/bin/time -v`, whose peak is the largest single
+process.
+
+| Check | array | array_crit |
+|---|---|---|
+| drc (KLayout deck and Magic) | 0 errors, 16 s, 400 MB | 0 errors, 13 s, 402 MB |
+| lvs | match, 11 s, 167 MB | match, 7 s, 163 MB |
+| Area (area_um2) | 4922.3 um2 | 4922.3 um2 |
+| Extracted wiring (wiring_fF) | 3022.7 fF | 2315.9 fF |
+
+The row read_current is the smaller of the two ports' currents of row 15, bit 7, word 1
+holding 0, drawn from the sense-amplifier end of abl7 and bbl7 with the word line and the Y
+line of word 1 on.
+
+| Corner | array (uA) | array_crit (uA) | ngspice time, array (s) | Peak, array (MB) |
+|---|---|---|---|---|
+| tt | 92.15 | 92.15 | 129 | 2005 |
+| ss | 59.51 | 59.50 | 106 | 2005 |
+| ff | 122.36 | 122.37 | 145 | 2005 |
+
+The array_crit runs took 55 to 59 s at 1339 MB each. The ngspice times are from two runs at
+once on a shared machine, and the first run of the same deck took 78 to 83 s.
+
+The limit is 7.8 uA. The split at sae must reach 104 mV (Read path, Split required at sae)
+within about 0.6 ns from the far-end word line to sae at ss (Read path, Dummy word line). The
+read path counts 20 to 30 fF per bit-line, and the extraction adds about 15 fF of wiring to the
+worst line (below), so we take 45 fF, and 104 mV x 45 fF / 0.6 ns is 7.8 uA. The current is taken with the
+bit-line at vdd, a few percent above its mean over the first 104 mV. The corners are tt, ss and
+ff, so fs, where the NMOS is slowest, is not covered by this row.
+
+## Wiring against the estimate
+
+The extracted array loads its lines more than the tile estimate that signoff/tiadp10.toml
+still simulates (a 5.6 by 4.6 um tile). The figures below are wiring only, from the
+extraction of `signoff extract signoff/array.toml array`, with device junctions in the devices.
+
+| Line | Extracted | Estimate for 16 rows or 8 pairs |
+|---|---|---|
+| abl, ablb, bbl, bblb of bit 7 | 21.2, 30.2, 28.1, 26.7 fF | 12.8 fF plus 2.4 fF to the pair partner |
+| Same-port partner (abl7 to ablb7) | 8.9 fF | 2.4 fF |
+| Across the first shield (ablb7 to bbl7) | 0.43 fF | 0.48 fF |
+| Across the second shield (bblb7 to ay0) | 0.56 fF | 0.48 fF |
+| Neighbouring bits of one port (abl5 to abl6) | 8.7 fF | none |
+| Word line awl15 | 14.5 fF | 8.8 fF |
+| Y lines ay0, ay1, by0, by1 | 361, 382, 401, 340 fF | 200 fF planned for the Y driver |
+
+- The tile is 1.7 um taller than the estimate, which adds 37% to every bit-line and Y line.
+- Coupling across the shields stays at the estimate, so the 50 mV of cross-port coupling in the
+  read budget still holds on the drawn array.
+- The pair partners couple 8.9 fF instead of 2.4 fF. The falling line of a read pulls its
+  partner down by about a fifth of its own swing, which takes about a fifth off the split.
+- The Y lines are about twice the load that the Y decoder drivers are sized for. The full
+  macro has not yet been simulated on the extracted arrays, so the effect on Y settling before
+  t1 is open.
+
+## Not done
+
+- The ring of dummy tiles round the array is not drawn. A dummy row beside row 0 or row 15
+  would share the real bit-line contacts, so its X devices need their own tie-off before
+  LVS can drop them.
+- signoff/tiadp10.toml still simulates the schematic arrays with estimated wire loads.
+- The tile is 37% larger than the estimate.
