@@ -31,6 +31,24 @@ one edge (port A on even boundaries, port B on odd ones) and its substrate taps 
 Odd pairs are mirrored left to right. A pair's by1 track then meets the next pair's by1, and
 its abl track meets the next pair's abl, so no port-B Y line runs beside a port-A bit-line.
 
+### Junctions
+
+Magic splits a shared diffusion between its devices. The drawn junction areas of one tile
+(um2, from the extraction of the whole `signoff run signoff/array.toml`) are below, beside the
+schematic's.
+
+| Device | Drain, drawn | Source, drawn | Drain and source, schematic |
+|---|---|---|---|
+| X (bit-line side, internal side) | 0.0588 | 0.1274 | 0.061, 0.061 |
+| Y (internal side, storage side) | 0.1274 | 0.1722 | 0.122, 0.061 |
+| Pull-down (storage side, vss) | 0.3276 | 0.1176 | 0.244, 0.244 |
+| Pull-up (storage side, vdda) | 0.1638 | 0.0588 | 0.122, 0.122 |
+
+Each internal node (ta, ca, tb, cb) holds 0.38 um2 of junction against 0.305 um2 in the
+schematic, and each storage node 0.84 um2 against 0.49 um2. The internal nodes grow less than
+the storage nodes, but the charge-sharing ratio of the architecture (both ports' internal nodes
+below 40% of the storage node) has not been rechecked on the extracted array.
+
 ### Tracks
 
 Vertical tracks are met2, 0.26 um wide on a 0.56 um pitch.
