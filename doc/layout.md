@@ -111,12 +111,12 @@ line of word 1 on.
 
 | Corner | array (uA) | array_crit (uA) | ngspice time, array (s) | Peak, array (MB) |
 |---|---|---|---|---|
-| tt | 92.15 | 92.15 | 129 | 2005 |
-| ss | 59.51 | 59.50 | 106 | 2005 |
-| ff | 122.36 | 122.37 | 145 | 2005 |
+| tt | 92.15 | 92.15 | 121 | 2005 |
+| ss | 59.51 | 59.50 | 115 | 2005 |
+| ff | 122.36 | 122.37 | 106 | 2005 |
 
-The array_crit runs took 55 to 59 s at 1339 MB each. The ngspice times are from two runs at
-once on a shared machine, and the first run of the same deck took 78 to 83 s.
+The array_crit runs took 34 to 38 s at 1339 MB each. The ngspice times are from two runs at
+once on a shared machine, and they moved by up to 40% between runs of the same deck.
 
 The limit is 7.8 uA. The split at sae must reach 104 mV (Read path, Split required at sae)
 within about 0.6 ns from the far-end word line to sae at ss (Read path, Dummy word line). The
