@@ -47,7 +47,7 @@ proc via1_at {x y} {
 # One port's four X devices' worth: the t and c strips with their X branches,
 # the word-line gate and its contact, the Y gates with their met1 lines to the
 # Y tracks, and the bit-line contacts on the shared edge.
-proc draw_half {port} {
+proc draw_half {port {with_x 1} {track_vias 1} {word_start 0}} {
     global width
     if {$port eq "a"} {
         set y0_track [track_x 6]
@@ -60,16 +60,18 @@ proc draw_half {port} {
     # storage-node strips and X branches
     rect ndiff 0.15 0.63 1.84 1.05
     rect ndiff 2.11 0.63 3.80 1.05
-    rect ndiff 0.785 -0.145 1.205 0.63
-    rect ndiff 2.745 -0.145 3.165 0.63
+    if {$with_x} {
+        rect ndiff 0.785 -0.145 1.205 0.63
+        rect ndiff 2.745 -0.145 3.165 0.63
 
-    # word-line gate, contact and met1 line
-    rect poly 0.655 0.14 3.295 0.29
-    rect poly 1.81 0.125 2.14 0.395
-    rect polycont 1.89 0.175 2.06 0.345
-    rect li 1.89 0.095 2.06 0.50
-    rect mcon 1.89 0.30 2.06 0.47
-    rect m1 0 0.27 $width 0.50
+        # word-line gate, contact and met1 line
+        rect poly 0.655 0.14 3.295 0.29
+        rect poly 1.81 0.125 2.14 0.395
+        rect polycont 1.89 0.175 2.06 0.345
+        rect li 1.89 0.095 2.06 0.50
+        rect mcon 1.89 0.30 2.06 0.47
+        rect m1 $word_start 0.27 $width 0.50
+    }
 
     # Y gates: word 0 gates stacked at the lower line, word 1 gates at the upper
     foreach {x word} {0.635 0 1.355 1 2.595 1 3.315 0} {
@@ -81,29 +83,37 @@ proc draw_half {port} {
         contact mcon $x $contact_y
     }
     rect m1 0.49 1.195 [expr {$y0_track + 0.16}] 1.455
-    via1_at $y0_track 1.325
     rect m1 1.21 1.595 [expr {$y1_track + 0.16}] 1.855
-    via1_at $y1_track 1.725
+    if {$track_vias} {
+        via1_at $y0_track 1.325
+        via1_at $y1_track 1.725
+    }
 
     # bit-line contacts on the shared edge
-    contact ndiffc 0.995 0
-    contact ndiffc 2.955 0
-    rect li 2.87 -0.165 3.04 0.165
-    if {$port eq "a"} {
-        rect li 0.195 -0.085 1.16 0.085
-        contact mcon 0.28 0
-        via1_at [track_x 0] 0
-        contact mcon 2.955 0
-        rect m1 0.68 -0.13 3.10 0.13
-        via1_at [track_x 1] 0
-    } else {
-        rect li 0.91 -0.165 1.08 0.165
-        contact mcon 0.995 0
-        rect m1 0.85 -0.13 2.12 0.13
-        via1_at [track_x 3] 0
-        contact mcon 2.955 0
-        rect m1 2.36 -0.13 3.10 0.13
-        via1_at [track_x 4] 0
+    if {$with_x} {
+        contact ndiffc 0.995 0
+        contact ndiffc 2.955 0
+        rect li 2.87 -0.165 3.04 0.165
+        if {$port eq "a"} {
+            rect li 0.195 -0.085 1.16 0.085
+            contact mcon 0.28 0
+            contact mcon 2.955 0
+            rect m1 0.68 -0.13 3.10 0.13
+            if {$track_vias} {
+                via1_at [track_x 0] 0
+                via1_at [track_x 1] 0
+            }
+        } else {
+            rect li 0.91 -0.165 1.08 0.165
+            contact mcon 0.995 0
+            rect m1 0.85 -0.13 2.12 0.13
+            contact mcon 2.955 0
+            rect m1 2.36 -0.13 3.10 0.13
+            if {$track_vias} {
+                via1_at [track_x 3] 0
+                via1_at [track_x 4] 0
+            }
+        }
     }
 
     # storage contacts on the strips
@@ -219,6 +229,53 @@ proc draw_load {} {
     save dp10_load
 }
 
+# DUMMY TILES
+# The ring round the array uses the pair tile's drawing with every device shorted
+# to vss, so that LVS drops it. A ring row shares its port-A edge with row 0 or 15,
+# so it leaves out the X devices there and makes no via onto the real tracks that
+# pass through it. Ring columns and corners own their tracks and keep the vias.
+# A ring column stops its word lines short of the array, because LVS keeps a
+# shorted device whose gate is on a real word line.
+proc draw_dummy {name variant} {
+    global flip height
+    load $name
+    set flip 0
+    draw_common
+    foreach port {a b} {
+        set flip [expr {$port eq "b"}]
+        set with_x [expr {$variant ne "row" || $port eq "b"}]
+        set track_vias [expr {$variant ne "row"}]
+        set word_start [expr {$variant eq "column" ? 0.14 : 0}]
+        draw_half $port $with_x $track_vias $word_start
+
+        # internal nodes, storage nodes and Y gates to vss
+        foreach x {0.995 2.955} {
+            contact ndiffc $x 0.84
+            if {$with_x} { set bottom -0.165 } else { set bottom 0.675 }
+            rect li [expr {$x - 0.085}] $bottom [expr {$x + 0.085}] 1.005
+            contact mcon $x 0.77
+        }
+        foreach x {0.295 1.695 2.255 3.655} { contact mcon $x 0.77 }
+        via1_at [track_x 2] 1.325
+        via1_at [track_x 2] 1.725
+
+        # word line to vss
+        if {$with_x} { rect li 0.91 0.26 2.06 0.43 }
+    }
+    set flip 0
+    draw_core 0.295 3.655
+    rect li 4.13 2.615 4.855 2.785
+    set flip 1
+    draw_core 1.695 2.255
+    rect li 4.13 2.615 4.855 2.785
+    set flip 0
+    foreach x {0.295 1.695 2.255 3.655} {
+        rect li [expr {$x - 0.085}] 0.675 [expr {$x + 0.085}] [expr {$height - 0.675}]
+    }
+    rect li 4.685 2.535 4.855 [expr {$height - 2.535}]
+    save $name
+}
+
 # ARRAYS
 # Odd rows are turned over, so each row shares its bit-line contacts with the
 # next row on one edge and its taps on the other. Odd pairs are mirrored, so a
@@ -260,32 +317,46 @@ proc top_label {name layer x1 y1 x2 y2} {
 proc draw_array {name tile_of} {
     global width height rows bits
     load $name
-    for {set row 0} {$row < $rows} {incr row} {
-        for {set bit 0} {$bit < $bits} {incr bit} {
-            place_tile [apply $tile_of $row $bit] $row $bit
+    for {set row -1} {$row <= $rows} {incr row} {
+        for {set bit -1} {$bit <= $bits} {incr bit} {
+            set inner_row [expr {$row >= 0 && $row < $rows}]
+            set inner_bit [expr {$bit >= 0 && $bit < $bits}]
+            if {$inner_row && $inner_bit} {
+                set cell [apply $tile_of $row $bit]
+            } elseif {$inner_bit} {
+                set cell dp10_dummy_row
+            } elseif {$inner_row} {
+                set cell dp10_dummy_column
+            } else {
+                set cell dp10_dummy_corner
+            }
+            place_tile $cell $row $bit
         }
     }
-    set right [expr {$bits * $width}]
+    set left [expr {-$width}]
+    set right [expr {($bits + 1) * $width}]
+    set bottom [expr {-$height}]
+    set top [expr {($rows + 1) * $height}]
 
-    # Y buses on met3 below row 0, one via2 per pair on each Y track
-    set bus_y {-1.0 -1.8 -2.6 -3.4}
-    foreach line {ay0 ay1 by0 by1} track {6 7 8 9} y $bus_y {
-        top_rect m3 -0.4 [expr {$y - 0.2}] $right [expr {$y + 0.2}]
+    # Y buses on met3 below the ring, one via2 per pair on each Y track
+    foreach line {ay0 ay1 by0 by1} track {6 7 8 9} offset {1.0 1.8 2.6 3.4} {
+        set y [expr {$bottom - $offset}]
+        top_rect m3 [expr {$left - 0.4}] [expr {$y - 0.2}] [expr {$right - $width}] [expr {$y + 0.2}]
         for {set bit 0} {$bit < $bits} {incr bit} {
             set x [track_at $bit $track]
-            top_rect m2 [expr {$x - 0.13}] [expr {$y - 0.185}] [expr {$x + 0.13}] -0.1
+            top_rect m2 [expr {$x - 0.13}] [expr {$y - 0.185}] [expr {$x + 0.13}] [expr {$bottom - 0.1}]
             top_rect m2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
             top_rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
         }
-        top_label $line m3 -0.4 [expr {$y - 0.2}] 0.2 [expr {$y + 0.2}]
+        top_label $line m3 [expr {$left - 0.4}] [expr {$y - 0.2}] [expr {$left + 0.2}] [expr {$y + 0.2}]
     }
 
     # vdda and vdd straps on met2 right of the array, fed from every row
     set vdda_x [expr {$right + 0.8}]
     set vdd_x [expr {$right + 1.6}]
-    top_rect m2 [expr {$vdda_x - 0.2}] 0 [expr {$vdda_x + 0.2}] [expr {$rows * $height}]
-    top_rect m2 [expr {$vdd_x - 0.2}] 0 [expr {$vdd_x + 0.2}] [expr {$rows * $height}]
-    for {set row 0} {$row < $rows} {incr row} {
+    top_rect m2 [expr {$vdda_x - 0.2}] $bottom [expr {$vdda_x + 0.2}] $top
+    top_rect m2 [expr {$vdd_x - 0.2}] $bottom [expr {$vdd_x + 0.2}] $top
+    for {set row -1} {$row <= $rows} {incr row} {
         foreach {strap_x y_low y_high} [list $vdda_x 2.74 2.97 $vdd_x 3.33 3.56] {
             lassign [row_span $row $y_low $y_high] low high
             set middle [expr {($low + $high) / 2}]
@@ -294,8 +365,8 @@ proc draw_array {name tile_of} {
             top_rect via1 [expr {$strap_x - 0.13}] [expr {$middle - 0.13}] [expr {$strap_x + 0.13}] [expr {$middle + 0.13}]
         }
     }
-    top_label vdda m2 [expr {$vdda_x - 0.2}] 0 [expr {$vdda_x + 0.2}] 0.4
-    top_label vdd m2 [expr {$vdd_x - 0.2}] 0 [expr {$vdd_x + 0.2}] 0.4
+    top_label vdda m2 [expr {$vdda_x - 0.2}] $bottom [expr {$vdda_x + 0.2}] [expr {$bottom + 0.4}]
+    top_label vdd m2 [expr {$vdd_x - 0.2}] $bottom [expr {$vdd_x + 0.2}] [expr {$bottom + 0.4}]
 
     # PORT LABELS
     for {set bit 0} {$bit < $bits} {incr bit} {
@@ -317,6 +388,7 @@ proc draw_array {name tile_of} {
 
 draw_pair
 draw_load
+foreach variant {row column corner} { draw_dummy dp10_dummy_$variant $variant }
 draw_array array {{row bit} { return dp10_pair }}
 draw_array array_crit [list {row bit} "
     if {\$row == $critical_row || \$bit == $critical_bit} { return dp10_pair }
