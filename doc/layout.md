@@ -3,7 +3,8 @@
 The array is drawn by layout/array.tcl in Magic from the kit's devices under the ordinary
 logic rules. `make layout` writes build/layout/array.gds and array_crit.gds. The pair tile
 holds the 20 transistors of dp10_pair with the sizes of the schematic, and the load tile holds
-the 12 transistors of dp10_load. Both arrays are 16 rows by 8 pairs.
+the 12 transistors of dp10_load. Both arrays are 16 rows by 8 pairs inside a ring of dummy
+tiles.
 
 ![pair tile](layout_tile.png)
 
@@ -81,11 +82,28 @@ storage lines. The port-B half holds the same lines at 6.3 um minus these height
 
 ## Arrays
 
+![array with its ring](layout_array.png)
+
 The top cell places the tiles, carries the four Y lines of all eight pairs to met3 buses
 below row 0, and ties the vdda and vdd lines of every row to two met2 straps right of the
 array. Ports are labelled on metal in the top cell: the bit-lines at the row-0 end (the sense
 amplifier side), the word lines at the bit-0 end (the decoder side), the Y buses, the two
 straps and the first vss shield.
+
+A ring of dummy tiles surrounds the 16 by 8 tiles, so every edge cell sees the same
+neighbours as an inner one. The dummies are the pair tile with every device shorted to vss,
+which LVS drops. Three kinds are drawn.
+
+- The ring rows below row 0 and above row 15 share their port-A edge with the array. They
+  leave out the X devices on that edge, because those would sit on the real bit-line contacts,
+  and they make no via onto the real bit-line, Y and supply tracks that pass through them.
+- The ring columns own their tracks and keep every via. Their word lines stop 0.14 um short of
+  the array, because LVS kept their shorted X devices while the gates were on the real word
+  lines.
+- The corners are ring columns whose word lines join the ring rows.
+
+The ring rows add 12% to each bit-line and Y track, and the ring takes the area from 4515.8 um2
+of tiles to 6828.6 um2 with the buses and straps.
 
 array_crit has pair tiles on row 15 and bit 7 and load tiles elsewhere. The LVS schematics are
 build/spice/drawn/array.spice and array_crit.spice, which scripts/gen_array.tcl writes from the
@@ -118,10 +136,10 @@ line of word 1 on.
 The array_crit runs took 34 to 38 s at 1339 MB each. The ngspice times are from two runs at
 once on a shared machine, and they moved by up to 40% between runs of the same deck.
 
-The limit is 7.8 uA. The split at sae must reach 104 mV (Read path, Split required at sae)
+The limit is 8.3 uA. The split at sae must reach 104 mV (Read path, Split required at sae)
 within about 0.6 ns from the far-end word line to sae at ss (Read path, Dummy word line). The
-read path counts 20 to 30 fF per bit-line, and the extraction adds about 15 fF of wiring to the
-worst line (below), so we take 45 fF, and 104 mV x 45 fF / 0.6 ns is 7.8 uA. The current is taken with the
+read path counts 20 to 30 fF per bit-line, and the extraction adds 18 fF of wiring to the
+worst line (below), so we take 48 fF, and 104 mV x 48 fF / 0.6 ns is 8.3 uA. The current is taken with the
 bit-line at vdd, a few percent above its mean over the first 104 mV. The corners are tt, ss and
 ff, so fs, where the NMOS is slowest, is not covered by this row.
 
@@ -133,18 +151,19 @@ extraction of `signoff extract signoff/array.toml array`, with device junctions 
 
 | Line | Extracted | Estimate for 16 rows or 8 pairs |
 |---|---|---|
-| abl, ablb, bbl, bblb of bit 7 | 21.2, 30.2, 28.1, 26.7 fF | 12.8 fF plus 2.4 fF to the pair partner |
-| Same-port partner (abl7 to ablb7) | 8.9 fF | 2.4 fF |
-| Across the first shield (ablb7 to bbl7) | 0.43 fF | 0.48 fF |
+| abl, ablb, bbl, bblb of bit 7 | 27.5, 33.2, 31.1, 29.8 fF | 12.8 fF plus 2.4 fF to the pair partner |
+| Same-port partner (abl7 to ablb7) | 10.0 fF | 2.4 fF |
+| Across the first shield (ablb7 to bbl7) | 0.44 fF | 0.48 fF |
 | Across the second shield (bblb7 to ay0) | 0.56 fF | 0.48 fF |
-| Neighbouring bits of one port (abl5 to abl6) | 8.7 fF | none |
-| Word line awl15 | 14.5 fF | 8.8 fF |
-| Y lines ay0, ay1, by0, by1 | 361, 382, 401, 340 fF | 200 fF planned for the Y driver |
+| Neighbouring bits of one port (abl5 to abl6) | 9.8 fF | none |
+| Word line awl15 | 15.0 fF | 8.8 fF |
+| Y lines ay0, ay1, by0, by1 | 386, 407, 425, 355 fF | 200 fF planned for the Y driver |
 
-- The tile is 1.7 um taller than the estimate, which adds 37% to every bit-line and Y line.
+- The tile is 1.7 um taller than the estimate, which adds 37% to every bit-line and Y line,
+  and the ring rows add 12% more.
 - Coupling across the shields stays at the estimate, so the 50 mV of cross-port coupling in the
   read budget still holds on the drawn array.
-- The pair partners couple 8.9 fF instead of 2.4 fF. The falling line of a read pulls its
+- The pair partners couple 10.0 fF instead of 2.4 fF. The falling line of a read pulls its
   partner down by about a fifth of its own swing, which takes about a fifth off the split.
 - The Y lines are about twice the load that the Y decoder drivers are sized for. The full
   macro has not yet been simulated on the extracted arrays, so the effect on Y settling before
@@ -152,8 +171,7 @@ extraction of `signoff extract signoff/array.toml array`, with device junctions 
 
 ## Not done
 
-- The ring of dummy tiles round the array is not drawn. A dummy row beside row 0 or row 15
-  would share the real bit-line contacts, so its X devices need their own tie-off before
-  LVS can drop them.
+- The ring rows have no X devices on their port-A edge, so the X devices of rows 0 and 15 see
+  a bare contact edge where inner rows see the next row's X devices.
 - signoff/tiadp10.toml still simulates the schematic arrays with estimated wire loads.
 - The tile is 37% larger than the estimate.
