@@ -67,25 +67,26 @@ Vertical tracks are met2, 0.26 um wide on a 0.56 um pitch.
 | 8 | 4.76 | by0 |
 | 9 | 5.32 | by1 |
 
-Horizontal lines are met1 and run the full tile width, except the Y gate straps and the
-storage lines. The port-B half holds the same lines at 6.3 um minus these heights.
+Horizontal lines are met1 and run the full tile width, except the bit-line straps, the Y gate
+straps and the storage lines. The port-B half holds its lines at 6.3 um minus the heights of
+the port-A half.
 
-| Line | y (um), port-A half | Net |
-|---|---|---|
-| Bit-line straps on the shared edge | -0.13 to 0.13 | abl, ablb |
-| Word line | 0.27 to 0.50 | awl |
-| vss line, with vias to both shields | 0.64 to 0.90 | vss |
-| Y gate strap to track 6 | 1.195 to 1.455 | ay0 |
-| Y gate strap to track 7 | 1.595 to 1.855 | ay1 |
-| Storage lines | 2.00 to 2.23, 2.37 to 2.60 | q0, qn0 |
-| Array rail | 2.74 to 2.97 | vdda |
+| Line | y (um), port-A half | Net, port-A half | Net, port-B half |
+|---|---|---|---|
+| Bit-line straps on the shared edge | -0.13 to 0.13 | abl, ablb | bbl, bblb |
+| Word line | 0.27 to 0.50 | awl | bwl |
+| vss line, with vias to both shields | 0.64 to 0.90 | vss | vss |
+| Y gate strap to the word-0 track | 1.195 to 1.455 | ay0 | by0 |
+| Y gate strap to the word-1 track | 1.595 to 1.855 | ay1 | by1 |
+| Storage lines | 2.00 to 2.23, 2.37 to 2.60 | q0, qn0 | q1, qn1 |
+| Supply | 2.74 to 2.97 | vdda | vdd |
 
 ## Arrays
 
 ![array with its ring](layout_array.png)
 
 The top cell places the tiles, carries the four Y lines of all eight pairs to met3 buses
-below row 0, and ties the vdda and vdd lines of every row to two met2 straps right of the
+below the ring, and ties the vdda and vdd lines of every row to two met2 straps right of the
 array. Ports are labelled on metal in the top cell: the bit-lines at the row-0 end (the sense
 amplifier side), the word lines at the bit-0 end (the decoder side), the Y buses, the two
 straps and the first vss shield.
@@ -118,10 +119,10 @@ process.
 
 | Check | array | array_crit |
 |---|---|---|
-| drc (KLayout deck and Magic) | 0 errors, 16 s, 400 MB | 0 errors, 13 s, 402 MB |
-| lvs | match, 11 s, 167 MB | match, 7 s, 163 MB |
-| Area (area_um2) | 4922.3 um2 | 4922.3 um2 |
-| Extracted wiring (wiring_fF) | 3022.7 fF | 2315.9 fF |
+| drc (KLayout deck and Magic) | 0 errors, 10 s, 413 MB | 0 errors, 9 s, 410 MB |
+| lvs | match, 7 s, 167 MB | match, 5 s, 163 MB |
+| Area (area_um2) | 6828.6 um2 | 6828.6 um2 |
+| Extracted wiring (wiring_fF) | 3387.2 fF | 2680.2 fF |
 
 The row read_current is the smaller of the two ports' currents of row 15, bit 7, word 1
 holding 0, drawn from the sense-amplifier end of abl7 and bbl7 with the word line and the Y
@@ -129,18 +130,19 @@ line of word 1 on.
 
 | Corner | array (uA) | array_crit (uA) | ngspice time, array (s) | Peak, array (MB) |
 |---|---|---|---|---|
-| tt | 92.15 | 92.15 | 121 | 2005 |
-| ss | 59.51 | 59.50 | 115 | 2005 |
-| ff | 122.36 | 122.37 | 106 | 2005 |
+| tt | 92.15 | 92.15 | 180 | 2781 |
+| ss | 59.51 | 59.50 | 180 | 2781 |
+| ff | 122.36 | 122.37 | 168 | 2781 |
 
-The array_crit runs took 34 to 38 s at 1339 MB each. The ngspice times are from two runs at
-once on a shared machine, and they moved by up to 40% between runs of the same deck.
+The array_crit runs took 76 to 95 s at 2115 MB each. The ngspice times are from two runs at
+once on a shared machine, and they moved by up to 40% between runs of the same deck. The three
+runs of array took 8.8 CPU-minutes and those of array_crit 4.3.
 
 The limit is 8.3 uA. The split at sae must reach 104 mV (Read path, Split required at sae)
 within about 0.6 ns from the far-end word line to sae at ss (Read path, Dummy word line). The
 read path counts 20 to 30 fF per bit-line, and the extraction adds 18 fF of wiring to the
-worst line (below), so we take 48 fF, and 104 mV x 48 fF / 0.6 ns is 8.3 uA. The current is taken with the
-bit-line at vdd, a few percent above its mean over the first 104 mV. The corners are tt, ss and
+worst line (below), so we take 48 fF, and 104 mV x 48 fF / 0.6 ns is 8.3 uA. The current is
+taken with the bit-line at vdd, a few percent above its mean over the first 104 mV. The corners are tt, ss and
 ff, so fs, where the NMOS is slowest, is not covered by this row.
 
 ## Wiring against the estimate
