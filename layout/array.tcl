@@ -44,7 +44,7 @@ proc via1_at {x y} {
 }
 
 # HALF TILE
-# One port's four X devices' worth: the t and c strips with their X branches,
+# One port's half of the tile holds the t and c strips with their X branches,
 # the word-line gate and its contact, the Y gates with their met1 lines to the
 # Y tracks, and the bit-line contacts on the shared edge.
 proc draw_half {port {with_x 1} {track_vias 1} {word_start 0}} {
@@ -128,8 +128,8 @@ proc draw_half {port {with_x 1} {track_vias 1} {word_start 0}} {
 }
 
 # CROSS-COUPLED CORE
-# One cell's inverter pair, drawn in the port-A half; the port-B half holds the
-# other cell's pair turned over, so both PMOS pairs share the nwell band.
+# One cell's inverter pair is drawn in each half. The port-B half holds the other
+# cell's pair turned over, so both PMOS pairs share the nwell band.
 proc draw_core {q_column qn_column} {
     rect ndiff 4.07 0.50 5.45 1.34
     rect pdiff 4.07 2.49 5.45 2.91
@@ -295,7 +295,7 @@ proc track_at {bit index} {
     return [expr {($bit + 1) * $width - [track_x $index]}]
 }
 
-# y of a tile line drawn at y_low..y_high in the port-A half, in row row
+# where a line of the port-A half lands in a given row
 proc row_span {row y_low y_high} {
     global height
     set base [expr {$row * $height}]
