@@ -80,6 +80,10 @@ signoff: all
 sim: all
 	signoff sim signoff/tiadp10.toml $(BENCH) --corner $(CORNER)
 
+# the layout pictures in doc/, rendered from the drawn arrays by KLayout; committed
+plots: all
+	$(PYTHON_EXE) scripts/render_layout.py build/layout doc
+
 # each block's shortest bench once at the crossings of the supply and temperature ranges,
 # outside CI; results are recorded in doc/crossings.md
 CROSSING_BENCHES ?= snm sense unit_row_decoder access

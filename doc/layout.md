@@ -8,6 +8,9 @@ tiles.
 
 ![pair tile](layout_tile.png)
 
+The pictures of the tile and the array are rendered from build/layout by
+scripts/render_layout.py (`make plots`).
+
 ## Pair tile
 
 The tile is 5.6 um wide and 6.3 um tall (35.28 um2). Its lower half belongs to port A and its
@@ -133,17 +136,21 @@ line of word 1 on.
 | tt | 92.15 | 92.15 | 180 | 2781 |
 | ss | 59.51 | 59.50 | 180 | 2781 |
 | ff | 122.36 | 122.37 | 168 | 2781 |
+| fs | | 61.16 | | |
 
-The array_crit runs took 76 to 95 s at 2115 MB each. The ngspice times are from two runs at
-once on a shared machine, and they moved by up to 40% between runs of the same deck. The three
-runs of array took 8.8 CPU-minutes and those of array_crit 4.3.
+The row now runs at ss alone on array and at ss and fs on array_crit, where the cell's NMOS
+stack conducts least, to keep CI inside its time. The tt and ff figures above are from the
+earlier runs of this layout at tt, ss and ff, two runs at once on a shared machine, whose times
+moved by up to 40% between runs of the same deck. The ss and fs figures of array_crit (59.50 and
+61.16 uA, 163.8 s for both runs, 2115 MB) and the ss figure of array (59.51 uA, 152.3 s, 2781
+MB) are from `signoff run -j 2` of each configuration after that change.
 
 The limit is 8.3 uA. The split at sae must reach 104 mV (Read path, Split required at sae)
 within about 0.6 ns from the far-end word line to sae at ss (Read path, Dummy word line). The
 read path counts 20 to 30 fF per bit-line, and the extraction adds 18 fF of wiring to the
 worst line (below), so we take 48 fF, and 104 mV x 48 fF / 0.6 ns is 8.3 uA. The current is
-taken with the bit-line at vdd, a few percent above its mean over the first 104 mV. The corners are tt, ss and
-ff, so fs, where the NMOS is slowest, is not covered by this row.
+taken with the bit-line at vdd, a few percent above its mean over the first 104 mV. fs gives 61.16 uA on
+array_crit, so ss is the lower of the two slow-NMOS corners.
 
 ## Wiring against the estimate
 
