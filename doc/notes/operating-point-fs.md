@@ -30,8 +30,14 @@ gmin stepping of disturb at fs fell from 527 to 406 iterations and that of same_
   two stack nodes float together on femtoamperes. A `.nodeset` of 0.05 V on the decoder's stack
   nodes takes the unit deck to plain Newton (89 iterations with the run, against 306).
 - The same nodesets on both ports' decoders, Y decoders and dummy rows in the macro leave its
-  periphery in gmin stepping (439 iterations), so other stacks of that shape, most likely inside
-  kit cells of port_ctrl and the sequencer, remain. We did not find them.
+  periphery in gmin stepping (439 iterations), so the decoders are not the only cause.
+- We then held every node of the periphery by `.ic` at its gmin-stepped value and freed one
+  group at a time. With all held, plain Newton converges. Freeing either port's row decoder, or
+  the sequencer, brings gmin stepping back, and freeing port_ctrl, the column circuits, the Y
+  decoders, the delay chains or the top-level nets does not. Inside the sequencer no single
+  gate, flip-flop or the clock gate does it alone. Its combinational gates x_20_ to x_30_ do
+  it together with the sequencer's nets, and neither half of them does, so the trouble there
+  spans several gates and is not found yet.
 
 ## What was tried on disturb at fs
 
