@@ -2,13 +2,13 @@
 KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 BENCHES     := pattern same_row offset disturb second_edge collision access retention power sleep_entry
 CORNER      ?= tt
-# three transistor runs at once: five fit the 24 GB of the machine at 3.7 GB each, but five at once
-# share the memory bandwidth and each run takes longer
+# three transistor runs at once take 11 GB at 3.7 GB each, so a machine with less than the 24 GB
+# of this one still fits them
 JOBS        ?= 3
 CONFIGS     := $(wildcard signoff/*.toml)
 CONFIGS     := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all views layout stimuli test test-scripts test-seq signoff sim crossings clean
+.PHONY: all views layout stimuli test test-scripts test-seq signoff sim crossings plots clean
 
 all: views layout stimuli
 

@@ -47,25 +47,23 @@ sequencer handles power-down and a defined wake-up.
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, in the whole
-`signoff run signoff/tiadp10.toml` of this landing (made in the work tree before the clean-clone
-CI run, with the same sources). The arrays are now drawn and pass DRC and LVS in their own
-configurations (signoff/array.toml and signoff/array_crit.toml), but the rows below still run
-on the schematic arrays, so no figure here is from an extracted netlist, and there is no model
-yet.
+Every figure below is from the clean-clone `.ci/run` of commit 7621d11, which ran the whole
+`signoff run` of each configuration in signoff/. Later commits change only documents, comments
+and the open list. The transistor rows of tiadp10.toml still run on the schematic arrays with
+estimated wire loads, and there is no model yet.
 
 | Row | Limit | Figure | Corners |
 |---|---|---|---|
 | pattern_tt | 0 bits | 0 of 256 | tt |
 | same_row | 0 bits | 0 of 94 at each corner | tt, ss, ff, sf, fs |
-| read_cq | at most 5 ns | 3.93 ns (-40 C), 3.73 ns (125 C) | ss, 1.62 V |
-| read_cq_stretch (gates nothing) | at most 4 ns | 3.93 ns | ss, 1.62 V |
-| write_time | at most 4 ns | 2.72 ns (-40 C), 2.83 ns (125 C) | ss, 1.62 V |
+| read_cq | at most 5 ns | 3.94 ns (-40 C), 3.77 ns (125 C) | ss, 1.62 V |
+| read_cq_stretch (gates nothing) | at most 4 ns | 3.94 ns | ss, 1.62 V |
+| write_time | at most 4 ns | 2.72 ns (-40 C), 2.81 ns (125 C) | ss, 1.62 V |
 | hold_snm | at least 200 mV, mean - 3 sigma | 612.7 mV, 50 samples | tt, 1.62 V |
-| retention_current | at most 20 uA | 2.87 uA | ff, 1.98 V, 125 C |
+| retention_current | at most 20 uA | 2.84 uA | ff, 1.98 V, 125 C |
 | retention_data | 0 bits | 0 of 272 at each corner | tt, ss, ff, sf, fs |
 | wake_up | at most 50 ns | 33.6 ns | ss, 1.62 V, -40 C |
-| power | at most 1.5 mW | 1.031 mW | tt |
+| power | at most 1.5 mW | 1.030 mW | tt |
 
 The project's own rows, from the same run:
 
@@ -78,47 +76,84 @@ The project's own rows, from the same run:
 | second_edge | 0 bits | 0 | ss, ff |
 | collision | 0 bits | 0 | fs, ss |
 | sleep_entry_tt | 0 bits | 0 of 196 | tt |
-| row_decode, row_decode_margin | 0, at least 0.3 ns | 0, 0.531 ns at the worst corner | every corner |
+| row_decode, row_decode_margin | 0, at least 0.3 ns | 0, 0.531 ns at the worst corner (ss) | every corner |
 | hold_snm_sf | at least 200 mV, mean - 3 sigma | 533.3 mV, 30 samples | sf, 1.62 V, 125 C |
+| sense_mismatch | 0 bits in every sample | 0 in each of 30 samples | ss |
+| collision_mismatch | 0 bits in every sample | 0 in each of 30 samples | fs |
+| disturb_mismatch | 0 bits in every sample | 0 in each of 30 samples | sf |
+
+The mismatch rows run on slices of the array, described in the note on mismatch slices. The
+shortest bench of each block was also run once at the crossings of supply and temperature
+(doc/crossings.md), outside CI, and every block worked there.
+
+The drawn arrays (doc/layout.md) have their own configurations, from the same run:
+
+| Figure | array | array_crit |
+|---|---|---|
+| DRC (KLayout deck and Magic) | 0 errors | 0 errors |
+| LVS | match | match |
+| Area | 6828.6 um2 (4515.8 um2 of tiles, the rest the dummy ring, buses and straps) | 6828.6 um2 |
+| Extracted wiring capacitance | 3387.2 fF | 2680.2 fF |
+| read_current, farthest cell, at least 8.3 uA (extracted) | 59.51 uA at ss | 59.50 uA at ss, 61.16 uA at fs |
+
+The extracted bit-lines carry 27.5 to 33.2 fF of wiring against the 15 fF of the schematic
+estimate, and the Y lines 355 to 425 fF against the 200 fF for which the Y drivers are sized
+(Layout, Wiring against the estimate). Both are open until the benches run on the extracted
+arrays.
+
+Two planted faults are caught in the same run: a row-decoder predecode gate wired to the wrong
+address phase (row_decode) and a bit-line via of the array moved onto the neighbouring track
+(LVS of array).
 
 ## Cost of each bench
 
 Each run is one ngspice thread. The time is the elapsed time that ngspice reports for the whole
-run (parsing, operating point and transient), which on an idle core is its CPU time, and the
-memory is its peak program size. `make signoff` prints both for every run with their sum.
+run (parsing, operating point and transient), and the memory is its peak program size.
+`make signoff` prints both for every run with their sum. The figures are from the same
+clean-clone run, with three runs at once.
 
 | Bench | Netlist | Time per run (s) | Peak memory (MB) |
 |---|---|---|---|
-| pattern | full array | 725 | 3752 |
-| power | full array | 560 | 3751 |
-| retention | full array | 169 to 263, 1159 at fs | 3757 |
-| wake | full array | 317 | 3757 |
-| same_row | array_crit | 155 to 250 | 3091 |
-| offset | array_crit | 186 (ss), 278 (fs) | 3090 |
-| disturb | array_crit | 127 (sf), 475 (fs) | 3090 |
-| second_edge | array_crit | 113 to 144 | 3090 |
-| collision | array_crit | 295 (ss), 390 (fs) | 3093 |
-| access | array_crit | 115 to 117 | 3088 |
-| sleep_entry | array_crit | 240 | 3092 |
-| sense | one column of each port | 149 to 187 | 1673 |
-| unit_row_decoder | row decoder | 16 to 18 | 370 |
-| snm | one cell, 80 samples | 76 in all | small |
+| pattern | full array | 826 | 3752 |
+| power | full array | 410 | 3751 |
+| retention | full array | 282 to 348, 944 at fs | 3757 |
+| wake | full array | 296 | 3757 |
+| same_row | array_crit | 129 to 178, 371 at fs | 3091 |
+| offset | array_crit | 306 (ss), 292 (fs) | 3090 |
+| disturb | array_crit | 160 (sf), 453 (fs) | 3090 |
+| second_edge | array_crit | 161 (ff), 224 (ss) | 3090 |
+| collision | array_crit | 471 (ss), 505 (fs) | 3093 |
+| access | array_crit | 141 to 149 | 3088 |
+| sleep_entry | array_crit | 186 | 3092 |
+| sense | one column of each port | 201 to 247 | 1673 |
+| unit_row_decoder | row decoder | 28 to 48 | 370 |
+| snm | one cell, 80 samples | 105 in all | 37 |
+| sense_mismatch | column slice, 30 samples | 126 in all | 248 |
+| collision_mismatch | column slice, 30 samples | 182 in all | 430 |
+| disturb_mismatch | row slice, 30 samples | 119 in all | 279 |
+| read (array) | extracted full array | 112 | 2781 |
+| read (array_crit) | extracted array_crit | 59 and 61 | 2115 |
 
-The times above are from the work-tree run. Its 114 runs took 133.7 minutes in all, and the
-same runs took 143.7 and 154.1 minutes in two clean-clone `.ci/run` runs (27.8 to 32.1 minutes
-of wall time with five at once). Every one is over the 120 CPU-minutes that CI may spend. At fs, -40 C the operating point of the full-array
-and array_crit runs still needs gmin stepping (1046 s of retention's 1159 s), and that is
-listed as open.
+The 207 runs took 164.9 minutes of ngspice time in all (161.1 in tiadp10.toml, 3.9 in the two
+array configurations), and the run took 58 minutes of wall time. That is over the 120
+CPU-minutes that CI may spend, and it is listed as open. The same decks have taken up to twice
+as long from one whole run to the next on this machine (unit_row_decoder 17 s in an earlier run
+and 28 to 48 s in this one), so one run's sum is only a rough figure. At fs, -40 C the operating
+points still need gmin stepping, which the note on operating points at fs traces to the row
+decoders and the sequencer.
 
 ## Use
 
-The tools needed are ngspice, Yosys (with read_slang), Icarus Verilog, Tcl and `signoff`, the
-project's sign-off command, with the sky130A kit under `$PDK_ROOT`.
+The tools needed are ngspice, Magic, Yosys (with read_slang), Icarus Verilog, Tcl and
+`signoff`, the project's sign-off command, which also runs Netgen and KLayout for the drawn
+arrays, with the sky130A kit under `$PDK_ROOT`.
 
 ```
 make            # build every view: arrays, sequencer netlist, bench stimuli
 make test       # tests, then signoff run on each configuration in signoff/
 make sim BENCH=same_row CORNER=ss   # one bench at one corner while designing
+make crossings  # each block's shortest bench at the supply and temperature crossings
+make plots      # the layout pictures in doc/, from the drawn arrays
 ```
 
 `.ci/run` is what CI runs. It calls `make test` and prints signoff/pending. The last line of

@@ -21,7 +21,8 @@ both temperature ends and the table gives the worse of the two: the slow corner'
 slowest cold (3.935 ns) and its write slowest hot (2.831 ns). The last column's access run
 was made on its own at 125 C and gave 3.774 ns, where the first column's run gave 3.728 ns at
 125 C. Between the two runs the stimulus began to preset both ports' output latches (see the
-note on operating points at fs). We have not traced the 46 ps to its cause.
+note on operating points at fs), and the clean-clone CI run after that change also gave
+3.774 ns at 125 C, so the 46 ps came with the preset. We have not traced how.
 
 These runs were made with `make crossings CROSSING_BENCHES="sense unit_row_decoder access"`
 on the schematic, one `signoff sim` per crossing, while the mismatch slices were being built.

@@ -46,3 +46,15 @@ disturb 360 s of 475 s, collision 130 s of 390 s, offset 132 s of 278 s. Without
 operating points the run would fit in 120 minutes. The likely cause is the floating internal
 nodes of the pairs (word and Y lines low), whose only paths are leakage of femtoamperes at
 -40 C with slow NMOS. This stays open until they get a guess of their own.
+
+## Three runs at once
+
+`make signoff` now starts three runs at once instead of five. The clean-clone `.ci/run` of
+commit 7621d11, the first with the mismatch slices and the drawn arrays, took 164.9 minutes of
+ngspice time over 207 runs and 58 minutes of wall time. The per-run times did not fall against
+the earlier runs with five at once: some decks ran faster (power 410 s against 560 s, retention
+at fs 944 s against 1159 s) and others slower (collision 471 and 505 s against 295 and 390 s,
+unit_row_decoder 28 to 48 s against 16 to 18 s). The shell's user time for the whole run was
+166 minutes, so the ngspice figures are CPU time and not waiting. We read this as the machine's
+own variation between runs rather than a gain or loss from the lower count, and keep three for
+the memory it leaves free. The operating points at fs are the subject of their own note.
