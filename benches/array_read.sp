@@ -2,6 +2,7 @@
 vdd vdd 0 {vdd}
 vdda vdda 0 {vdd}
 vss vss 0 0
+vbench vbench 0 {vdd}
 
 * SENSE-AMPLIFIER END OF THE BIT-LINES
 * bit 7 of each port is fed through a zero source that counts the cell current
@@ -9,10 +10,15 @@ vabl7 vdd abl7 0
 vbbl7 vdd bbl7 0
 
 * ROW 15, WORD 1: PORT A FROM 0.5 NS, PORT B FROM 2.5 NS
-vawl15 awl15 0 pwl(0 0 0.5n 0 0.55n {vdd} 2.0n {vdd} 2.05n 0)
-vay1 ay1 0 pwl(0 0 0.5n 0 0.55n {vdd} 2.0n {vdd} 2.05n 0)
-vbwl15 bwl15 0 pwl(0 0 2.5n 0 2.55n {vdd} 4.0n {vdd} 4.05n 0)
-vby1 by1 0 pwl(0 0 2.5n 0 2.55n {vdd} 4.0n {vdd} 4.05n 0)
+* kit buffers give the lines a real edge and source impedance, the largest on the Y lines
+v_awl15 awl15_source 0 pwl(0 0 0.5n 0 0.55n {vdd} 2.0n {vdd} 2.05n 0)
+xdrive_awl15 awl15_source vss vss vbench vbench awl15 sky130_fd_sc_hd__buf_8
+v_ay1 ay1_source 0 pwl(0 0 0.5n 0 0.55n {vdd} 2.0n {vdd} 2.05n 0)
+xdrive_ay1 ay1_source vss vss vbench vbench ay1 sky130_fd_sc_hd__buf_16
+v_bwl15 bwl15_source 0 pwl(0 0 2.5n 0 2.55n {vdd} 4.0n {vdd} 4.05n 0)
+xdrive_bwl15 bwl15_source vss vss vbench vbench bwl15 sky130_fd_sc_hd__buf_8
+v_by1 by1_source 0 pwl(0 0 2.5n 0 2.55n {vdd} 4.0n {vdd} 4.05n 0)
+xdrive_by1 by1_source vss vss vbench vbench by1 sky130_fd_sc_hd__buf_16
 
 xarr vdd vdd vdd vdd vdd vdd vdd abl7 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + bbl7 vdd vdd vdd vdd vdd vdd vdd vdd vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
