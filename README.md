@@ -86,7 +86,10 @@ The mismatch rows run on slices of the array, described in the note on mismatch 
 shortest bench of each block was also run once at the crossings of supply and temperature
 (doc/crossings.md), outside CI, and every block worked there.
 
-The drawn arrays (doc/layout.md) have their own configurations, from the same run:
+The drawn arrays (doc/layout.md) have their own configurations. DRC, LVS, area and wiring are
+from the same run. The read currents are from a later `signoff run` of each array configuration
+in the work tree at commit 2a85ed0, after the word and Y lines of the read bench were given kit
+buffers as drivers (the CI run, with ideal sources there, gave 59.51, 59.50 and 61.16 uA).
 
 | Figure | array | array_crit |
 |---|---|---|
@@ -94,7 +97,7 @@ The drawn arrays (doc/layout.md) have their own configurations, from the same ru
 | LVS | match | match |
 | Area | 6828.6 um2 (4515.8 um2 of tiles, the rest the dummy ring, buses and straps) | 6828.6 um2 |
 | Extracted wiring capacitance | 3387.2 fF | 2680.2 fF |
-| read_current, farthest cell, at least 8.3 uA (extracted) | 59.51 uA at ss | 59.50 uA at ss, 61.16 uA at fs |
+| read_current, farthest cell, at least 8.3 uA (extracted) | 58.47 uA at ss | 58.61 uA at ss, 61.14 uA at fs |
 
 The extracted bit-lines carry 27.5 to 33.2 fF of wiring against the 15 fF of the schematic
 estimate, and the Y lines 355 to 425 fF against the 200 fF for which the Y drivers are sized
@@ -131,8 +134,8 @@ clean-clone run, with three runs at once.
 | sense_mismatch | column slice, 30 samples | 126 in all | 248 |
 | collision_mismatch | column slice, 30 samples | 182 in all | 430 |
 | disturb_mismatch | row slice, 30 samples | 119 in all | 279 |
-| read (array) | extracted full array | 112 | 2781 |
-| read (array_crit) | extracted array_crit | 59 and 61 | 2115 |
+| read (array) | extracted full array | 112 (158 at 2a85ed0) | 2781 (2867) |
+| read (array_crit) | extracted array_crit | 59 and 61 (82 and 82 at 2a85ed0) | 2115 (2201) |
 
 The 207 runs took 164.9 minutes of ngspice time in all (161.1 in tiadp10.toml, 3.9 in the two
 array configurations), and the run took 58 minutes of wall time. That is over the 120

@@ -139,7 +139,10 @@ line of word 1 on.
 | fs | | 61.16 | | |
 
 The row now runs at ss alone on array and at ss and fs on array_crit, where the cell's NMOS
-stack conducts least, to keep CI inside its time. The tt and ff figures above are from the
+stack conducts least, to keep CI inside its time. The word and Y lines of the read bench were
+then driven through kit buffers in place of ideal sources, which gave 58.47 uA on array at ss,
+and 58.61 and 61.14 uA on array_crit at ss and fs (`signoff run` of each configuration at commit
+2a85ed0, 158 s and 82 s per run). The tt and ff figures above are from the
 earlier runs of this layout at tt, ss and ff, two runs at once on a shared machine, whose times
 moved by up to 40% between runs of the same deck. The ss and fs figures of array_crit (59.50 and
 61.16 uA, 163.8 s for both runs, 2115 MB) and the ss figure of array (59.51 uA, 152.3 s, 2781
