@@ -48,8 +48,8 @@ sequencer handles power-down and a defined wake-up.
 ## Results
 
 Every figure below is from the clean-clone `.ci/run` of commit 7621d11, which ran the whole
-`signoff run` of each configuration in signoff/. Later commits change only documents, comments
-and the open list. The transistor rows of tiadp10.toml still run on the schematic arrays with
+`signoff run` of each configuration in signoff/. Later commits change documents, comments, the
+open list and the line drivers of the array read bench (below). The transistor rows of tiadp10.toml still run on the schematic arrays with
 estimated wire loads, and there is no model yet.
 
 | Row | Limit | Figure | Corners |
