@@ -138,7 +138,9 @@ clean-clone run, with three runs at once.
 | read (array_crit) | extracted array_crit | 59 and 61 (82 and 82 at 2a85ed0) | 2115 (2201) |
 
 The 207 runs took 164.9 minutes of ngspice time in all (161.1 in tiadp10.toml, 3.9 in the two
-array configurations), and the run took 58 minutes of wall time. That is over the 120
+array configurations), and the run took 58 minutes of wall time. A second clean-clone `.ci/run`
+of commit 3e52dee (read bench with buffered lines, same figures in every row) took 155.8 minutes
+(148.5 and 7.3) and 57 minutes of wall time. That is over the 120
 CPU-minutes that CI may spend, and it is listed as open. The same decks have taken up to twice
 as long from one whole run to the next on this machine (unit_row_decoder 17 s in an earlier run
 and 28 to 48 s in this one), so one run's sum is only a rough figure. At fs, -40 C the operating
