@@ -147,7 +147,9 @@ let margin_ps = 1e12*(wl_a_end - flip)
 * CELLS AT THE END
 let written = v(xpair.xcell0.q)[last] gt half
 let kept = v(xpair.xcell1.q)[last] gt half
-let errors = 2 - written - kept
+* a read of B whose word line never rose met no write, so it counts as an error
+let read_seen = vecmax(v(bwl15)) gt 0.9*vsup
+let errors = 3 - written - kept - read_seen
 echo "margin_ps = $&margin_ps"
 echo "errors = $&errors"
 rusage all

@@ -116,6 +116,12 @@ foreach clock 0.4n 1.4n
   reset
   run
   let last = length(v(vdd)) - 1
+
+  * an event whose word line or Y line never rose disturbed nothing, so it counts as an error
+  let vtop = 0.9*v(vdd)[0]
+  let missed = (vecmax(v(awl15)) lt vtop) + (vecmax(v(by1)) lt vtop)
+  let flipped = flipped + missed
+
   let held0 = v(xpair.xcell0.qn) - v(xpair.xcell0.q)
   let held1 = v(xpair.xcell1.q) - v(xpair.xcell1.qn)
   foreach cell 0 1
