@@ -1,4 +1,4 @@
-* slice_loads
+* unit_slice_loads
 .include $ROOT/spice/dp10_load.spice
 
 vdd vdd 0 {vdd}

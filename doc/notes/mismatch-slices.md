@@ -31,7 +31,7 @@ collision slice, where a lower rail would only make the write easier.
 
 ## Loads
 
-The loads were measured with tests/loads/slice_loads.sp, which ramps one node at a time over
+The loads were measured with benches/unit_slice_loads.sp (a unit deck outside CI, like the other unit decks), which ramps one node at a time over
 1 ns against the real blocks and integrates the source current. Every other node sits at its
 level during a read.
 
