@@ -49,7 +49,8 @@ sequencer handles power-down and a defined wake-up.
 
 Every figure below is from the clean-clone `.ci/run` of commit 7621d11, which ran the whole
 `signoff run` of each configuration in signoff/. Later commits change documents, comments, the
-open list and the line drivers of the array read bench (below). The transistor rows of tiadp10.toml still run on the schematic arrays with
+open list, the line drivers of the array read bench (below), and checks in the collision and
+disturb mismatch slices that count an event that never happened as an error. The transistor rows of tiadp10.toml still run on the schematic arrays with
 estimated wire loads, and there is no model yet.
 
 | Row | Limit | Figure | Corners |
