@@ -71,11 +71,17 @@ proc real_cell {address bit} {
     return [expr {$address / 2 == 15 || $bit == 7}]
 }
 
+# The benches simulate Magic's extraction of the drawn array, a flat netlist in which the
+# schematic's net xr<row>b<bit>/xcell<c>/q is named xr<row>b<bit>_xcell<c>_q. signoff renames
+# the probes written in a deck itself, but not those in the stimulus files written here.
+proc array_net {row bit net} {
+    return xdut.xarray.xr${row}b${bit}_$net
+}
+
 proc cell_nodes {address bit} {
     set row [expr {$address / 2}]
     set cell [expr {$address % 2}]
-    set base xdut.xarray.xr${row}b${bit}.xcell$cell
-    return [list v($base.q) v($base.qn)]
+    return [list v([array_net $row $bit xcell${cell}_q]) v([array_net $row $bit xcell${cell}_qn])]
 }
 
 proc real_mask {address} {
@@ -351,10 +357,9 @@ proc preset_internal_against {word} {
         for {set bit 0} {$bit < 8} {incr bit} {
             if {![real_cell $address $bit]} { continue }
             set high [expr {($value >> $bit) & 1}]
-            set pair xdut.xarray.xr${row}b${bit}
             foreach true {ta tb} complement {ca cb} {
-                lappend initial "v($pair.$true)=[expr {$high ? 0 : {{vdd}}}]"
-                lappend initial "v($pair.$complement)=[expr {$high ? {{vdd}} : 0}]"
+                lappend initial "v([array_net $row $bit $true])=[expr {$high ? 0 : {{vdd}}}]"
+                lappend initial "v([array_net $row $bit $complement])=[expr {$high ? {{vdd}} : 0}]"
             }
         }
     }
