@@ -29,6 +29,16 @@ xwd2 bl2 blb2 din_zero wen_idle vdd vss write_driver
 c_bl2  bl2  vss 30f
 c_blb2 blb2 vss 30f
 
+* WRITE ONE BESIDE A COLUMN WRITING ZERO
+* loads as extracted from the drawn array: 10 fF to the partner line, and the true line
+* 10 fF from the next pair's true line, which the write-zero column pulls down
+xpre3 bl3 blb3 pch_n vdd precharge
+xwd3 bl3 blb3 din_one wen vdd vss write_driver
+c_bl3   bl3  vss 5f
+c_blb3  blb3 vss 15f
+c_pair3 bl3  blb3 10f
+c_next3 bl3  bl0 10f
+
 .tran 2p 5n
 .control
 set num_threads=1
@@ -59,7 +69,13 @@ let idle_droop_mv = (idle_bl_start-idle_bl_min)*1e3
 if idle_blb_start-idle_blb_min > idle_bl_start-idle_bl_min
   let idle_droop_mv = (idle_blb_start-idle_blb_min)*1e3
 end
+meas tran coupled_done when v(blb3)=$&low fall=1
+meas tran coupled_high_min min v(bl3) from=1.5n to=2.5n
+let coupled_twd_ns = (coupled_done-wen_rise)*1e9
+let coupled_dip_mv = (vsup-coupled_high_min)*1e3
 echo "twd_ns = $&twd_ns"
+echo "coupled_twd_ns = $&coupled_twd_ns"
+echo "coupled_dip_mv = $&coupled_dip_mv"
 echo "dip_mv = $&dip_mv"
 echo "idle_droop_mv = $&idle_droop_mv"
 .endc

@@ -18,6 +18,13 @@ xdata_blb  blb       din  data_blb  vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=0.
 xen_blb    data_blb  wen  cross_blb vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=0.58 ad=0.58 ps=4.29 pd=4.29 $ mirrors xen_bl
 xcross_blb cross_blb bl   vss       vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=0.58 ps=8.58 pd=4.29 $ mirrors xcross_bl
 
+* HOLD OF THE LINE LEFT HIGH
+* The drawn array couples each line 10 fF to its partner and 10 fF to the next pair's line, so
+* a floating high line sinks with the written one and turns its cross device off. Each line is
+* held at vdd once its partner falls below vdd - |Vtp|, which only a write or a late read does.
+xhold_bl  bl  blb vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 as=0.365 ad=0.365 ps=3.1 pd=3.1 $ as a precharge device, keeps the cross device on through the write
+xhold_blb blb bl  vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 as=0.365 ad=0.365 ps=3.1 pd=3.1 $ matches xhold_bl
+
 * WIRE
 c_din_n din_n vss 0.6f $ 3 um
 .ends
