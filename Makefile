@@ -21,13 +21,21 @@ build/spice/array.spice build/spice/array_crit.spice build/spice/drawn/array.spi
 	tclsh scripts/gen_array.tcl build/spice
 
 # LAYOUT
-layout: build/layout/array.gds build/layout/array_crit.gds build/spice/drawn/array.spice
+layout: build/layout/array.gds build/layout/array_crit.gds build/spice/drawn/array.spice \
+        build/spice/pex/array.spice build/spice/pex/array_crit.spice
 
 build/layout/array.gds build/layout/array_crit.gds: layout/array.tcl
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 	    layout/array.tcl build/layout > build/layout/magic.log 2>&1
 	test -s build/layout/array.gds && test -s build/layout/array_crit.gds
+
+# the netlists that the macro's benches simulate: Magic's extraction through signoff, less the
+# dummy ring's transistors that have every terminal on vss
+build/spice/pex/%.spice: build/layout/%.gds build/spice/drawn/%.spice scripts/drop_shorted.tcl
+	mkdir -p build/spice/pex
+	signoff extract signoff/$*.toml $*
+	tclsh scripts/drop_shorted.tcl build/extracted/$*.spice $@
 
 build/spice/tiadp10_crit.spice: spice/tiadp10.spice
 	mkdir -p build/spice
@@ -55,6 +63,7 @@ test-scripts:
 	tclsh tests/measure/test_measure.tcl
 	tclsh tests/bench/test_gen_bench.tcl
 	tclsh tests/costs/test_run_costs.tcl
+	tclsh tests/pex/test_drop_shorted.tcl
 	tclsh tests/seq/test_verilog_to_spice.tcl
 
 test-seq: build/seq/tiadp10_seq.v

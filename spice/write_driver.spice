@@ -18,12 +18,21 @@ xdata_blb  blb       din  data_blb  vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=0.
 xen_blb    data_blb  wen  cross_blb vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=0.58 ad=0.58 ps=4.29 pd=4.29 $ mirrors xen_bl
 xcross_blb cross_blb bl   vss       vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=0.58 ps=8.58 pd=4.29 $ mirrors xcross_bl
 
-* HOLD OF THE LINE LEFT HIGH
-* The drawn array couples each line 10 fF to its partner and 10 fF to the next pair's line, so
-* a floating high line sinks with the written one and turns its cross device off. Each line is
-* held at vdd once its partner falls below vdd - |Vtp|, which only a write or a late read does.
-xhold_bl  bl  blb vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 as=0.365 ad=0.365 ps=3.1 pd=3.1 $ as a precharge device, keeps the cross device on through the write
-xhold_blb blb bl  vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 as=0.365 ad=0.365 ps=3.1 pd=3.1 $ matches xhold_bl
+* PULL-UP OF THE LINE LEFT HIGH
+* On the drawn array each line couples 10 fF to its partner and up to 10 fF to the next pair's
+* line. Left floating, the high line sank with its neighbours while the cell's 0 pulled on it,
+* and the cross device it gates starved the written line's stack. The high line is now driven.
+xnand_bl_pe  up_bl_n wen  vdd      vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ minimum, drives one gate
+xnand_bl_pd  up_bl_n din  vdd      vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ as xnand_bl_pe
+xnand_bl_ne  up_bl_n wen  nand_bl  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26 $ stack of two, turns the pull-up on with wen
+xnand_bl_nd  nand_bl din  vss      vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26 $ as xnand_bl_ne
+xup_bl       bl      up_bl_n vdd   vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ several times the cell's read current at ss, -40 C
+
+xnand_blb_pe up_blb_n wen   vdd      vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ mirrors xnand_bl_pe
+xnand_blb_pd up_blb_n din_n vdd      vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ mirrors xnand_bl_pd
+xnand_blb_ne up_blb_n wen   nand_blb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26 $ mirrors xnand_bl_ne
+xnand_blb_nd nand_blb din_n vss      vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26 $ mirrors xnand_bl_nd
+xup_blb      blb     up_blb_n vdd    vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ mirrors xup_bl
 
 * WIRE
 c_din_n din_n vss 0.6f $ 3 um

@@ -157,8 +157,9 @@ array_crit, so ss is the lower of the two slow-NMOS corners.
 
 ## Wiring against the estimate
 
-The extracted array loads its lines more than the tile estimate that signoff/tiadp10.toml
-still simulates (a 5.6 by 4.6 um tile). The figures below are wiring only, from the
+The extracted array loads its lines more than the tile estimate of the schematic arrays (a 5.6
+by 4.6 um tile). The benches of signoff/tiadp10.toml simulate the extraction itself, so the
+estimate now serves only the schematic arrays. The figures below are wiring only, from the
 extraction of `signoff extract signoff/array.toml array`, with device junctions in the devices.
 
 | Line | Extracted | Estimate for 16 rows or 8 pairs |
@@ -177,13 +178,15 @@ extraction of `signoff extract signoff/array.toml array`, with device junctions 
   read budget still holds on the drawn array.
 - The pair partners couple 10.0 fF instead of 2.4 fF. The falling line of a read pulls its
   partner down by about a fifth of its own swing, which takes about a fifth off the split.
-- The Y lines are about twice the load that the Y decoder drivers are sized for. The full
-  macro has not yet been simulated on the extracted arrays, so the effect on Y settling before
-  t1 is open.
+- The true lines of neighbouring pairs meet without a shield, because odd pairs are mirrored.
+  On the extracted array this lost writes of 1 in bits 1 and 6 beside columns writing 0, until
+  the write driver was given devices that hold the line left high (note on writes lost beside a
+  column writing 0).
+- The Y lines are about twice the load that the Y decoder drivers were sized for, and the two Y
+  lines of a port couple 131 to 148 fF to each other (note on Y-line load).
 
 ## Not done
 
 - The ring rows have no X devices on their port-A edge, so the X devices of rows 0 and 15 see
   a bare contact edge where inner rows see the next row's X devices.
-- signoff/tiadp10.toml still simulates the schematic arrays with estimated wire loads.
 - The tile is 37% larger than the estimate.
