@@ -1,7 +1,8 @@
 * sense
 .include $ROOT/spice/dp10_cell.spice
-.include $ROOT/spice/dp10_pair.spice
-.include $ROOT/spice/dp10_load.spice
+.include $ROOT/spice/dp10_pair_drawn.spice
+.include $ROOT/spice/dp10_load_drawn.spice
+.include $ROOT/spice/dp10_column_wires.spice
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -59,54 +60,54 @@ xy_b ra0_b yen_b by0 by1 vdd vss y_decoder
 xpre_b0 bbl bblb pch_n_b vdd precharge
 xwd_b0 bbl bblb dq0_b wen_b vdd vss write_driver
 xsa_b0 bbl bblb sae_b so_b sob_b vdd vss sense_amp
-* the other seven columns load the control lines; their bit-lines carry the row-15 tile and 15 rows of wire
+* the other seven columns load the control lines; their bit-lines carry the row-15 tile and the junctions of 15 rows
 xpre_b1 bbl1 bblb1 pch_n_b vdd precharge
 xwd_b1 bbl1 bblb1 dq1_b wen_b vdd vss write_driver
 xsa_b1 bbl1 bblb1 sae_b so1_b sob1_b vdd vss sense_amp
-c_bbl1 bbl1 vss 22f
-c_bblb1 bblb1 vss 22f
+c_bbl1 bbl1 vss 3.8f
+c_bblb1 bblb1 vss 3.8f
 c_so1_b so1_b vss 4f
 c_sob1_b sob1_b vss 4f
 xpre_b2 bbl2 bblb2 pch_n_b vdd precharge
 xwd_b2 bbl2 bblb2 dq2_b wen_b vdd vss write_driver
 xsa_b2 bbl2 bblb2 sae_b so2_b sob2_b vdd vss sense_amp
-c_bbl2 bbl2 vss 22f
-c_bblb2 bblb2 vss 22f
+c_bbl2 bbl2 vss 3.8f
+c_bblb2 bblb2 vss 3.8f
 c_so2_b so2_b vss 4f
 c_sob2_b sob2_b vss 4f
 xpre_b3 bbl3 bblb3 pch_n_b vdd precharge
 xwd_b3 bbl3 bblb3 dq3_b wen_b vdd vss write_driver
 xsa_b3 bbl3 bblb3 sae_b so3_b sob3_b vdd vss sense_amp
-c_bbl3 bbl3 vss 22f
-c_bblb3 bblb3 vss 22f
+c_bbl3 bbl3 vss 3.8f
+c_bblb3 bblb3 vss 3.8f
 c_so3_b so3_b vss 4f
 c_sob3_b sob3_b vss 4f
 xpre_b4 bbl4 bblb4 pch_n_b vdd precharge
 xwd_b4 bbl4 bblb4 dq4_b wen_b vdd vss write_driver
 xsa_b4 bbl4 bblb4 sae_b so4_b sob4_b vdd vss sense_amp
-c_bbl4 bbl4 vss 22f
-c_bblb4 bblb4 vss 22f
+c_bbl4 bbl4 vss 3.8f
+c_bblb4 bblb4 vss 3.8f
 c_so4_b so4_b vss 4f
 c_sob4_b sob4_b vss 4f
 xpre_b5 bbl5 bblb5 pch_n_b vdd precharge
 xwd_b5 bbl5 bblb5 dq5_b wen_b vdd vss write_driver
 xsa_b5 bbl5 bblb5 sae_b so5_b sob5_b vdd vss sense_amp
-c_bbl5 bbl5 vss 22f
-c_bblb5 bblb5 vss 22f
+c_bbl5 bbl5 vss 3.8f
+c_bblb5 bblb5 vss 3.8f
 c_so5_b so5_b vss 4f
 c_sob5_b sob5_b vss 4f
 xpre_b6 bbl6 bblb6 pch_n_b vdd precharge
 xwd_b6 bbl6 bblb6 dq6_b wen_b vdd vss write_driver
 xsa_b6 bbl6 bblb6 sae_b so6_b sob6_b vdd vss sense_amp
-c_bbl6 bbl6 vss 22f
-c_bblb6 bblb6 vss 22f
+c_bbl6 bbl6 vss 3.8f
+c_bblb6 bblb6 vss 3.8f
 c_so6_b so6_b vss 4f
 c_sob6_b sob6_b vss 4f
 xpre_b7 bbl7 bblb7 pch_n_b vdd precharge
 xwd_b7 bbl7 bblb7 dq7_b wen_b vdd vss write_driver
 xsa_b7 bbl7 bblb7 sae_b so7_b sob7_b vdd vss sense_amp
-c_bbl7 bbl7 vss 22f
-c_bblb7 bblb7 vss 22f
+c_bbl7 bbl7 vss 3.8f
+c_bblb7 bblb7 vss 3.8f
 c_so7_b so7_b vss 4f
 c_sob7_b sob7_b vss 4f
 c_pch_n_b pch_n_b vss 9f $ 45 um
@@ -133,35 +134,35 @@ xy_a ra0_a yen_a ay0 ay1 vdd vss y_decoder
 * PORT A COLUMNS
 xpre_a0 abl ablb pch_n_a vdd precharge
 xwd_a0 abl ablb dq0_a wen_a vdd vss write_driver
-* the other seven columns load the control lines; their bit-lines carry the row-15 tile and 15 rows of wire
+* the other seven columns load the control lines; their bit-lines carry the row-15 tile and the junctions of 15 rows
 xpre_a1 abl1 ablb1 pch_n_a vdd precharge
 xwd_a1 abl1 ablb1 dq1_a wen_a vdd vss write_driver
-c_abl1 abl1 vss 22f
-c_ablb1 ablb1 vss 22f
+c_abl1 abl1 vss 3.8f
+c_ablb1 ablb1 vss 3.8f
 xpre_a2 abl2 ablb2 pch_n_a vdd precharge
 xwd_a2 abl2 ablb2 dq2_a wen_a vdd vss write_driver
-c_abl2 abl2 vss 22f
-c_ablb2 ablb2 vss 22f
+c_abl2 abl2 vss 3.8f
+c_ablb2 ablb2 vss 3.8f
 xpre_a3 abl3 ablb3 pch_n_a vdd precharge
 xwd_a3 abl3 ablb3 dq3_a wen_a vdd vss write_driver
-c_abl3 abl3 vss 22f
-c_ablb3 ablb3 vss 22f
+c_abl3 abl3 vss 3.8f
+c_ablb3 ablb3 vss 3.8f
 xpre_a4 abl4 ablb4 pch_n_a vdd precharge
 xwd_a4 abl4 ablb4 dq4_a wen_a vdd vss write_driver
-c_abl4 abl4 vss 22f
-c_ablb4 ablb4 vss 22f
+c_abl4 abl4 vss 3.8f
+c_ablb4 ablb4 vss 3.8f
 xpre_a5 abl5 ablb5 pch_n_a vdd precharge
 xwd_a5 abl5 ablb5 dq5_a wen_a vdd vss write_driver
-c_abl5 abl5 vss 22f
-c_ablb5 ablb5 vss 22f
+c_abl5 abl5 vss 3.8f
+c_ablb5 ablb5 vss 3.8f
 xpre_a6 abl6 ablb6 pch_n_a vdd precharge
 xwd_a6 abl6 ablb6 dq6_a wen_a vdd vss write_driver
-c_abl6 abl6 vss 22f
-c_ablb6 ablb6 vss 22f
+c_abl6 abl6 vss 3.8f
+c_ablb6 ablb6 vss 3.8f
 xpre_a7 abl7 ablb7 pch_n_a vdd precharge
 xwd_a7 abl7 ablb7 dq7_a wen_a vdd vss write_driver
-c_abl7 abl7 vss 22f
-c_ablb7 ablb7 vss 22f
+c_abl7 abl7 vss 3.8f
+c_ablb7 ablb7 vss 3.8f
 c_pch_n_a pch_n_a vss 9f $ 45 um
 c_wen_a wen_a vss 9f $ 45 um
 c_sae_a sae_a vss 9f $ 45 um
@@ -173,68 +174,99 @@ c_q0_a q0_a vss 10f $ 50 um
 
 * COLUMN
 * the real pair sits on row 15, load tiles on rows 0 to 14
-xpair abl ablb bbl bblb awl15 bwl15 ay0 ay1 by0 by1 vdd vdd vss dp10_pair
-xtile0 abl ablb bbl bblb awl0 bwl0 ay0 ay1 by0 by1 vdd vdd vss dp10_load
-xtile1 abl ablb bbl bblb awl1 bwl1 ay0 ay1 by0 by1 vdd vdd vss dp10_load
-xtile2 abl ablb bbl bblb awl2 bwl2 ay0 ay1 by0 by1 vdd vdd vss dp10_load
-xtile3 abl ablb bbl bblb awl3 bwl3 ay0 ay1 by0 by1 vdd vdd vss dp10_load
-xtile4 abl ablb bbl bblb awl4 bwl4 ay0 ay1 by0 by1 vdd vdd vss dp10_load
-xtile5 abl ablb bbl bblb awl5 bwl5 ay0 ay1 by0 by1 vdd vdd vss dp10_load
-xtile6 abl ablb bbl bblb awl6 bwl6 ay0 ay1 by0 by1 vdd vdd vss dp10_load
-xtile7 abl ablb bbl bblb awl7 bwl7 ay0 ay1 by0 by1 vdd vdd vss dp10_load
-xtile8 abl ablb bbl bblb awl8 bwl8 ay0 ay1 by0 by1 vdd vdd vss dp10_load
-xtile9 abl ablb bbl bblb awl9 bwl9 ay0 ay1 by0 by1 vdd vdd vss dp10_load
-xtile10 abl ablb bbl bblb awl10 bwl10 ay0 ay1 by0 by1 vdd vdd vss dp10_load
-xtile11 abl ablb bbl bblb awl11 bwl11 ay0 ay1 by0 by1 vdd vdd vss dp10_load
-xtile12 abl ablb bbl bblb awl12 bwl12 ay0 ay1 by0 by1 vdd vdd vss dp10_load
-xtile13 abl ablb bbl bblb awl13 bwl13 ay0 ay1 by0 by1 vdd vdd vss dp10_load
-xtile14 abl ablb bbl bblb awl14 bwl14 ay0 ay1 by0 by1 vdd vdd vss dp10_load
+xpair abl ablb bbl bblb awl15 bwl15 ay0 ay1 by0 by1 vdd vdd vss dp10_pair_drawn
+xtile0 abl ablb bbl bblb awl0 bwl0 ay0 ay1 by0 by1 vdd vdd vss dp10_load_drawn
+xtile1 abl ablb bbl bblb awl1 bwl1 ay0 ay1 by0 by1 vdd vdd vss dp10_load_drawn
+xtile2 abl ablb bbl bblb awl2 bwl2 ay0 ay1 by0 by1 vdd vdd vss dp10_load_drawn
+xtile3 abl ablb bbl bblb awl3 bwl3 ay0 ay1 by0 by1 vdd vdd vss dp10_load_drawn
+xtile4 abl ablb bbl bblb awl4 bwl4 ay0 ay1 by0 by1 vdd vdd vss dp10_load_drawn
+xtile5 abl ablb bbl bblb awl5 bwl5 ay0 ay1 by0 by1 vdd vdd vss dp10_load_drawn
+xtile6 abl ablb bbl bblb awl6 bwl6 ay0 ay1 by0 by1 vdd vdd vss dp10_load_drawn
+xtile7 abl ablb bbl bblb awl7 bwl7 ay0 ay1 by0 by1 vdd vdd vss dp10_load_drawn
+xtile8 abl ablb bbl bblb awl8 bwl8 ay0 ay1 by0 by1 vdd vdd vss dp10_load_drawn
+xtile9 abl ablb bbl bblb awl9 bwl9 ay0 ay1 by0 by1 vdd vdd vss dp10_load_drawn
+xtile10 abl ablb bbl bblb awl10 bwl10 ay0 ay1 by0 by1 vdd vdd vss dp10_load_drawn
+xtile11 abl ablb bbl bblb awl11 bwl11 ay0 ay1 by0 by1 vdd vdd vss dp10_load_drawn
+xtile12 abl ablb bbl bblb awl12 bwl12 ay0 ay1 by0 by1 vdd vdd vss dp10_load_drawn
+xtile13 abl ablb bbl bblb awl13 bwl13 ay0 ay1 by0 by1 vdd vdd vss dp10_load_drawn
+xtile14 abl ablb bbl bblb awl14 bwl14 ay0 ay1 by0 by1 vdd vdd vss dp10_load_drawn
 
 * REST OF ROW 15
-xrow15_1 abl1 ablb1 bbl1 bblb1 awl15 bwl15 ay0 ay1 by0 by1 vdd vdd vss dp10_load
-xrow15_2 abl2 ablb2 bbl2 bblb2 awl15 bwl15 ay0 ay1 by0 by1 vdd vdd vss dp10_load
-xrow15_3 abl3 ablb3 bbl3 bblb3 awl15 bwl15 ay0 ay1 by0 by1 vdd vdd vss dp10_load
-xrow15_4 abl4 ablb4 bbl4 bblb4 awl15 bwl15 ay0 ay1 by0 by1 vdd vdd vss dp10_load
-xrow15_5 abl5 ablb5 bbl5 bblb5 awl15 bwl15 ay0 ay1 by0 by1 vdd vdd vss dp10_load
-xrow15_6 abl6 ablb6 bbl6 bblb6 awl15 bwl15 ay0 ay1 by0 by1 vdd vdd vss dp10_load
-xrow15_7 abl7 ablb7 bbl7 bblb7 awl15 bwl15 ay0 ay1 by0 by1 vdd vdd vss dp10_load
+xrow15_1 abl1 ablb1 bbl1 bblb1 awl15 bwl15 ay0 ay1 by0 by1 vdd vdd vss dp10_load_drawn
+xrow15_2 abl2 ablb2 bbl2 bblb2 awl15 bwl15 ay0 ay1 by0 by1 vdd vdd vss dp10_load_drawn
+xrow15_3 abl3 ablb3 bbl3 bblb3 awl15 bwl15 ay0 ay1 by0 by1 vdd vdd vss dp10_load_drawn
+xrow15_4 abl4 ablb4 bbl4 bblb4 awl15 bwl15 ay0 ay1 by0 by1 vdd vdd vss dp10_load_drawn
+xrow15_5 abl5 ablb5 bbl5 bblb5 awl15 bwl15 ay0 ay1 by0 by1 vdd vdd vss dp10_load_drawn
+xrow15_6 abl6 ablb6 bbl6 bblb6 awl15 bwl15 ay0 ay1 by0 by1 vdd vdd vss dp10_load_drawn
+xrow15_7 abl7 ablb7 bbl7 bblb7 awl15 bwl15 ay0 ay1 by0 by1 vdd vdd vss dp10_load_drawn
+
+* COLUMN WIRING
+* The wiring is Magic's extraction of the drawn array, over 16 rows and the ring rows, with the
+* devices of the schematic tiles. Each column carries its whole wiring in one dp10_column_wires,
+* which holds no resistance, so where it sits on the line does not matter. Odd pairs are
+* mirrored in the drawn array, so bits 1 to 6 face the next pair's true line across 9.79 fF.
+* Column 0 is taken as one of them and faces column 1, which port A writes with 0 while it
+* writes column 0 with 1, so abl1 falls in every write that leaves abl high. Columns 2 to 5
+* pair up the same way, and 6 and 7 stand for the outer bits, whose true line faces the ring.
+xwires0 abl ablb bbl bblb awl15 bwl15 ay0 ay1 by0 by1 vdd vdd vss dp10_column_wires
+xwires1 abl1 ablb1 bbl1 bblb1 awl15 bwl15 ay0 ay1 by0 by1 vdd vdd vss dp10_column_wires
+xwires2 abl2 ablb2 bbl2 bblb2 awl15 bwl15 ay0 ay1 by0 by1 vdd vdd vss dp10_column_wires
+xwires3 abl3 ablb3 bbl3 bblb3 awl15 bwl15 ay0 ay1 by0 by1 vdd vdd vss dp10_column_wires
+xwires4 abl4 ablb4 bbl4 bblb4 awl15 bwl15 ay0 ay1 by0 by1 vdd vdd vss dp10_column_wires
+xwires5 abl5 ablb5 bbl5 bblb5 awl15 bwl15 ay0 ay1 by0 by1 vdd vdd vss dp10_column_wires
+xwires6 abl6 ablb6 bbl6 bblb6 awl15 bwl15 ay0 ay1 by0 by1 vdd vdd vss dp10_column_wires
+xwires7 abl7 ablb7 bbl7 bblb7 awl15 bwl15 ay0 ay1 by0 by1 vdd vdd vss dp10_column_wires
+c_next0 abl abl1 9.79f
+c_next2 abl2 abl3 9.79f
+c_next4 abl4 abl5 9.79f
+c_edge6 abl6 vss 9.79f
+c_edge7 abl7 vss 9.79f
 
 * REST OF THE WORD AND Y LINES
-* seven more tiles on each word line of rows 0 to 14, 105 more tiles on each Y line
-c_awl0 awl0 vss 15f
-c_awl1 awl1 vss 15f
-c_awl2 awl2 vss 15f
-c_awl3 awl3 vss 15f
-c_awl4 awl4 vss 15f
-c_awl5 awl5 vss 15f
-c_awl6 awl6 vss 15f
-c_awl7 awl7 vss 15f
-c_awl8 awl8 vss 15f
-c_awl9 awl9 vss 15f
-c_awl10 awl10 vss 15f
-c_awl11 awl11 vss 15f
-c_awl12 awl12 vss 15f
-c_awl13 awl13 vss 15f
-c_awl14 awl14 vss 15f
-c_bwl0 bwl0 vss 15f
-c_bwl1 bwl1 vss 15f
-c_bwl2 bwl2 vss 15f
-c_bwl3 bwl3 vss 15f
-c_bwl4 bwl4 vss 15f
-c_bwl5 bwl5 vss 15f
-c_bwl6 bwl6 vss 15f
-c_bwl7 bwl7 vss 15f
-c_bwl8 bwl8 vss 15f
-c_bwl9 bwl9 vss 15f
-c_bwl10 bwl10 vss 15f
-c_bwl11 bwl11 vss 15f
-c_bwl12 bwl12 vss 15f
-c_bwl13 bwl13 vss 15f
-c_bwl14 bwl14 vss 15f
-c_ay0 ay0 vss 160f
-c_ay1 ay1 vss 160f
-c_by0 by0 vss 160f
-c_by1 by1 vss 160f
+* Each word line of rows 0 to 14 carries the extracted line and the gates of seven more tiles.
+* Row 15 holds all eight tiles, and its coupling to the bit-lines sits in dp10_column_wires.
+c_awl0 awl0 vss 19.0f
+c_awl1 awl1 vss 19.5f
+c_awl2 awl2 vss 19.5f
+c_awl3 awl3 vss 19.5f
+c_awl4 awl4 vss 19.5f
+c_awl5 awl5 vss 19.5f
+c_awl6 awl6 vss 19.5f
+c_awl7 awl7 vss 19.5f
+c_awl8 awl8 vss 19.5f
+c_awl9 awl9 vss 19.5f
+c_awl10 awl10 vss 19.5f
+c_awl11 awl11 vss 19.5f
+c_awl12 awl12 vss 19.5f
+c_awl13 awl13 vss 19.5f
+c_awl14 awl14 vss 19.5f
+c_awl15 awl15 vss 11.7f
+c_bwl0 bwl0 vss 19.2f
+c_bwl1 bwl1 vss 19.2f
+c_bwl2 bwl2 vss 19.2f
+c_bwl3 bwl3 vss 19.2f
+c_bwl4 bwl4 vss 19.2f
+c_bwl5 bwl5 vss 19.2f
+c_bwl6 bwl6 vss 19.2f
+c_bwl7 bwl7 vss 19.2f
+c_bwl8 bwl8 vss 19.2f
+c_bwl9 bwl9 vss 19.2f
+c_bwl10 bwl10 vss 19.2f
+c_bwl11 bwl11 vss 19.2f
+c_bwl12 bwl12 vss 19.2f
+c_bwl13 bwl13 vss 19.2f
+c_bwl14 bwl14 vss 19.2f
+c_bwl15 bwl15 vss 12.5f
+* Each Y line carries the extracted line less its coupling to the eight columns, and the
+* gates of 105 more tiles (0.99 fF each at ss). The three couplings between neighbouring Y
+* tracks stay coupling, so a rising Y line kicks the one beside it.
+c_ay0 ay0 vss 343f
+c_ay1 ay1 vss 284f
+c_by0 by0 vss 279f
+c_by1 by1 vss 301f
+c_ay ay0 ay1 131f
+c_by by0 by1 148f
+c_ayby ay1 by0 87f
 
 * PRESET
 * both words hold 0, with the port-B internal nodes against word 1
