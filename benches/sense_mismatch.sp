@@ -1,6 +1,7 @@
 * sense_mismatch
 .include $ROOT/spice/dp10_cell.spice
-.include $ROOT/spice/dp10_pair.spice
+.include $ROOT/spice/dp10_pair_drawn.spice
+.include $ROOT/spice/dp10_column_wires.spice
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -64,22 +65,24 @@ c_sob sob vss 4f
 
 * ROW-15 PAIR
 * port A is idle, its bit-lines held by its own precharge
-xpair abl ablb bbl bblb vss bwl15 vss vss by0 by1 vdd vdd vss dp10_pair
+xpair abl ablb bbl bblb vss bwl15 vss vss by0 by1 vdd vdd vss dp10_pair_drawn
 xpre_a abl ablb vss vdd precharge
 
 * LOADS OF THE REST OF THE ARRAY
-* Per tile, from dp10_load at ss: 1.23 fF of bit-line (1.05 fF to ground, the rest the
-* coupling below), 1.78 fF of word line and 1.79 fF of Y line.
-c_bbl bbl vss 15.8f $ rows 0 to 14
-c_bblb bblb vss 16.2f $ rows 0 to 14, with the coupling to ay0, which is low
-c_bpair bbl bblb 2.25f
-c_cross ablb bbl 0.45f
-c_abl abl vss 15.8f
-c_ablb ablb vss 15.8f
-c_apair abl ablb 2.25f
-c_bwl15 bwl15 vss 12.5f $ seven more pairs of row 15
-c_by0 by0 vss 227f $ 127 more tiles
-c_by1 by1 vss 227f
+* The wiring is Magic's extraction of the drawn array, and the devices are those of the
+* schematic tiles. The junctions of rows 0 to 14 and the gates of the other tiles are from
+* dp10_load_drawn at ss: 0.254 fF of bit-line, 0.575 fF of word line and 0.99 fF of Y line.
+xwires abl ablb bbl bblb vss bwl15 vss vss by0 by1 vdd vdd vss dp10_column_wires
+c_next abl vdd 9.79f $ the next pair's abl, idle and held high by its own precharge
+c_bbl bbl vss 3.8f $ rows 0 to 14
+c_bblb bblb vss 3.8f
+c_abl abl vss 3.8f
+c_ablb ablb vss 3.8f
+c_bwl15 bwl15 vss 18.9f $ the extracted line and seven more pairs
+* A's Y lines are held low here, so by0 carries its coupling to ay1 to ground.
+c_by0 by0 vss 401f $ the extracted line and 127 more tiles
+c_by1 by1 vss 331f
+c_by by0 by1 148f
 
 * PRESET
 * word 0 holds 0 and word 1 holds 1, with the internal nodes left by an access of word 1,
