@@ -1,6 +1,8 @@
 * disturb_mismatch
 .include $ROOT/spice/dp10_cell.spice
-.include $ROOT/spice/dp10_pair.spice
+.include $ROOT/spice/dp10_pair_drawn.spice
+.include $ROOT/spice/dp10_load_drawn.spice
+.include $ROOT/spice/dp10_column_wires.spice
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -67,29 +69,45 @@ xpre_b bbl bblb vss vdd precharge
 c_so_a so_a vss 4f
 c_sob_a sob_a vss 4f
 
+* NEIGHBOUR COLUMN
+* The next pair's abl runs beside abl, and that column reads a 0 while bit 0 reads a 1, so its
+* abl falls as abl stays high. Its row-15 tile is a load tile, whose storage nodes on vss pull
+* both of its lines down, a little faster than a cell would. Its B lines sit at vdd.
+xpre_next abl_next ablb_next pch_n_a vdd precharge
+xwd_next abl_next ablb_next vss wen_a vdd vss write_driver
+xsa_next abl_next ablb_next sae_a so_next sob_next vdd vss sense_amp
+c_so_next so_next vss 4f
+c_sob_next sob_next vss 4f
+xtile_next abl_next ablb_next vdd vdd awl15 vss ay0 ay1 by0 by1 vdda vdd vss dp10_load_drawn
+
 * ROW-15 PAIR
-xpair abl ablb bbl bblb awl15 vss ay0 ay1 by0 by1 vdda vdd vss dp10_pair
+xpair abl ablb bbl bblb awl15 vss ay0 ay1 by0 by1 vdda vdd vss dp10_pair_drawn
 
 * LOADS OF THE REST OF THE ARRAY
-* Per tile, from dp10_load at fs: 1.25 fF of bit-line (1.07 fF to ground, the rest the
-* coupling below), 1.79 fF of word line and 1.78 fF of Y line. Per column, 4.35 fF of
-* precharge gates, 4.2 fF of sense amplifier on sae and 9.6 fF of write driver on wen.
-c_abl abl vss 16.0f $ rows 0 to 14
-c_ablb ablb vss 16.0f
-c_apair abl ablb 2.25f
-c_bbl bbl vss 16.0f
-c_bblb bblb vss 16.0f
-c_bpair bbl bblb 2.25f
-c_cross ablb bbl 0.45f
-c_ycross bblb ay0 0.45f
-c_awl15 awl15 vss 12.5f $ seven more pairs of row 15
-c_ay0 ay0 vss 227f $ 127 more tiles
-c_ay1 ay1 vss 227f
-c_by0 by0 vss 227f
-c_by1 by1 vss 227f
-c_pch_n_a pch_n_a vss 39f $ 45 um and seven more columns
-c_wen_a wen_a vss 76f
-c_sae_a sae_a vss 38f
+* The wiring is Magic's extraction of the drawn array, and the devices are those of the
+* schematic tiles. From dp10_load_drawn at sf, each tile adds 0.211 fF of junction to a
+* bit-line, 0.53 fF of gate to a word line and 1.09 fF to a Y line. Per column, 4.35 fF of
+* precharge gates, 4.2 fF of sense amplifier on sae and 9.6 fF of write driver on wen (fs).
+xwires abl ablb bbl bblb awl15 vss ay0 ay1 by0 by1 vdda vdd vss dp10_column_wires
+xwires_next abl_next ablb_next vdd vdd awl15 vss ay0 ay1 by0 by1 vdda vdd vss dp10_column_wires
+c_next abl abl_next 9.79f
+c_abl abl vss 3.2f $ rows 0 to 14
+c_ablb ablb vss 3.2f
+c_bbl bbl vss 3.2f
+c_bblb bblb vss 3.2f
+c_abl_next abl_next vss 3.2f
+c_ablb_next ablb_next vss 3.2f
+c_awl15 awl15 vss 17.4f $ the extracted line and six more pairs
+c_ay0 ay0 vss 389f $ the extracted line and 126 more tiles
+c_ay1 ay1 vss 325f
+c_by0 by0 vss 324f
+c_by1 by1 vss 342f
+c_ay ay0 ay1 131f
+c_by by0 by1 148f
+c_ayby ay1 by0 87f
+c_pch_n_a pch_n_a vss 35f $ 45 um and six more columns
+c_wen_a wen_a vss 67f
+c_sae_a sae_a vss 34f
 c_wlen_a wlen_a vss 37f $ 50 um along the decoder and the gates of 15 rows
 c_yen_a yen_a vss 4f $ 20 um
 c_yen_b yen_b vss 4f
