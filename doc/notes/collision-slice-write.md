@@ -39,16 +39,17 @@ with it.
 
 ## Fix
 
-We propose to hold the line left high from the start of wen, with a PMOS to vdd on bl gated by
-NAND(wen, din) and one on blb gated by NAND(wen, din_n). It has not been applied to
-spice/write_driver.spice. We tried it in plain ngspice on the 30 drawn samples, with the devices
-added at the end of each netlist so that every other device kept its draw. In the slice din is
-fixed, so an inverter of wen_a gated a 1.26 um PMOS on abl and one on ablb_next.
+The line left high is now driven from the start of wen, by a PMOS to vdd on bl gated by
+NAND(wen, din) and one on blb gated by NAND(wen, din_n), which replaced the hold devices (note
+on writes lost beside a column writing 0). Before it went in, it was tried in plain ngspice on
+the 30 drawn samples, with the devices added at the end of each netlist so that every other
+device kept its draw. In the slice din is fixed, so an inverter of wen_a gated a 1.26 um PMOS on
+abl and one on ablb_next.
 
 | Write driver | Storage-node wiring | Samples not written | Crossing ahead of A's word-line fall (ps) |
 |---|---|---|---|
-| as committed | left out | 4 (6, 14, 19, 21) | 93 to 567 |
-| as committed | added | 5 (3, 6, 14, 19, 21) | 29 to 452 |
+| hold devices | left out | 4 (6, 14, 19, 21) | 93 to 567 |
+| hold devices | added | 5 (3, 6, 14, 19, 21) | 29 to 452 |
 | hold devices at 2.52 um | left out | 0 | 140 to 655 |
 | pull-up gated by the data | left out | 0 | 506 to 716 |
 | pull-up gated by the data | added | 0 | 367 to 599 |
@@ -56,6 +57,6 @@ fixed, so an inverter of wen_a gated a 1.26 um PMOS on abl and one on ablb_next.
 The storage-node wiring is the row-15 pair's own wiring from the extraction, which the slices
 leave out (Mismatch runs on slices of the array, Loads), added by hand for these runs.
 
-The write driver serves every bench of the macro, so the change needs its own runs before it
-lands: the write driver's unit deck, same_row, collision, second_edge and the retention
-current on the drawn arrays. Until then the row collision_mismatch fails.
+With the driven high line in spice/write_driver.spice (2 um pull-ups), `signoff sim
+signoff/tiadp10.toml collision_mismatch --corner fs --samples 30` wrote every sample, 500 to
+714 ps ahead of A's word-line fall.
