@@ -88,3 +88,91 @@ currents. This stays under 10% of 1.98 V, so errors is 0, but it is above 162 mV
 The address complement a0_n crosses 53 ps after yen at ss, so for that time the NAND of the
 last access is still enabled. With the first-cut sizes the idle y1 stays at 33 mV, because
 the NAND and driver are too slow to follow.
+
+## Fix
+
+We sized the drivers for the extracted load and moved the address complement off the register.
+
+| Device | First cut (um) | Now (um) |
+|---|---|---|
+| Driver PMOS, high Vt (xy0_p, xy1_p) | 16 | 80 |
+| Driver NMOS (xy0_n, xy1_n) | 5 | 22 |
+| NAND3 yen NMOS (xy0_ne, xy1_ne) | 2.1 | 5 |
+| NAND3 address NMOS (xy0_na, xy1_na) | 3.5 | 6 |
+| NAND3 interlock NMOS (xy0_nl, xy1_nl) | 3.5 | 14 |
+| NAND3 yen PMOS (xy0_pe, xy1_pe) | 1.68 | 4 |
+| NAND3 address and interlock PMOS | 1.68 | 1.68 |
+| Address complement, PMOS high Vt and NMOS (xa0_p, xa0_n) | 1.26, 0.42 | 2.52, 1.26 |
+| Address buffer for the y1 NAND, PMOS high Vt and NMOS (xa0b_p, xa0b_n) | none | 2.52, 1.68 |
+
+- The driver PMOS was swept from 32 to 96 um with the stack scaled to it. Beyond about 80 um
+  the larger driver gate and the heavier yen (both NAND3s load the buf_2 in port_ctrl) cost
+  more than the line gains. From 56 to 96 um the margin to t1 stays between -0.17 and
+  -0.27 ns at ss.
+- The driver NMOS is set by the idle line at ff. With 12 um (and a 64 um PMOS) the idle y0
+  reached 175 mV when both neighbours rose on one edge, and with 22 um it reaches 110 mV. It
+  also makes the break edge faster.
+- The interlock NMOS is wide because its input loads only the small low detector of the
+  other line. The yen NMOS and PMOS are kept small, because every micron of gate on yen adds
+  about 8 ps to go-to-yen at ss.
+- The address race limits the address NMOS. With the stack widened and the y1 NAND still on
+  the register, a trial (48 um PMOS, 10 um address and interlock NMOS) had a0_n crossing
+  0.34 ns after yen at ss, and the idle y0 rose to 1.64 V, a full wrong selection. The
+  register now drives only the complement inverter, and a second inverter (a0_b) drives the
+  y1 NAND.
+
+With these sizes a0_n and a0_b settle ahead of yen at every corner, and the break edge is
+faster than in the first cut (deck above with extra measures):
+
+| Corner | a0_n ahead of yen (ps) | a0_b ahead of yen (ps) | Break, yen fall to line at 10%, first cut (ps) | Break, now (ps) |
+|---|---|---|---|---|
+| ss, 1.62 V, -40 C | 180 | 189 | 829 | 712 |
+| ff, 1.98 V, 125 C | 89 | 50 | 543 | 328 |
+| fs, 1.62 V, -40 C | 140 | 107 | 623 | 396 |
+| tt, 1.8 V, 25 C | 102 | 84 | 590 | 421 |
+
+The PMOS of the driver and of both address inverters are high Vt, because each holds off the
+full supply in retention. A deck of one decoder with yen low and its lines on 550 fF, averaged
+over 10 ns of a transient at ff, 1.98 V, 125 C, gives 2.2 to 3.7 nA for the first cut and 8.6
+to 8.8 nA now, depending on a0. Two ports therefore add about 0.01 uA to the retention
+current.
+
+## Figures
+
+Schematic unit deck with extracted loads, plain ngspice 45 with one thread, deck at commit
+135c623 and decoder at commit 3972577:
+
+| Corner | errors | idle_same_v (mV) | idle_both_v (mV) | idle_other_v (mV) | delay_ns | rise_ns | t1_ns | margin_ns |
+|---|---|---|---|---|---|---|---|---|
+| ss, 1.62 V, -40 C | 0 | 30 | 46 | 19 | 0.719 | 0.239 | 0.665 | -0.186 |
+| ff, 1.98 V, 125 C | 0 | 68 | 110 | 48 | 0.271 | 0.141 | 0.369 | 0.027 |
+| fs, 1.62 V, -40 C | 0 | 60 | 89 | 36 | 0.411 | 0.134 | 0.508 | 0.029 |
+| tt, 1.8 V, 25 C | 0 | 50 | 84 | 32 | 0.383 | 0.160 | 0.438 | -0.028 |
+| sf, 1.62 V, 125 C | 0 | 30 | 51 | 21 | 0.601 | 0.299 | 0.653 | -0.113 |
+| ss, 1.62 V, 125 C | 0 | 43 | 69 | 29 | 0.713 | 0.308 | 0.753 | -0.132 |
+
+The first cut gave 0.905 ns, 1.168 ns and -0.904 ns (delay, rise, margin) at sf and 0.945 ns,
+1.079 ns and -0.813 ns at ss, 125 C.
+
+The idle line stays within its limit at every corner, and ff gives the highest (110 mV).
+
+We also ran the disturb and collision slices without mismatch in plain ngspice. Both still
+pass. The faster Y edge takes 53 mV off the smallest cell differential of the disturb slice at
+sf (1428 to 1375 mV) and 25 mV at fs, and 8 ps off the write margin of the collision slice at
+fs (501 to 492 ps).
+
+## Open
+
+The selected line still reaches 90% 0.19 ns after t1 at ss, which misses the required margin
+by 0.29 ns. From go it takes 0.85 ns, of which 0.32 ns is go to yen through the buf_2 of
+port_ctrl. The decoder cannot close this alone.
+
+- A trial with two more inverters between the NAND3 and the driver gave -0.19 ns.
+- A trial with yen from a buf_8 and the driver at 80 um gave +0.02 ns.
+- The word line reaches 50% 1.45 ns after go at ss in the sense slice, so the Y line is at 90%
+  0.6 ns before that, and the cell has about this time to restore the internal nodes.
+
+Either t1 moves to about 1.0 ns after go, which the delay chain was meant to give, or the read
+path's rule is restated against the word line. The first leaves 0.15 ns of margin with the
+present driver and adds about 0.35 ns to every access. Both are outside the Y decoder, so the
+item stays open.
