@@ -154,6 +154,11 @@ Schematic unit deck with extracted loads, plain ngspice 45 with one thread, deck
 The first cut gave 0.905 ns, 1.168 ns and -0.904 ns (delay, rise, margin) at sf and 0.945 ns,
 1.079 ns and -0.813 ns at ss, 125 C.
 
+The figures above use the ngspice corner sections of the kit. With the combined models and
+the high resistance and capacitance of the ss corner, as signoff sets them, the same deck at
+ss and -40 C gives t1 0.615 ns after go, delay 0.629 ns, rise 0.235 ns and margin -0.155 ns
+(first cut 0.851 ns, 0.996 ns and -0.811 ns). The t1 figure then matches the sense bench.
+
 The idle line stays within its limit at every corner, and ff gives the highest (110 mV).
 
 We also ran the disturb and collision slices without mismatch in plain ngspice. Both still
