@@ -54,7 +54,8 @@ The deck prints:
 | margin_ns | t1 minus the selected line at 90%, worst access |
 
 The selected line must be at 90% at least 0.1 ns before t1 at ss, 1.62 V, -40 C, and the idle
-line must stay below 162 mV (10% of 1.62 V) with both aggressors.
+line must stay below 162 mV (10% of 1.62 V) with both aggressors. We hold the idle line to
+162 mV at every corner, because the threshold of the Y devices does not follow vdd.
 
 ## What the probe showed
 
@@ -77,17 +78,18 @@ ss split the time from go as follows: 0.23 ns to yen, 0.11 ns to the driver gate
 t1 follows go by 0.67 ns at ss and not by the 1.0 ns that the delay chain's comment gives. The
 unit deck of the chain loads t1 with a buf_4, an inv_2 and 3 fF and gives 0.97 ns from its
 input, while port_ctrl loads t1 with four gate inputs only. The mismatch slices and the sense
-bench agree with 0.61 to 0.62 ns (Mismatch runs on slices of the array, Check against the
-full benches).
+bench, which signoff runs with the kit's combined models, give 0.61 to 0.62 ns (Mismatch runs
+on slices of the array, Check against the full benches), and so does this deck with those
+models (Figures below).
 
 The idle line is highest at ff, where it reaches 184 mV when y1 and the other port's line
 rise on one edge. The peak falls at y1's 50% crossing, with the other port's line at 1.43 V
 and the idle line's driver gate fully on, so the 5 um NMOS is too weak to sink both coupling
-currents. This stays under 10% of 1.98 V, so errors is 0, but it is above 162 mV.
+currents. This stays under 10% of 1.98 V, so errors is 0, but it is above the limit we hold.
 
 The address complement a0_n crosses 53 ps after yen at ss, so for that time the NAND of the
-last access is still enabled. With the first-cut sizes the idle y1 stays at 33 mV, because
-the NAND and driver are too slow to follow.
+last access is still enabled. With the first-cut sizes the idle y0 stays under 60 mV,
+because the NAND and driver are too slow to follow.
 
 ## Fix
 
