@@ -1,23 +1,185 @@
 # Y lines heavier than the Y driver's sizing
 
-The extraction of the drawn array (Layout, Wiring against the estimate) gives 355 to 425 fF of
-wiring on each Y line, against the 200 fF for which the Y decoder's drivers are sized. The tile
-came out 6.3 um tall instead of the 4.6 um of the estimate, and each Y line also runs through the
-ring rows and down to its met3 bus.
+Each port's Y decoder drives y0 and y1 through a NAND3 of yen, the address and the other
+line's low detector, followed by an inverting driver with a high-Vt PMOS. The first cut sized
+the driver for about 200 fF per line (16 um PMOS, 5 um NMOS). The extraction of the drawn
+array gives 355 to 425 fF of wiring per line (Layout, Wiring against the estimate), and the
+gates of the 256 Y devices on each line add 123 fF at ss. Most of the wiring couples to the
+neighbouring Y lines:
 
-A run of the Y decoder's unit deck (benches/unit_y_decoder.sp) at ss, 1.62 V, -40 C in plain
-ngspice, with the two line loads changed from 200 fF to 500 fF, gave:
+| Line | Wiring (fF) | To the other line of its port (fF) | To the other port's line (fF) | To vss (fF) |
+|---|---|---|---|---|
+| ay0 | 386 | 130.6 (ay1) | 5.5 (by0) | 165.5 |
+| ay1 | 407 | 130.6 (ay0) | 86.7 (by0) | 64.2 |
+| by0 | 425 | 148.4 (by1) | 86.7 (ay1) | 102.4 |
+| by1 | 355 | 148.4 (by0) | 5.1 (ay1) | 67.8 |
 
-| Load per Y line | yen to Y line at 50% | Y line 10-90% rise | other line's peak |
-|---|---|---|---|
-| 200 fF | 0.49 ns | 0.33 ns | 0.2 mV |
-| 500 fF | 0.72 ns | 0.76 ns | 0.1 mV |
+The heavier load delays the selected line, and the read path expects the Y line to be up
+before t1 (Read path, Timing chain). The coupling lifts the idle line of the port when the
+selected line rises, and the other port's line adds to it when both ports switch on one edge.
+The idle line opens the Y devices of the other word in every row, so a lift that reaches the
+Y devices' threshold shorts the two cells of a pair through the internal nodes. Only the
+idle line's driver NMOS holds it low.
 
-t1 follows go by about 1.0 ns at ss, so with the drawn load the Y line reaches 90% about
-0.1 to 0.2 ns after t1 instead of before it. The word line of the farthest row rises up to
-0.75 ns after t1, so the cell is still connected before its X devices open, but the read path's
-rule that Y settles before t1 no longer holds. Break-before-make still holds (the other line
-stays below 1 mV).
+## Unit deck
 
-The fix is a Y driver sized for the extracted load, checked with the macro on the extracted
-arrays. Both wait for the benches to move to the extracted netlists, and the item stays open.
+benches/unit_y_decoder.sp now loads the decoder as follows.
+
+- Both lines carry the wiring of by0, the heaviest line. 148.4 fF couples y0 to y1, and the
+  rest goes to vss, except 87 fF of y0 that couples to the other port's Y line.
+- Each line carries 16 rows of eight cells' Y devices (two gates per cell) with source and
+  drain on vss.
+- The other port's line is driven by a copy of the decoder behind its own go register, so its
+  edges follow the corner and the driver sizes. It carries only its wiring, which makes its
+  edges faster than in the array. It rises on the same clock edge as y1 in the access at 7 ns,
+  falls inside that access, falls about as y0 rises at 12 ns, and rises and falls by itself
+  while y0 is idle after 18.5 ns.
+- go and a0 come from a dfrtp_2 and a dfxtp_1 on one gclk edge, as in port_ctrl, and yen is
+  the same buf_2. The address therefore changes while yen rises, which the earlier deck hid
+  by setting a0 1.0 ns ahead.
+- t1 comes from the delay chain driven by go, with the four t1 gates of port_ctrl as its load.
+
+The deck prints:
+
+| Figure | Meaning |
+|---|---|
+| errors | selected lines under 90% of vdd plus idle lines over 10% of vdd |
+| other_max_v | highest level of an idle line in any access |
+| idle_same_v | idle y1 while y0 rises, own port only |
+| idle_both_v | idle y0 while y1 and the other port's line rise on one edge |
+| idle_other_v | idle y0 while only the other port's line switches |
+| delay_ns | go at 50% to the selected line at 50%, worst access |
+| rise_ns | selected line from 10 to 90%, worst access |
+| t1_ns | go at 50% to t1 at 50% |
+| margin_ns | t1 minus the selected line at 90%, worst access |
+
+The selected line must be at 90% at least 0.1 ns before t1 at ss, 1.62 V, -40 C, and the idle
+line must stay below 162 mV (10% of 1.62 V) with both aggressors. We hold the idle line to
+162 mV at every corner, because the threshold of the Y devices does not follow vdd.
+
+## What the probe showed
+
+We ran the deck with the first-cut sizes in plain ngspice at each corner (schematic unit deck
+with extracted loads, commit 135c623):
+
+| Corner | errors | idle_same_v (mV) | idle_both_v (mV) | idle_other_v (mV) | delay_ns | rise_ns | t1_ns | margin_ns |
+|---|---|---|---|---|---|---|---|---|
+| ss, 1.62 V, -40 C | 0 | 33 | 57 | 25 | 0.999 | 1.104 | 0.665 | -0.937 |
+| ff, 1.98 V, 125 C | 0 | 101 | 184 | 73 | 0.346 | 0.477 | 0.369 | -0.287 |
+| fs, 1.62 V, -40 C | 0 | 72 | 128 | 48 | 0.481 | 0.519 | 0.509 | -0.308 |
+| tt, 1.8 V, 25 C | 0 | 65 | 117 | 45 | 0.490 | 0.633 | 0.439 | -0.461 |
+
+The selected line reaches 90% 0.94 ns after t1 at ss. The saved nodes of the first access at
+ss split the time from go as follows: 0.23 ns to yen, 0.11 ns to the driver gate at 50%,
+0.55 ns to the line at 50% and another 0.55 ns to 90%. The 16 um PMOS charging the line takes
+1.1 of the 1.44 ns. The break edge, from the fall of yen to the falling line at 10%, takes
+0.83 ns.
+
+t1 follows go by 0.67 ns at ss and not by the 1.0 ns that the delay chain's comment gives. The
+unit deck of the chain loads t1 with a buf_4, an inv_2 and 3 fF and gives 0.97 ns from its
+input, while port_ctrl loads t1 with four gate inputs only. The mismatch slices and the sense
+bench, which signoff runs with the kit's combined models, give 0.61 to 0.62 ns (Mismatch runs
+on slices of the array, Check against the full benches), and so does this deck with those
+models (Figures below).
+
+The idle line is highest at ff, where it reaches 184 mV when y1 and the other port's line
+rise on one edge. The peak falls at y1's 50% crossing, with the other port's line at 1.43 V
+and the idle line's driver gate fully on, so the 5 um NMOS is too weak to sink both coupling
+currents. This stays under 10% of 1.98 V, so errors is 0, but it is above the limit we hold.
+
+The address complement a0_n crosses 53 ps after yen at ss, so for that time the NAND of the
+last access is still enabled. With the first-cut sizes the idle y0 stays under 60 mV,
+because the NAND and driver are too slow to follow.
+
+## Fix
+
+We sized the drivers for the extracted load and moved the address complement off the register.
+
+| Device | First cut (um) | Now (um) |
+|---|---|---|
+| Driver PMOS, high Vt (xy0_p, xy1_p) | 16 | 80 |
+| Driver NMOS (xy0_n, xy1_n) | 5 | 22 |
+| NAND3 yen NMOS (xy0_ne, xy1_ne) | 2.1 | 5 |
+| NAND3 address NMOS (xy0_na, xy1_na) | 3.5 | 6 |
+| NAND3 interlock NMOS (xy0_nl, xy1_nl) | 3.5 | 14 |
+| NAND3 yen PMOS (xy0_pe, xy1_pe) | 1.68 | 4 |
+| NAND3 address and interlock PMOS | 1.68 | 1.68 |
+| Address complement, PMOS high Vt and NMOS (xa0_p, xa0_n) | 1.26, 0.42 | 2.52, 1.26 |
+| Address buffer for the y1 NAND, PMOS high Vt and NMOS (xa0b_p, xa0b_n) | none | 2.52, 1.68 |
+
+- The driver PMOS was swept from 32 to 96 um with the stack scaled to it. Beyond about 80 um
+  the larger driver gate and the heavier yen (both NAND3s load the buf_2 in port_ctrl) cost
+  more than the line gains. From 56 to 96 um the margin to t1 stays between -0.17 and
+  -0.27 ns at ss.
+- The driver NMOS is set by the idle line at ff. With 12 um (and a 64 um PMOS) the idle y0
+  reached 175 mV when both neighbours rose on one edge, and with 22 um it reaches 110 mV. It
+  also makes the break edge faster.
+- The interlock NMOS is wide because its input loads only the small low detector of the
+  other line. The yen NMOS and PMOS are kept small, because every micron of gate on yen adds
+  about 8 ps to go-to-yen at ss.
+- The address race limits the address NMOS. With the stack widened and the y1 NAND still on
+  the register, a trial (48 um PMOS, 10 um address and interlock NMOS) had a0_n crossing
+  0.34 ns after yen at ss, and the idle y0 rose to 1.64 V, a full wrong selection. The
+  register now drives only the complement inverter, and a second inverter (a0_b) drives the
+  y1 NAND.
+
+With these sizes a0_n and a0_b settle ahead of yen at every corner, and the break edge is
+faster than in the first cut (deck above with extra measures):
+
+| Corner | a0_n ahead of yen (ps) | a0_b ahead of yen (ps) | Break, yen fall to line at 10%, first cut (ps) | Break, now (ps) |
+|---|---|---|---|---|
+| ss, 1.62 V, -40 C | 180 | 189 | 829 | 712 |
+| ff, 1.98 V, 125 C | 89 | 50 | 543 | 328 |
+| fs, 1.62 V, -40 C | 140 | 107 | 623 | 396 |
+| tt, 1.8 V, 25 C | 102 | 84 | 590 | 421 |
+
+The PMOS of the driver and of both address inverters are high Vt, because each holds off the
+full supply in retention. A deck of one decoder with yen low and its lines on 550 fF, averaged
+over 10 ns of a transient at ff, 1.98 V, 125 C, gives 2.2 to 3.7 nA for the first cut and 8.6
+to 8.8 nA now, depending on a0. Two ports therefore add about 0.01 uA to the retention
+current.
+
+## Figures
+
+Schematic unit deck with extracted loads, plain ngspice 45 with one thread, deck at commit
+135c623 and decoder at commit 3972577:
+
+| Corner | errors | idle_same_v (mV) | idle_both_v (mV) | idle_other_v (mV) | delay_ns | rise_ns | t1_ns | margin_ns |
+|---|---|---|---|---|---|---|---|---|
+| ss, 1.62 V, -40 C | 0 | 30 | 46 | 19 | 0.719 | 0.239 | 0.665 | -0.186 |
+| ff, 1.98 V, 125 C | 0 | 68 | 110 | 48 | 0.271 | 0.141 | 0.369 | 0.027 |
+| fs, 1.62 V, -40 C | 0 | 60 | 89 | 36 | 0.411 | 0.134 | 0.508 | 0.029 |
+| tt, 1.8 V, 25 C | 0 | 50 | 84 | 32 | 0.383 | 0.160 | 0.438 | -0.028 |
+| sf, 1.62 V, 125 C | 0 | 30 | 51 | 21 | 0.601 | 0.299 | 0.653 | -0.113 |
+| ss, 1.62 V, 125 C | 0 | 43 | 69 | 29 | 0.713 | 0.308 | 0.753 | -0.132 |
+
+The first cut gave 0.905 ns, 1.168 ns and -0.904 ns (delay, rise, margin) at sf and 0.945 ns,
+1.079 ns and -0.813 ns at ss, 125 C.
+
+The figures above use the ngspice corner sections of the kit. With the combined models and
+the high resistance and capacitance of the ss corner, as signoff sets them, the same deck at
+ss and -40 C gives t1 0.615 ns after go, delay 0.629 ns, rise 0.235 ns and margin -0.155 ns
+(first cut 0.851 ns, 0.996 ns and -0.811 ns). The t1 figure then matches the sense bench.
+
+The idle line stays within its limit at every corner, and ff gives the highest (110 mV).
+
+We also ran the disturb and collision slices without mismatch in plain ngspice. Both still
+pass. The faster Y edge takes 53 mV off the smallest cell differential of the disturb slice at
+sf (1428 to 1375 mV) and 25 mV at fs, and 8 ps off the write margin of the collision slice at
+fs (501 to 492 ps).
+
+## Open
+
+The selected line still reaches 90% 0.19 ns after t1 at ss, which misses the required margin
+by 0.29 ns. From go it takes 0.85 ns, of which 0.32 ns is go to yen through the buf_2 of
+port_ctrl. The decoder cannot close this alone.
+
+- A trial with two more inverters between the NAND3 and the driver gave -0.19 ns.
+- A trial with yen from a buf_8 and the driver at 80 um gave +0.02 ns.
+- The word line reaches 50% 1.45 ns after go at ss in the sense slice, so the Y line is at 90%
+  0.6 ns before that, and the cell has about this time to restore the internal nodes.
+
+Either t1 moves to about 1.0 ns after go, which the delay chain was meant to give, or the read
+path's rule is restated against the word line. The first leaves 0.15 ns of margin with the
+present driver and adds about 0.35 ns to every access. Both are outside the Y decoder, so the
+item stays open.
