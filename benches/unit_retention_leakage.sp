@@ -38,9 +38,10 @@ vdda vdda 0 {vdda_retain}
 * ONE PORT
 xctrl clka high low high high high high high low high low high low high low high
 + so0 so1 so2 so3 so4 so5 so6 so7 sob0 sob1 sob2 sob3 sob4 sob5 sob6 sob7
-+ ready retain high t1 t2 t3 go ra0 ra1 ra2 ra3 ra4 wlen yen pch_n wen sae
++ ready retain high t1 t2 t3 go ra0 ra1 ra2 ra3 ra4 wlen dummy_start yen pch_n wen sae
 + dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 q0 q1 q2 q3 q4 q5 q6 q7 vdd_ctrl vss port_ctrl
-xchain go t1 t2 t3 vdd_chain vss delay_chain
+xchain go t1 detect t2 t3 vdd_chain vss delay_chain
+xdummy dummy_start detect vdd_chain vss dummy_wordline
 xrow ra1 ra2 ra3 ra4 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd_row vss row_decoder
 xy ra0 yen y0 y1 vdd_y vss y_decoder
 xpre0 bl0 blb0 pch_n vdd_pre precharge

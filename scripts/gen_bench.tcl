@@ -603,6 +603,86 @@ proc pwl {pin end} {
     return $points
 }
 
+# STACK NODES
+# A node between two series devices that are both off floats on leakage, and a few dozen of
+# them (the write drivers' NAND stacks above all) send the operating point into minutes of
+# gmin stepping. Every such node of the project's own blocks gets a guess at the rail its
+# devices pull to. A node counts when it is no port and only sources and drains of devices of
+# one type touch it, at least two of them.
+proc read_subckts {folder} {
+    set subckts [dict create]
+    foreach path [lsort [glob -directory $folder *.spice]] {
+        set channel [open $path r]
+        set lines {}
+        foreach line [split [read $channel] \n] {
+            if {[string match +* $line] && [llength $lines] > 0} {
+                lset lines end "[lindex $lines end] [string range $line 1 end]"
+            } else {
+                lappend lines $line
+            }
+        }
+        close $channel
+        set name {}
+        foreach line $lines {
+            set words [regexp -all -inline {\S+} [lindex [split $line \$] 0]]
+            if {[llength $words] == 0} { continue }
+            set first [string tolower [lindex $words 0]]
+            if {$first eq ".subckt"} {
+                set name [lindex $words 1]
+                dict set subckts $name [dict create ports [lrange $words 2 end] devices {} instances {}]
+            } elseif {$first eq ".ends"} {
+                set name {}
+            } elseif {$name ne "" && [string match x* $first]} {
+                set nodes {}
+                foreach word [lrange $words 1 end] {
+                    if {[string first = $word] < 0} { lappend nodes $word }
+                }
+                set model [lindex $nodes end]
+                if {[regexp {^sky130_fd_pr__([np])fet} $model -> type]} {
+                    dict with subckts $name { lappend devices [list {*}[lrange $nodes 0 3] $type] }
+                } else {
+                    dict with subckts $name { lappend instances [list [lindex $words 0] $model] }
+                }
+            }
+        }
+    }
+    return $subckts
+}
+
+proc stack_nodes {subckts name} {
+    set ports [dict get $subckts $name ports]
+    set uses [dict create]
+    foreach device [dict get $subckts $name devices] {
+        lassign $device drain gate source body type
+        dict lappend uses $drain "channel $type"
+        dict lappend uses $source "channel $type"
+        dict lappend uses $gate "gate $type"
+    }
+    set found {}
+    dict for {node use} $uses {
+        if {$node in $ports || $node in {vdd vss vdda}} { continue }
+        if {[llength $use] >= 2 && [llength [lsort -unique $use]] == 1 && [string match channel* [lindex $use 0]]} {
+            lappend found [list $node [lindex $use 0 1]]
+        }
+    }
+    return $found
+}
+
+proc stack_guesses {subckts name path} {
+    set guesses {}
+    foreach found [stack_nodes $subckts $name] {
+        lassign $found node type
+        lappend guesses "v($path.$node)=[expr {$type eq {n} ? 0 : {{vdd}}}]"
+    }
+    foreach instance [dict get $subckts $name instances] {
+        lassign $instance instance_name model
+        if {[dict exists $subckts $model]} {
+            lappend guesses {*}[stack_guesses $subckts $model $path.$instance_name]
+        }
+    }
+    return $guesses
+}
+
 proc write_stimulus {path bench end} {
     global input_pins output_pins macro_pins top initial guesses saved supply_ramp dout_preset
 
@@ -613,6 +693,8 @@ proc write_stimulus {path bench end} {
         foreach port {a b} {
             if {$port ni $dout_preset} { preset_dout $port 0x00 }
         }
+        set spice_folder [file join [file dirname [file normalize [info script]]] .. spice]
+        lappend guesses {*}[stack_guesses [read_subckts $spice_folder] tiadp10 xdut]
     }
 
     set out [open $path.partial w]

@@ -1,7 +1,7 @@
 * delay_chain
 .subckt delay_chain in t1 detect t2 t3 vdd vss
 * TO T1
-xp1 n1 in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.68 as=0.244 ad=0.244 ps=2.26 pd=2.26 $ L=0.68 sets t1 near 1.0 ns at ss
+xp1 n1 in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.68 as=0.244 ad=0.244 ps=2.26 pd=2.26 $ delay from length: t1 follows go by 0.62 to 0.67 ns at ss with the load of port_ctrl
 xn1 n1 in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.68 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ minimum width, delay from length
 xp2 t1 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.68 as=0.244 ad=0.244 ps=2.26 pd=2.26 $ as xp1
 xn2 t1 n1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.68 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ as xn1

@@ -47,6 +47,14 @@ report [expr {$code && [string match "*does not increase*" $message]}] "a repeat
 report [catch {points_of {10.0 1 10.02 0} 20.0}] "two changes within one edge must fail"
 report [catch {points_of {10.0 1} 5.0}] "a change after the end of the run must fail"
 
+# STACK NODES
+# the NAND's NMOS stack node to vss and the NOR's PMOS stack node to vdd, through the hierarchy
+set subckts [read_subckts [file normalize [file join $here .. cases stack_nodes]]]
+set guesses [lsort [stack_guesses $subckts top xdut]]
+report [expr {$guesses eq [lsort {v(xdut.xfirst.mid)=0 v(xdut.xsecond.upper)={vdd}}]}] "stack guesses are $guesses"
+report [expr {[stack_guesses $subckts nand2 x] eq {v(x.mid)=0}}] "a NAND alone gives [stack_guesses $subckts nand2 x]"
+report [catch {read_subckts [file normalize [file join $here .. cases no_such_folder]]}] "a folder without netlists must fail"
+
 # INPUT CHECKS
 report [catch {drive nopin 1.0 1}] "an unknown pin must fail"
 
