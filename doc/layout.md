@@ -170,7 +170,7 @@ extraction of `signoff extract signoff/array.toml array`, with device junctions 
 | Across the second shield (bblb7 to ay0) | 0.56 fF | 0.48 fF |
 | Neighbouring bits of one port (abl5 to abl6) | 9.8 fF | none |
 | Word line awl15 | 15.0 fF | 8.8 fF |
-| Y lines ay0, ay1, by0, by1 | 386, 407, 425, 355 fF | 200 fF planned for the Y driver |
+| Y lines ay0, ay1, by0, by1 | 386, 407, 425, 355 fF | 200 fF planned for the first Y driver |
 
 - The tile is 1.7 um taller than the estimate, which adds 37% to every bit-line and Y line,
   and the ring rows add 12% more.

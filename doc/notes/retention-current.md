@@ -79,6 +79,10 @@ widened where their input is not wlen or yen, so the enable lines see the same l
 | Y NAND3, xy0_na, xy0_nl, xy1_na, xy1_nl | 2.1 um | 3.5 um |
 | Y address complement PMOS, xa0_p | pfet_01v8, 0.84 um | pfet_01v8_hvt, 1.26 um |
 
+The Y decoder was later sized for the extracted Y lines (note on Y-line load), with an 80 um
+high-Vt driver PMOS. Its unit deck puts one decoder's leakage at ff, 1.98 V, 125 C at 8.6 to
+8.8 nA against 2.2 to 3.7 nA before, about 0.01 uA more for the macro.
+
 We did not switch the periphery supply. A header on the driver supply would need `retain`
 at the decoders, which the periphery does not route, and with the high-Vt drivers the
 decoders no longer matter for this row. The retention switch, the sequencer and the
