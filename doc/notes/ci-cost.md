@@ -58,3 +58,26 @@ unit_row_decoder 28 to 48 s against 16 to 18 s). The shell's user time for the w
 166 minutes, so the ngspice figures are CPU time and not waiting. We read this as the machine's
 own variation between runs rather than a gain or loss from the lower count, and keep three for
 the memory it leaves free. The operating points at fs are the subject of their own note.
+
+## The drawn arrays
+
+Magic's extraction of array_crit holds 2728 transistors against 1728 in the schematic array,
+800 of them in the dummy ring with all four terminals on vss. They carry no current and no
+charge, but each costs its share of memory and of every full evaluation. A copy of same_row at
+tt cut to 3 ns, run in plain ngspice with and without them:
+
+| Netlist | Peak memory | Expansion and parsing | Operating point and first 50 iterations |
+|---|---|---|---|
+| Magic's extraction | 3898 MB | 57.5 s | 55.2 s |
+| without the 800 shorted transistors | 3290 MB | 53.4 s | 44.8 s |
+
+The benches therefore simulate Magic's extraction less those transistors. `make layout` runs
+`signoff extract` on each array and scripts/drop_shorted.tcl leaves them out, and
+signoff/tiadp10.toml names the result as the cells' own extraction, which signoff matches
+against the schematic. Every other device and every capacitor stays.
+
+The first whole run on the extraction (same_row at every corner, access, pattern and
+retention at three corners before it was stopped for later changes) ran same_row in 278 to
+430 s against 183 to 359 s on the schematic arrays, pattern in 1510 s against 932 s, and
+retention in 450 to 1053 s against 324 to 344 s at the same corners, most of the rise in gmin
+stepping (note on operating points at fs).

@@ -52,3 +52,28 @@ gmin stepping of disturb at fs fell from 527 to 406 iterations and that of same_
 | every `.ic` turned into a `.nodeset` | gmin stepping, 392 iterations at 0.27 s each in place of 0.7 s, but the preset cells end metastable at 0.80 V on both nodes, so the preset is lost |
 
 The cost stays open in the CI time, which is listed as open.
+
+## On the drawn arrays
+
+With the benches on the extraction of array_crit, gmin stepping came back at the other corners
+too: same_row needed it at tt, ff and sf, access at ss, and retention at tt and ff, where each
+op iteration of the full array costs 1.6 to 2.8 s (retention at tt took 1053 s against 450 s
+at ss, which converged by plain Newton). We copied the decks, cut the run to 0.1 ns and counted
+the operating point's iterations.
+
+| Deck | Guesses added | Operating point |
+|---|---|---|
+| same_row, tt | none | gmin stepping |
+| same_row, tt | the write drivers' NAND stack nodes at 0 V | plain Newton, 66 iterations |
+| same_row, fs | the NAND stack nodes | gmin stepping, 373 iterations |
+| same_row, fs | every stack node of the own blocks (204) | gmin stepping |
+| access, ss, -40 C | every stack node | gmin stepping, 340 iterations |
+| access, ss, -40 C | every stack node, and the 512 internal nodes of the array at 0 V | gmin stepping |
+| collision_mismatch, fs | `optran 0 0 0 10p 1n 0` (operating point by transient alone) | no fewer iterations, and the preset cell lost |
+| collision_mismatch, fs | `optran 1 0 0 10p 1n 0` | 473 iterations against 375 |
+
+The write driver's pull-ups each hang on a NAND whose stack node floats whenever wen and its
+data input are both low, and at tt those 16 nodes alone were enough to stop plain Newton. The
+generator now gives every stack node of the project's own blocks a guess (a node that is no
+port and that only sources and drains of one device type touch), which is exact for the
+results and costs nothing. It does not reach the cause at ss and fs, which stays open.
