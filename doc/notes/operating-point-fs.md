@@ -69,7 +69,7 @@ the operating point's iterations.
 | same_row, fs | every stack node of the own blocks (204) | gmin stepping |
 | access, ss, -40 C | every stack node | gmin stepping, 340 iterations |
 | access, ss, -40 C | every stack node, and the 512 internal nodes of the array at 0 V | gmin stepping |
-| retention, tt, full array | every stack node, and the retention rail at the 1.53 V it settles to | gmin stepping |
+| retention, tt, full array | the retention rail at the 1.53 V it settles to (a deck from before the stack-node guesses) | gmin stepping |
 | collision_mismatch, fs | `optran 0 0 0 10p 1n 0` (operating point by transient alone) | no fewer iterations, and the preset cell lost |
 | collision_mismatch, fs | `optran 1 0 0 10p 1n 0` | 473 iterations against 375 |
 
