@@ -8,9 +8,9 @@ JOBS        ?= 3
 CONFIGS     := $(wildcard signoff/*.toml)
 CONFIGS     := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all views layout stimuli test test-scripts test-seq signoff sim crossings plots clean
+.PHONY: all views layout pex stimuli test test-scripts test-seq signoff sim crossings plots clean
 
-all: views layout stimuli
+all: views layout pex stimuli
 
 # VIEWS
 views: build/spice/array.spice build/spice/array_crit.spice build/spice/tiadp10_crit.spice build/spice/tiadp10_seq.spice
@@ -21,8 +21,7 @@ build/spice/array.spice build/spice/array_crit.spice build/spice/drawn/array.spi
 	tclsh scripts/gen_array.tcl build/spice
 
 # LAYOUT
-layout: build/layout/array.gds build/layout/array_crit.gds build/spice/drawn/array.spice \
-        build/spice/pex/array.spice build/spice/pex/array_crit.spice
+layout: build/layout/array.gds build/layout/array_crit.gds build/spice/drawn/array.spice
 
 build/layout/array.gds build/layout/array_crit.gds: layout/array.tcl
 	mkdir -p build/layout
@@ -31,7 +30,10 @@ build/layout/array.gds build/layout/array_crit.gds: layout/array.tcl
 	test -s build/layout/array.gds && test -s build/layout/array_crit.gds
 
 # the netlists that the macro's benches simulate: Magic's extraction through signoff, less the
-# dummy ring's transistors that have every terminal on vss
+# dummy ring's transistors that have every terminal on vss. Apart from layout, because the
+# layout fault must build for lvs to refuse it.
+pex: build/spice/pex/array.spice build/spice/pex/array_crit.spice
+
 build/spice/pex/%.spice: build/layout/%.gds build/spice/drawn/%.spice scripts/drop_shorted.tcl
 	mkdir -p build/spice/pex
 	signoff extract signoff/$*.toml $*
