@@ -8,7 +8,7 @@ result is recorded here, failures too.
 | Bench | ss, 1.62 V, -40 C | ff, 1.62 V, 125 C | sf, 1.62 V, 125 C | fs, 1.62 V, -40 C | ss, 1.62 V, 125 C |
 |---|---|---|---|---|---|
 | snm (hsnm_mv) | 675.4 | 606.4 | 592.6 | 708.5 | 645.7 |
-| sense (split_mv) | 971.1 | 797.7 | 855.7 | 790.7 | 681.1 |
+| sense (split_mv) | 603.1 | 526.5 | 589.3 | 474.2 | 439.4 |
 | sense (errors) | 0 | 0 | 0 | 0 | 0 |
 | unit_row_decoder (errors) | 0 | 0 | 0 | 0 | 0 |
 | unit_row_decoder (margin_ns) | 0.531 | 0.662 | 0.623 | 0.625 | 0.514 |
@@ -26,6 +26,14 @@ note on operating points at fs), and the clean-clone CI run after that change al
 
 These runs were made with `make crossings CROSSING_BENCHES="sense unit_row_decoder access"`
 on the schematic, one `signoff sim` per crossing, while the mismatch slices were being built.
+
+The sense rows were run again with `make crossings CROSSING_BENCHES=sense` at commit cdf1a34,
+after the write driver came to drive the line left high, the Y decoder was sized for the drawn
+Y lines and the sense bench took the extracted wiring of the drawn array. The table gives those
+figures. The earlier run on the estimated wiring gave 971.1, 797.7, 855.7, 790.7 and 681.1 mV,
+so the heavier, more strongly coupled lines take 30 to 40% off the split, which stays above
+four times the 104 mV required. The access rows are from the earlier design and were not run
+again.
 
 The lowest nominal hold SNM is at sf, 1.62 V, 125 C, so the own mismatch row hold_snm_sf
 runs its 30 samples there.
