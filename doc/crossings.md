@@ -31,7 +31,7 @@ The sense rows were run again with `make crossings CROSSING_BENCHES=sense` at co
 after the write driver came to drive the line left high, the Y decoder was sized for the drawn
 Y lines and the sense bench took the extracted wiring of the drawn array. The table gives those
 figures. The earlier run on the estimated wiring gave 971.1, 797.7, 855.7, 790.7 and 681.1 mV,
-so the heavier, more strongly coupled lines take 30 to 40% off the split, which stays above
+so the heavier, more strongly coupled lines take 31 to 40% off the split, which stays above
 four times the 104 mV required. The access rows are from the earlier design and were not run
 again.
 
