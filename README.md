@@ -37,6 +37,8 @@ sequencer handles power-down and a defined wake-up.
 | array, array_crit | build/spice, from scripts/gen_array.tcl | Full array, and real cells on row 15 and bit 7 only |
 | dp10_pair_drawn, dp10_load_drawn | spice/ | The tiles' devices without wire loads, for LVS of the drawn arrays |
 | array, array_crit layout | layout/array.tcl, build/layout by make layout | Drawn arrays in Magic, each with its own analog configuration |
+| array, array_crit extracted | build/spice/pex by make pex, from scripts/drop_shorted.tcl | Magic's extraction that the macro's benches simulate, less the dummy ring's transistors with all four terminals on vss |
+| dp10_column_wires | spice/dp10_column_wires.spice | Extracted wiring of one column, for the sense bench and the mismatch slices |
 | precharge, write_driver, sense_amp, delay_chain | spice/ | Column circuits and access timing |
 | dummy_wordline | spice/dummy_wordline.spice | Dummy row per port whose far end times the sense enable |
 | row_decoder, y_decoder | spice/ | Static NAND decoders, break-before-make Y drivers |
@@ -155,7 +157,7 @@ The tools needed are ngspice, Magic, Yosys (with read_slang), Icarus Verilog, Tc
 arrays, with the sky130A kit under `$PDK_ROOT`.
 
 ```
-make            # build every view: arrays, sequencer netlist, bench stimuli
+make            # build every view: arrays, their extraction, sequencer netlist, bench stimuli
 make test       # tests, then signoff run on each configuration in signoff/
 make sim BENCH=same_row CORNER=ss   # one bench at one corner while designing
 make crossings  # each block's shortest bench at the supply and temperature crossings
