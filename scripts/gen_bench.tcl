@@ -604,11 +604,13 @@ proc pwl {pin end} {
 }
 
 # STACK NODES
-# A node between two series devices that are both off floats on leakage, and a few dozen of
-# them (the write drivers' NAND stacks above all) send the operating point into minutes of
-# gmin stepping. Every such node of the project's own blocks gets a guess at the rail its
-# devices pull to. A node counts when it is no port and only sources and drains of devices of
-# one type touch it, at least two of them.
+# A node between two series devices that are both off floats on leakage. The NAND stacks of
+# the write drivers' pull-ups, 16 such nodes, sent the operating point at tt into minutes of
+# gmin stepping, and a guess at vss takes it to plain Newton. The same guess on every stack
+# node of the decoders and write drivers sent ss into gmin stepping instead, because some of
+# them sit a threshold below an upper device that is on, so only the nodes named get one.
+# A node counts when it is no port and only sources and drains of devices of one type touch
+# it, at least two of them.
 proc read_subckts {folder} {
     set subckts [dict create]
     foreach path [lsort [glob -directory $folder *.spice]] {
@@ -668,16 +670,21 @@ proc stack_nodes {subckts name} {
     return $found
 }
 
-proc stack_guesses {subckts name path} {
+proc stack_guesses {subckts name path patterns} {
     set guesses {}
     foreach found [stack_nodes $subckts $name] {
         lassign $found node type
-        lappend guesses "v($path.$node)=[expr {$type eq {n} ? 0 : {{vdd}}}]"
+        foreach pattern $patterns {
+            if {[string match $pattern $name.$node]} {
+                lappend guesses "v($path.$node)=[expr {$type eq {n} ? 0 : {{vdd}}}]"
+                break
+            }
+        }
     }
     foreach instance [dict get $subckts $name instances] {
         lassign $instance instance_name model
         if {[dict exists $subckts $model]} {
-            lappend guesses {*}[stack_guesses $subckts $model $path.$instance_name]
+            lappend guesses {*}[stack_guesses $subckts $model $path.$instance_name $patterns]
         }
     }
     return $guesses
@@ -694,7 +701,7 @@ proc write_stimulus {path bench end} {
             if {$port ni $dout_preset} { preset_dout $port 0x00 }
         }
         set spice_folder [file join [file dirname [file normalize [info script]]] .. spice]
-        lappend guesses {*}[stack_guesses [read_subckts $spice_folder] tiadp10 xdut]
+        lappend guesses {*}[stack_guesses [read_subckts $spice_folder] tiadp10 xdut write_driver.nand_*]
     }
 
     set out [open $path.partial w]

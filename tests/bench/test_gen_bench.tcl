@@ -50,9 +50,12 @@ report [catch {points_of {10.0 1} 5.0}] "a change after the end of the run must 
 # STACK NODES
 # the NAND's NMOS stack node to vss and the NOR's PMOS stack node to vdd, through the hierarchy
 set subckts [read_subckts [file normalize [file join $here .. cases stack_nodes]]]
-set guesses [lsort [stack_guesses $subckts top xdut]]
+set guesses [lsort [stack_guesses $subckts top xdut *]]
 report [expr {$guesses eq [lsort {v(xdut.xfirst.mid)=0 v(xdut.xsecond.upper)={vdd}}]}] "stack guesses are $guesses"
-report [expr {[stack_guesses $subckts nand2 x] eq {v(x.mid)=0}}] "a NAND alone gives [stack_guesses $subckts nand2 x]"
+set guesses [stack_guesses $subckts top xdut nor2.*]
+report [expr {$guesses eq {v(xdut.xsecond.upper)={vdd}}}] "the NOR's nodes alone give $guesses"
+report [expr {[stack_guesses $subckts top xdut nand2.upper] eq {}}] "a pattern that names no stack node gives [stack_guesses $subckts top xdut nand2.upper]"
+report [expr {[stack_guesses $subckts nand2 x *] eq {v(x.mid)=0}}] "a NAND alone gives [stack_guesses $subckts nand2 x *]"
 report [catch {read_subckts [file normalize [file join $here .. cases no_such_folder]]}] "a folder without netlists must fail"
 
 # INPUT CHECKS

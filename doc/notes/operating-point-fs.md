@@ -65,6 +65,9 @@ the operating point's iterations.
 |---|---|---|
 | same_row, tt | none | gmin stepping |
 | same_row, tt | the write drivers' NAND stack nodes at 0 V | plain Newton, 66 iterations |
+| same_row, ss | every stack node of the own blocks (204) | gmin stepping (whole run in CI) |
+| same_row, ss | the NAND stack nodes | plain Newton, 52 iterations |
+| same_row, ss | none | plain Newton, 52 iterations |
 | same_row, fs | the NAND stack nodes | gmin stepping, 373 iterations |
 | same_row, fs | every stack node of the own blocks (204) | gmin stepping |
 | access, ss, -40 C | every stack node | gmin stepping, 340 iterations |
@@ -74,7 +77,10 @@ the operating point's iterations.
 | collision_mismatch, fs | `optran 1 0 0 10p 1n 0` | 473 iterations against 375 |
 
 The write driver's pull-ups each hang on a NAND whose stack node floats whenever wen and its
-data input are both low, and at tt those 16 nodes alone were enough to stop plain Newton. The
-generator now gives every stack node of the project's own blocks a guess (a node that is no
-port and that only sources and drains of one device type touch), which is exact for the
-results and costs nothing. It does not reach the cause at ss and fs, which stays open.
+data input are both low, and at tt those 16 nodes alone were enough to stop plain Newton. A
+guess at 0 V on every stack node (a node that is no port and that only sources and drains of
+one device type touch) helped at tt but sent ss into gmin stepping, because some of those
+nodes sit a threshold below an upper device that is on. The generator therefore guesses the
+NAND nodes of the write drivers alone. A guess only starts Newton's iterations and leaves the
+solution where the circuit puts it. The cause at fs, and on the full array in retention, stays
+open.
