@@ -49,50 +49,52 @@ sequencer handles power-down and a defined wake-up.
 
 ## Results
 
-Every figure below is from the clean-clone `.ci/run` of commit 7621d11, which ran the whole
-`signoff run` of each configuration in signoff/. Later commits change documents, comments, the
-open list, the line drivers of the array read bench (below), and checks in the collision and
-disturb mismatch slices that count an event that never happened as an error. The transistor rows of tiadp10.toml still run on the schematic arrays with
-estimated wire loads, and there is no model yet.
+Every figure below is from the clean-clone `.ci/run` of commit a9c6041, which ran the whole
+`signoff run` of each configuration in signoff/. The transistor rows of tiadp10.toml run on
+Magic's extraction of the drawn arrays (capacitance only, less the dummy ring's transistors
+whose terminals are all on vss), with the other blocks from their schematics. The sense bench
+and the mismatch slices carry the extracted wiring of one column as capacitors
+(spice/dp10_column_wires.spice). There is no model yet. The last column gives the figures of
+the clean-clone run of commit a8ea058, on the schematic arrays with estimated wire loads and
+before the write driver and Y decoder changes that the extraction called for (notes on writes
+lost beside a column writing 0 and on Y-line load).
 
-| Row | Limit | Figure | Corners |
-|---|---|---|---|
-| pattern_tt | 0 bits | 0 of 256 | tt |
-| same_row | 0 bits | 0 of 94 at each corner | tt, ss, ff, sf, fs |
-| read_cq | at most 5 ns | 3.94 ns (-40 C), 3.77 ns (125 C) | ss, 1.62 V |
-| read_cq_stretch (gates nothing) | at most 4 ns | 3.94 ns | ss, 1.62 V |
-| write_time | at most 4 ns | 2.72 ns (-40 C), 2.81 ns (125 C) | ss, 1.62 V |
-| hold_snm | at least 200 mV, mean - 3 sigma | 612.7 mV, 50 samples | tt, 1.62 V |
-| retention_current | at most 20 uA | 2.84 uA | ff, 1.98 V, 125 C |
-| retention_data | 0 bits | 0 of 272 at each corner | tt, ss, ff, sf, fs |
-| wake_up | at most 50 ns | 33.6 ns | ss, 1.62 V, -40 C |
-| power | at most 1.5 mW | 1.030 mW | tt |
+| Row | Limit | Figure, extracted arrays | Corners | Schematic arrays (a8ea058) |
+|---|---|---|---|---|
+| pattern_tt | 0 bits | 0 of 256 | tt | 0 of 256 |
+| same_row | 0 bits | 0 of 94 at each corner | tt, ss, ff, sf, fs | 0 of 94 at each corner |
+| read_cq | at most 5 ns | 3.87 ns (-40 C), 3.73 ns (125 C) | ss, 1.62 V | 3.94 ns, 3.77 ns |
+| read_cq_stretch (gates nothing) | at most 4 ns | 3.87 ns | ss, 1.62 V | 3.94 ns |
+| write_time | at most 4 ns | 3.11 ns (-40 C), 3.18 ns (125 C) | ss, 1.62 V | 2.72 ns, 2.81 ns |
+| hold_snm | at least 200 mV, mean - 3 sigma | 612.7 mV, 50 samples (one cell, no array) | tt, 1.62 V | 612.7 mV |
+| retention_current | at most 20 uA | 2.88 uA | ff, 1.98 V, 125 C | 2.84 uA |
+| retention_data | 0 bits | 0 of 272 at each corner | tt, ss, ff, sf, fs | 0 of 272 at each corner |
+| wake_up | at most 50 ns | 33.67 ns | ss, 1.62 V, -40 C | 33.6 ns |
+| power | at most 1.5 mW | 1.416 mW | tt | 1.030 mW |
 
 The project's own rows, from the same run:
 
-| Row | Limit | Figure | Corners |
-|---|---|---|---|
-| sense_split | at least 104 mV | 791 mV at the worst corner (fs) | every corner |
-| sense_resolve | 0 | 0 | every corner |
-| clock_offset | 0 bits | 0 | ss, fs |
-| disturb | 0 bits | 0 | sf, fs |
-| second_edge | 0 bits | 0 | ss, ff |
-| collision | 0 bits | 0 | fs, ss |
-| sleep_entry_tt | 0 bits | 0 of 196 | tt |
-| row_decode, row_decode_margin | 0, at least 0.3 ns | 0, 0.531 ns at the worst corner (ss) | every corner |
-| hold_snm_sf | at least 200 mV, mean - 3 sigma | 533.3 mV, 30 samples | sf, 1.62 V, 125 C |
-| sense_mismatch | 0 bits in every sample | 0 in each of 30 samples | ss |
-| collision_mismatch | 0 bits in every sample | 0 in each of 30 samples | fs |
-| disturb_mismatch | 0 bits in every sample | 0 in each of 30 samples | sf |
+| Row | Limit | Figure | Corners | Schematic arrays (a8ea058) |
+|---|---|---|---|---|
+| sense_split | at least 104 mV | 474 mV at the worst corner (fs) | every corner | 791 mV at fs |
+| sense_resolve | 0 | 0 | every corner | 0 |
+| clock_offset | 0 bits | 0 | ss, fs | 0 |
+| disturb | 0 bits | 0 | sf, fs | 0 |
+| second_edge | 0 bits | 0 | ss, ff | 0 |
+| collision | 0 bits | 0 | fs, ss | 0 |
+| sleep_entry_tt | 0 bits | 0 of 196 | tt | 0 of 196 |
+| row_decode, row_decode_margin | 0, at least 0.3 ns | 0, 0.531 ns at the worst corner (ss) | every corner | 0, 0.531 ns at ss |
+| hold_snm_sf | at least 200 mV, mean - 3 sigma | 533.3 mV, 30 samples | sf, 1.62 V, 125 C | 533.3 mV |
+| sense_mismatch | 0 bits in every sample | 0 in each of 30 samples | ss | 0 in each of 30 |
+| collision_mismatch | 0 bits in every sample | 0 in each of 30 samples | fs | 0 in each of 30 |
+| disturb_mismatch | 0 bits in every sample | 0 in each of 30 samples | sf | 0 in each of 30 |
 
 The mismatch rows run on slices of the array, described in the note on mismatch slices. The
 shortest bench of each block was also run once at the crossings of supply and temperature
-(doc/crossings.md), outside CI, and every block worked there.
+(doc/crossings.md), outside CI, and every block worked there. The sense rows were run again
+on the extracted wiring, and the access rows were not.
 
-The drawn arrays (doc/layout.md) have their own configurations. DRC, LVS, area and wiring are
-from the same run. The read currents are from a later `signoff run` of each array configuration
-in the work tree at commit 2a85ed0, after the word and Y lines of the read bench were given kit
-buffers as drivers (the CI run, with ideal sources there, gave 59.51, 59.50 and 61.16 uA).
+The drawn arrays (doc/layout.md) have their own configurations, from the same run:
 
 | Figure | array | array_crit |
 |---|---|---|
@@ -101,11 +103,6 @@ buffers as drivers (the CI run, with ideal sources there, gave 59.51, 59.50 and 
 | Area | 6828.6 um2 (4515.8 um2 of tiles, the rest the dummy ring, buses and straps) | 6828.6 um2 |
 | Extracted wiring capacitance | 3387.2 fF | 2680.2 fF |
 | read_current, farthest cell, at least 8.3 uA (extracted) | 58.47 uA at ss | 58.61 uA at ss, 61.14 uA at fs |
-
-The extracted bit-lines carry 27.5 to 33.2 fF of wiring against the 15 fF of the schematic
-estimate, and the Y lines 355 to 425 fF against the 200 fF for which the Y drivers are sized
-(Layout, Wiring against the estimate). Both are open until the benches run on the extracted
-arrays.
 
 Two planted faults are caught in the same run: a row-decoder predecode gate wired to the wrong
 address phase (row_decode) and a bit-line via of the array moved onto the neighbouring track
@@ -116,39 +113,39 @@ address phase (row_decode) and a bit-line via of the array moved onto the neighb
 Each run is one ngspice thread. The time is the elapsed time that ngspice reports for the whole
 run (parsing, operating point and transient), and the memory is its peak program size.
 `make signoff` prints both for every run with their sum. The figures are from the same
-clean-clone run, with three runs at once.
+clean-clone run of a9c6041, with three runs at once.
 
 | Bench | Netlist | Time per run (s) | Peak memory (MB) |
 |---|---|---|---|
-| pattern | full array | 826 | 3752 |
-| power | full array | 410 | 3751 |
-| retention | full array | 282 to 348, 944 at fs | 3757 |
-| wake | full array | 296 | 3757 |
-| same_row | array_crit | 129 to 178, 371 at fs | 3091 |
-| offset | array_crit | 306 (ss), 292 (fs) | 3090 |
-| disturb | array_crit | 160 (sf), 453 (fs) | 3090 |
-| second_edge | array_crit | 161 (ff), 224 (ss) | 3090 |
-| collision | array_crit | 471 (ss), 505 (fs) | 3093 |
-| access | array_crit | 141 to 149 | 3088 |
-| sleep_entry | array_crit | 186 | 3092 |
-| sense | one column of each port | 201 to 247 | 1673 |
-| unit_row_decoder | row decoder | 28 to 48 | 370 |
+| pattern | extracted full array | 1298 (tt) | 4065 |
+| power | extracted full array | 719 (tt) | 4063 |
+| retention | extracted full array | 719 (ff), 2002 (fs), 958 (sf), 913 (ss), 872 (tt) | 4080 |
+| wake | extracted full array | 905 (ss) | 4080 |
+| same_row | extracted array_crit | 286 (ff), 404 (fs), 346 (sf), 289 (ss), 303 (tt) | 3395 |
+| offset | extracted array_crit | 395 (fs), 229 (ss) | 3395 |
+| disturb | extracted array_crit | 495 (fs), 459 (sf) | 3395 |
+| second_edge | extracted array_crit | 231 (ff), 180 (ss) | 3395 |
+| collision | extracted array_crit | 585 (fs), 463 (ss) | 3398 |
+| access | extracted array_crit | 237 (ss -40), 244 (ss 125) | 3395 |
+| sleep_entry | extracted array_crit | 359 (tt) | 3397 |
+| sense | one column of each port, extracted wiring | 215 (ff), 241 (fs), 205 (sf), 248 (ss), 246 (tt) | 1802 |
+| unit_row_decoder | row decoder | 18 (ff), 18 (fs), 30 (sf), 21 (ss), 32 (tt) | 370 |
 | snm | one cell, 80 samples | 105 in all | 37 |
-| sense_mismatch | column slice, 30 samples | 126 in all | 248 |
-| collision_mismatch | column slice, 30 samples | 182 in all | 430 |
-| disturb_mismatch | row slice, 30 samples | 119 in all | 279 |
-| read (array) | extracted full array | 112 (158 at 2a85ed0) | 2781 (2867) |
-| read (array_crit) | extracted array_crit | 59 and 61 (82 and 82 at 2a85ed0) | 2115 (2201) |
+| sense_mismatch | column slice, 30 samples | 145 in all | 257 |
+| collision_mismatch | column slice, 30 samples | 256 in all | 485 |
+| disturb_mismatch | row slice, 30 samples | 194 in all | 326 |
+| read (array) | extracted full array | 183 (ss) | 2867 |
+| read (array_crit) | extracted array_crit | 129 (fs), 127 (ss) | 2201 |
 
-The 207 runs took 164.9 minutes of ngspice time in all (161.1 in tiadp10.toml, 3.9 in the two
-array configurations), and the run took 58 minutes of wall time. A second clean-clone `.ci/run`
-of commit 3e52dee (read bench with buffered lines, same figures in every row) took 155.8 minutes
-(148.5 and 7.3) and 57 minutes of wall time. That is over the 120
-CPU-minutes that CI may spend, and it is listed as open. The same decks have taken up to twice
-as long from one whole run to the next on this machine (unit_row_decoder 17 s in an earlier run
-and 28 to 48 s in this one), so one run's sum is only a rough figure. At fs, -40 C the operating
-points still need gmin stepping, which the note on operating points at fs traces to the row
-decoders and the sequencer.
+The 207 runs took 271.7 minutes of ngspice time in all (264.4 in tiadp10.toml, 7.3 in the two
+array configurations), and the run took 96 minutes of wall time. The two clean-clone runs on the
+schematic arrays with estimated wire loads (commits 3e52dee and a8ea058) took 155.8 and 165.9
+minutes. Both are over the 120 CPU-minutes that CI may spend, and it is listed as open. The
+full-array runs (pattern, power, retention, wake) take 8,386 s of the 15,865 s of tiadp10.toml.
+Most runs on either array go through gmin stepping at their operating point, which costs from
+about 100 s to about 29 minutes (retention at fs, whose operating point took 957 of its 3956
+iterations), and its cause at fs and in retention is not found (note on operating points at fs). The same decks have taken up to twice as long
+from one whole run to the next on this machine, so one run's sum is only a rough figure.
 
 ## Use
 
