@@ -50,7 +50,7 @@ sequencer handles power-down and a defined wake-up.
 ## Results
 
 Every figure below is from the clean-clone `.ci/run` of commit a9c6041, which ran the whole
-`signoff run` of each configuration in signoff/. Later commits change only this file and the
+`signoff run` of each configuration in signoff/. Later commits change only documents and the
 open list. The transistor rows of tiadp10.toml run on
 Magic's extraction of the drawn arrays (capacitance only, less the dummy ring's transistors
 whose terminals are all on vss), with the other blocks from their schematics. The sense bench

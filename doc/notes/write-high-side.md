@@ -73,7 +73,7 @@ and the pull-up's drain adds about 40 ps to a plain write.
 
 access at ss on the extracted array_crit then wrote and read every word right, with a write
 time of 3.13 ns at -40 C and 3.22 ns at 125 C and a read clock-to-Q of 3.96 and 3.81 ns
-(`signoff sim`), against 2.72, 2.81, 3.94 and 3.77 ns on the schematic array with estimated
+(`signoff sim`, before the Y decoder was sized for the drawn Y lines; the CI figures are in the README), against 2.72, 2.81, 3.94 and 3.77 ns on the schematic array with estimated
 loads.
 
 The adjacency of the true lines of neighbouring pairs also couples reads, which the sense rows
