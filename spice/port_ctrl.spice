@@ -58,29 +58,33 @@ xsaeb sae_int vss vss vdd vdd sae sky130_fd_sc_hd__buf_4 $ 8 sense-amplifier sta
 xyen go vss vss vdd vdd yen sky130_fd_sc_hd__buf_2
 
 * OUTPUT LATCHES
-* NOR set-reset latches; both sense outputs are low between reads, so dout holds until the next read
-xq0  sob0 qb0 vss vss vdd vdd ql0 sky130_fd_sc_hd__nor2_1
-xqb0 so0  ql0 vss vss vdd vdd qb0 sky130_fd_sc_hd__nor2_1
+* Set-reset latches that take the sense outputs only while sae is high. In a write the isolation
+* devices stay on, so the bit-line that the driver pulls low drags a sense node down, and at ff
+* that trips the sense output. Gated by sae, dout holds through the port's own write.
+xsaeq sae_int vss vss vdd vdd sae_q sky130_fd_sc_hd__buf_2 $ 16 latch enables, apart from sae so its edge keeps its load
+csae_q sae_q vss 4f $ 20 um along the latches
+xq0  sob0 sae_q qb0 vss vss vdd vdd ql0 sky130_fd_sc_hd__a21oi_1
+xqb0 so0  sae_q ql0 vss vss vdd vdd qb0 sky130_fd_sc_hd__a21oi_1
 xqd0 ql0 vss vss vdd vdd q0 sky130_fd_sc_hd__buf_2
-xq1  sob1 qb1 vss vss vdd vdd ql1 sky130_fd_sc_hd__nor2_1
-xqb1 so1  ql1 vss vss vdd vdd qb1 sky130_fd_sc_hd__nor2_1
+xq1  sob1 sae_q qb1 vss vss vdd vdd ql1 sky130_fd_sc_hd__a21oi_1
+xqb1 so1  sae_q ql1 vss vss vdd vdd qb1 sky130_fd_sc_hd__a21oi_1
 xqd1 ql1 vss vss vdd vdd q1 sky130_fd_sc_hd__buf_2
-xq2  sob2 qb2 vss vss vdd vdd ql2 sky130_fd_sc_hd__nor2_1
-xqb2 so2  ql2 vss vss vdd vdd qb2 sky130_fd_sc_hd__nor2_1
+xq2  sob2 sae_q qb2 vss vss vdd vdd ql2 sky130_fd_sc_hd__a21oi_1
+xqb2 so2  sae_q ql2 vss vss vdd vdd qb2 sky130_fd_sc_hd__a21oi_1
 xqd2 ql2 vss vss vdd vdd q2 sky130_fd_sc_hd__buf_2
-xq3  sob3 qb3 vss vss vdd vdd ql3 sky130_fd_sc_hd__nor2_1
-xqb3 so3  ql3 vss vss vdd vdd qb3 sky130_fd_sc_hd__nor2_1
+xq3  sob3 sae_q qb3 vss vss vdd vdd ql3 sky130_fd_sc_hd__a21oi_1
+xqb3 so3  sae_q ql3 vss vss vdd vdd qb3 sky130_fd_sc_hd__a21oi_1
 xqd3 ql3 vss vss vdd vdd q3 sky130_fd_sc_hd__buf_2
-xq4  sob4 qb4 vss vss vdd vdd ql4 sky130_fd_sc_hd__nor2_1
-xqb4 so4  ql4 vss vss vdd vdd qb4 sky130_fd_sc_hd__nor2_1
+xq4  sob4 sae_q qb4 vss vss vdd vdd ql4 sky130_fd_sc_hd__a21oi_1
+xqb4 so4  sae_q ql4 vss vss vdd vdd qb4 sky130_fd_sc_hd__a21oi_1
 xqd4 ql4 vss vss vdd vdd q4 sky130_fd_sc_hd__buf_2
-xq5  sob5 qb5 vss vss vdd vdd ql5 sky130_fd_sc_hd__nor2_1
-xqb5 so5  ql5 vss vss vdd vdd qb5 sky130_fd_sc_hd__nor2_1
+xq5  sob5 sae_q qb5 vss vss vdd vdd ql5 sky130_fd_sc_hd__a21oi_1
+xqb5 so5  sae_q ql5 vss vss vdd vdd qb5 sky130_fd_sc_hd__a21oi_1
 xqd5 ql5 vss vss vdd vdd q5 sky130_fd_sc_hd__buf_2
-xq6  sob6 qb6 vss vss vdd vdd ql6 sky130_fd_sc_hd__nor2_1
-xqb6 so6  ql6 vss vss vdd vdd qb6 sky130_fd_sc_hd__nor2_1
+xq6  sob6 sae_q qb6 vss vss vdd vdd ql6 sky130_fd_sc_hd__a21oi_1
+xqb6 so6  sae_q ql6 vss vss vdd vdd qb6 sky130_fd_sc_hd__a21oi_1
 xqd6 ql6 vss vss vdd vdd q6 sky130_fd_sc_hd__buf_2
-xq7  sob7 qb7 vss vss vdd vdd ql7 sky130_fd_sc_hd__nor2_1
-xqb7 so7  ql7 vss vss vdd vdd qb7 sky130_fd_sc_hd__nor2_1
+xq7  sob7 sae_q qb7 vss vss vdd vdd ql7 sky130_fd_sc_hd__a21oi_1
+xqb7 so7  sae_q ql7 vss vss vdd vdd qb7 sky130_fd_sc_hd__a21oi_1
 xqd7 ql7 vss vss vdd vdd q7 sky130_fd_sc_hd__buf_2
 .ends
