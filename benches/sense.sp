@@ -428,6 +428,16 @@ if sae9 gt 115.000e-9
   let wrong = wrong + 1
 end
 
+* WRITING PORT'S OUTPUT
+* port B reads 0 at 25 ns and writes 1 at 35 ns, and doutb must stay within a quarter of vdd
+* of 0 until the read at 45 ns can move it
+let hold_peak = vsup
+meas tran hold_peak max v(q0_b) from=35.000n to=45.500n
+let quarter = vsup/4
+if hold_peak gt quarter
+  let wrong = wrong + 1
+end
+
 * PULSES PER ACCESS
 * wlen and t3 must rise once for each rise of t1, so t3 never falls and reopens the word line
 let last = length(v(t1_b)) - 1
@@ -461,6 +471,8 @@ echo "accesses = $&t1_rises"
 echo "split_mv = $&split_mv"
 echo "errors = $&errors"
 echo "tail_margin_ps = $&tail_margin_ps"
+let hold_mv = hold_peak*1e3
+echo "hold_mv = $&hold_mv"
 rusage all
 .endc
 .end

@@ -29,6 +29,7 @@ set supply_ramp 0
 set dout_preset {}
 set sequencer_state {}
 array set memory {}    ;# address -> list of values the word may hold
+array set dout {}      ;# port -> dict of bit and the level its output latch holds
 
 proc fail {message} {
     puts stderr "gen_bench: $message"
@@ -138,9 +139,11 @@ proc preset_sequencer {state_bit netlist} {
 
 # Output latch of a port preset to a value, so the first read moves every bit.
 proc preset_dout {port value} {
-    global initial dout_preset
+    global initial dout_preset dout
     lappend dout_preset $port
+    set dout($port) {}
     for {set bit 0} {$bit < 8} {incr bit} {
+        dict set dout($port) $bit [expr {($value >> $bit) & 1}]
         if {($value >> $bit) & 1} {
             lappend initial "v(xdut.xport$port.xctrl.qb$bit)=0"
         } else {
@@ -163,15 +166,27 @@ proc access {port t op {address 0} {data 0}} {
 }
 
 proc expect_read {port t address} {
-    global memory plan
+    global memory plan dout
     set values $memory($address)
     if {[llength $values] != 1} { fail "word $address is not known at [ns $t]" }
     set value [lindex $values 0]
     set mask [real_mask $address]
+    set dout($port) {}
     for {set bit 0} {$bit < 8} {incr bit} {
         if {!(($mask >> $bit) & 1)} { continue }
         save v(dout$port$bit)
         lappend plan "level [seconds $t] v(dout$port$bit) [expr {($value >> $bit) & 1}]"
+        dict set dout($port) $bit [expr {($value >> $bit) & 1}]
+    }
+}
+
+# the port's output holds its last read, as a level, across [from, to]; for the port's own writes
+proc expect_hold {port from to} {
+    global plan dout
+    if {![info exists dout($port)] || [dict size $dout($port)] == 0} { fail "dout$port is not known at [ns $from]" }
+    dict for {bit value} $dout($port) {
+        save v(dout$port$bit)
+        lappend plan "hold [seconds $from] [seconds $to] v(dout$port$bit) $value"
     }
 }
 
@@ -366,7 +381,8 @@ proc preset_internal_against {word} {
 }
 
 # A writes one word of row 15 while B reads the other, then the roles swap, then both read
-# back. A's write of 0x00 beside B's read of 0xff is the coupling worst case.
+# back. A's write of 0x00 beside B's read of 0xff is the coupling worst case. The writing
+# port's dout must hold its last read through each write.
 proc bench_same_row {netlist} {
     global top
     set top tiadp10_crit
@@ -374,6 +390,8 @@ proc bench_same_row {netlist} {
     set cycle 10.0
     opposite_rows
     set t [active_start $netlist]
+    preset_dout a 0x00
+    preset_dout b 0x00
     foreach {writer address data reader other} {
         a 30 0x00 b 31
         a 30 0xc3 b 31
@@ -381,6 +399,7 @@ proc bench_same_row {netlist} {
         b 31 0xff a 30
     } {
         access $writer $t write $address $data
+        expect_hold $writer $t [expr {$t + $cycle}]
         access $reader $t read $other
         expect_read $reader [expr {$t + $cycle - 0.3}] $other
         set t [expr {$t + $cycle}]

@@ -137,6 +137,32 @@ proc average {samples name from to} {
     return [expr {$area / ($to - $from)}]
 }
 
+# Largest distance of a node from the rail of the given bit inside [from, to], as a fraction of
+# the supply at the same instant, and the time where it lies
+proc excursion {samples name bit from to supply} {
+    set values [vector $samples $name]
+    set rails [vector $samples $supply]
+    set scale [dict get $samples scale]
+    if {$to <= $from} { fail "empty hold window $from to $to" }
+    set times [list $from]
+    for {set index [expr {[index_at $samples $from] + 1}]} {$index <= [index_at $samples $to]} {incr index} {
+        lappend times [lindex $scale $index]
+    }
+    lappend times $to
+    set worst -1.0
+    set worst_t $from
+    foreach t $times {
+        set v [value_at $samples $name $t]
+        set rail [value_at $samples $supply $t]
+        set distance [expr {($bit ? $rail - $v : $v) / $rail}]
+        if {$distance > $worst} {
+            set worst $distance
+            set worst_t $t
+        }
+    }
+    return [list $worst $worst_t]
+}
+
 # LOGIC LEVELS
 # A node is 1 above 70% of the supply and 0 below 30%; between the two it counts as wrong.
 proc level_of {samples name t supply} {
@@ -182,6 +208,7 @@ set errors 0
 set compared 0
 set checks 0
 set figures {}
+set hold_worst {}
 set line_number 0
 foreach line $plan {
     incr line_number
@@ -248,6 +275,20 @@ foreach line $plan {
                 puts "miss: word at $t s differs from each of $allowed in $wrong bits"
             }
         }
+        hold {
+            # hold FROM TO NODE BIT: the node stays within a quarter of the supply of its rail
+            if {[llength $fields] != 4} { fail "$where: hold takes a window, a node and a bit" }
+            lassign $fields from to name expected
+            lassign [excursion $samples $name [bit $expected "$where bit"] [number $from "$where start"] \
+                [number $to "$where end"] $supply] worst worst_t
+            if {$hold_worst eq "" || $worst > $hold_worst} { set hold_worst $worst }
+            incr checks
+            incr compared
+            if {$worst > 0.25} {
+                incr errors
+                puts [format "miss: %s leaves %s by %.1f%% of the supply at %s s" $name $expected [expr {100 * $worst}] $worst_t]
+            }
+        }
         delay {
             # delay NAME REFERENCE EDGE FROM TO {NODE BIT} ...: first reference edge at 50% of the
             # supply to the last node settled at 90% (rising) or 10% (falling) of the supply, in ns
@@ -305,6 +346,9 @@ if {$checks == 0 && [llength $figures] == 0} { fail "$plan_path asks for nothing
 if {$checks > 0} {
     puts "errors = $errors"
     puts "compared = $compared"
+}
+if {$hold_worst ne ""} {
+    lappend figures hold_pct [expr {100 * $hold_worst}]
 }
 foreach {name value} $figures {
     puts [format "%s = %.6g" $name $value]

@@ -61,7 +61,8 @@ xyen go vss vss vdd vdd yen sky130_fd_sc_hd__buf_2
 * Set-reset latches that take the sense outputs only while sae is high. In a write the isolation
 * devices stay on, so the bit-line that the driver pulls low drags a sense node down, and at ff
 * that trips the sense output. Gated by sae, dout holds through the port's own write.
-xsaeq sae_int vss vss vdd vdd sae_q sky130_fd_sc_hd__buf_2 $ 16 latch enables, apart from sae so its edge keeps its load
+xsaeq  weq t2 vss vss vdd vdd sae_q_int sky130_fd_sc_hd__and2b_1 $ own gate, so the sae edge that times the tail keeps its load
+xsaeqb sae_q_int vss vss vdd vdd sae_q sky130_fd_sc_hd__buf_2 $ 16 latch enables
 csae_q sae_q vss 4f $ 20 um along the latches
 xq0  sob0 sae_q qb0 vss vss vdd vdd ql0 sky130_fd_sc_hd__a21oi_1
 xqb0 so0  sae_q ql0 vss vss vdd vdd qb0 sky130_fd_sc_hd__a21oi_1

@@ -58,6 +58,22 @@ report [expr {[stack_guesses $subckts top xdut nand2.upper] eq {}}] "a pattern t
 report [expr {[stack_guesses $subckts nand2 x *] eq {v(x.mid)=0}}] "a NAND alone gives [stack_guesses $subckts nand2 x *]"
 report [catch {read_subckts [file normalize [file join $here .. cases no_such_folder]]}] "a folder without netlists must fail"
 
+# WRITING PORT'S OUTPUT
+# a port read nothing yet has no level to hold; a preset or a read gives one line a bit
+set plan {}
+report [catch {expect_hold b 10.0 20.0}] "a hold on a port with no known output must fail"
+preset_dout a 0xa5
+expect_hold a 10.0 20.0
+report [expr {[llength $plan] == 8 && [lindex $plan 0] eq "hold 1.000000e-08 2.000000e-08 v(douta0) 1"
+    && [lindex $plan 1] eq "hold 1.000000e-08 2.000000e-08 v(douta1) 0"}] "holds of 0xa5 are [lrange $plan 0 1]"
+set plan {}
+set memory(30) 0x0f
+set top tiadp10
+expect_read a 30.0 30
+expect_hold a 40.0 50.0
+report [expr {[lindex $plan 8] eq "hold 4.000000e-08 5.000000e-08 v(douta0) 1" && [lindex $plan 15] eq "hold 4.000000e-08 5.000000e-08 v(douta7) 0"}] \
+    "holds after a read of 0x0f are [lrange $plan 8 end]"
+
 # INPUT CHECKS
 report [catch {drive nopin 1.0 1}] "an unknown pin must fail"
 

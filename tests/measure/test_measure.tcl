@@ -64,6 +64,25 @@ expect_figure word_wrong.plan ramps.txt errors 8 0
 expect_figure word_either_old_new.plan ramps.txt errors 0 0
 expect_figure word_either_new_old.plan ramps.txt errors 0 0
 
+# HOLD
+# v(lo) peaks at 0.3 V (1 ns) and 0.6 V (3 ns) on a 1.8 V supply, v(lo_rev) in the other order,
+# and v(hi) dips to 1.2 V; a quarter of the supply is 0.45 V
+expect_figure hold_small.plan hold.txt errors 0 0
+expect_figure hold_small.plan hold.txt hold_pct 16.667 0.01
+expect_figure hold_late_peak.plan hold.txt errors 1 0
+expect_figure hold_late_peak.plan hold.txt hold_pct 33.333 0.01
+expect_figure hold_early_peak.plan hold.txt errors 1 0
+expect_figure hold_early_peak.plan hold.txt hold_pct 33.333 0.01
+expect_figure hold_high.plan hold.txt errors 1 0
+expect_figure hold_high.plan hold.txt hold_pct 33.333 0.01
+# the window's ends are interpolated: 0.15 V at 0.5 ns up to 0.27 V at 0.9 ns
+expect_figure hold_inside.plan hold.txt hold_pct 15.0 0.01
+expect_figure hold_swapped.plan hold.txt errors 1 0
+expect_figure hold_swapped.plan hold.txt hold_pct 100.0 0.01
+expect_failure "a hold without its bit" $measure $cases/hold_short.plan $cases/hold.txt
+expect_failure "a hold of bit 2" $measure $cases/hold_bad_bit.plan $cases/hold.txt
+expect_failure "a hold window that ends before it starts" $measure $cases/hold_backwards.plan $cases/hold.txt
+
 # BAD INPUTS
 expect_failure "missing samples" $measure $cases/levels.plan $cases/absent.txt
 expect_failure "missing plan" $measure $cases/absent.plan $cases/ramps.txt
