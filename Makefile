@@ -2,9 +2,11 @@
 KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 BENCHES     := pattern same_row offset disturb second_edge collision access retention power sleep_entry
 CORNER      ?= tt
-# three transistor runs at once take 11 GB at 3.7 GB each, so a machine with less than the 24 GB
-# of this one still fits them
-JOBS        ?= 3
+# A full-array run peaks at 4.1 GB, so signoff starts no more runs at once than the cores, nor
+# than the memory holds at 4.6 GB a run (five on 8 cores and 24 GB, two on 2 cores).
+JOBS        ?= $(shell cores=$$(nproc); runs=$$(awk '/^MemTotal:/ {print int($$2 / 4600000)}' /proc/meminfo); \
+                 [ "$$runs" -lt "$$cores" ] || runs=$$cores; [ "$$runs" -ge 1 ] || runs=1; echo $$runs)
+SHELL       := /bin/bash
 CONFIGS     := $(wildcard signoff/*.toml)
 CONFIGS     := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -78,10 +80,14 @@ test-seq: build/seq/tiadp10_seq.v
 	vvp -n build/seq/tb_seq_netlist.vvp | tee build/seq/tb_seq_netlist.log
 	grep -q '^failures = 0$$' build/seq/tb_seq_netlist.log
 
+# ngspice's own times grow with the load of the machine, so each configuration also gets the
+# wall and user time of its whole run, ngspice and the tools under signoff included
 signoff: all
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
+	@echo "signoff runs $(JOBS) simulations at once"
 	for config in $(CONFIGS); do \
-	    signoff run -j $(JOBS) $$config || exit 1; \
+	    TIMEFORMAT="$$config: wall %R s, user %U s, system %S s"; \
+	    time signoff run -j $(JOBS) $$config || exit 1; \
 	    tclsh scripts/run_costs.tcl build/signoff/$$(basename $$config .toml)/spec || exit 1; \
 	done
 	@echo "signoff/pending:"
