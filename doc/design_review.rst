@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reading and hand calculation, and a second
 reading of the plan and the specification added two cases. Runs of the first landing gave
 R13 to R16, and the read path that answers R13 was reviewed by reading before it was built,
-which gave R17 to R19. Each finding below is written as its failing case, with the fix
+which gave R17 to R19. Runs of the drawn macro on copies of its decks, with more probes and
+other patterns, gave R20 to R23. Each finding below is written as its failing case, with the fix
 that the design carries and the run that covers it.
 A run named here is in CI unless the table says otherwise.
 
@@ -152,3 +153,12 @@ A run named here is in CI unless the table says otherwise.
      - The development time is sized from the split printed by the read bench, and the
        opposite preset stays as a disturb check.
      - sense, disturb
+   * - R20
+     - Port B reads 0 and then writes 1 into the same word. The isolation devices stay on
+       through a write, the written bit-line drags a sense node down, and at ff, 1.98 V,
+       125 C the sense output sets the output latch, so doutb shows the written 1.
+     - serious
+     - The output latches take the sense outputs only while sae_q (a copy of sae from its own
+       gate) is high, so a write cannot set them (note on dout in the port's own write).
+     - sense at every corner (doutb within a quarter of vdd of 0 through the write), same_row
+       at every corner (the writing port's eight dout bits as levels through each write)
