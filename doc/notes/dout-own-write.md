@@ -42,7 +42,7 @@ schematics and the array's extraction where the bench uses it.
 | Run | Before the fix | After the fix |
 |---|---|---|
 | sense, ff: errors, hold_mv | 1, 1981 mV (dout went to the written 1) | 0, 0.005 mV |
-| same_row, ff: errors, worst hold | not run on the old latch | 0 of 126, 0.002% of vdd |
+| same_row, ff: errors, worst hold | 12 of 126, 102% of vdd (bits 0, 1, 6 and 7 of both ports take the written value) | 0 of 126, 0.002% of vdd |
 | same_row, tt, ss, sf, fs | | 0 of 126 at each, 0.0001% of vdd or less |
 | sense, tail margin (ps) at tt, ss, ff, sf, fs | 39.3, 81.7, 24.3, not run, not run | 39.6, 82.9, 22.6, 55.8, 52.5 |
 | sense, split at sae (mV) at tt, ss, ff, fs | 601.8, 603.1, 656.7, not run | 614.2, 619.7, 661.3, 480.6 |
