@@ -88,5 +88,87 @@ expect_failure "snm without its curves" $measure_snm $cases/absent.txt v(in) v(o
 expect_failure "snm with a missing vector" $measure_snm $cases/snm_step.txt v(in) v(out_a) v(out_c)
 expect_failure "snm on garbled samples" $measure_snm $cases/garbled.txt v(clk) v(q) v(r)
 
+# Y-LINE MARGIN
+# Each case in tests/cases/y_margin lists a vector's breakpoints (ns, V) on one line. The
+# samples are the breakpoints of all vectors, with each vector interpolated between its own.
+set y_margin [file normalize [file join $here .. .. scripts y_margin.tcl]]
+set y_cases [file normalize [file join $here .. cases y_margin]]
+
+proc interpolate {points t} {
+    set previous_t [lindex $points 0]
+    set previous_v [lindex $points 1]
+    if {$t <= $previous_t} { return $previous_v }
+    foreach {point_t point_v} [lrange $points 2 end] {
+        if {$t <= $point_t} {
+            return [expr {$previous_v + ($point_v - $previous_v) * ($t - $previous_t) / ($point_t - $previous_t)}]
+        }
+        set previous_t $point_t
+        set previous_v $point_v
+    }
+    return $previous_v
+}
+
+proc samples_of {case} {
+    global y_cases
+    set channel [open [file join $y_cases $case.pwl] r]
+    set names {}
+    set times {}
+    foreach line [split [read $channel] "\n"] {
+        if {[string trim $line] eq "" || [string index $line 0] eq "#"} { continue }
+        set points [lassign $line name]
+        lappend names $name
+        dict set waves $name $points
+        foreach {t v} $points { lappend times $t }
+    }
+    close $channel
+    set channel [file tempfile path]
+    puts $channel "time $names"
+    foreach t [lsort -real -unique $times] {
+        set row [format %.6e [expr {$t * 1e-9}]]
+        foreach name $names { append row " " [interpolate [dict get $waves $name] $t] }
+        puts $channel $row
+    }
+    close $channel
+    return $path
+}
+
+proc expect_margin {case words expected_margin expected_errors} {
+    global y_margin
+    set samples [samples_of $case]
+    lassign [run $y_margin $samples v(wl15) {*}$words] code output
+    file delete $samples
+    set margin [figure $output margin_ns]
+    set errors [figure $output errors]
+    report [expr {$code == 0 && [near $margin $expected_margin 0.002] && $errors eq $expected_errors}] \
+        "$case with words $words: margin_ns = '$margin', errors = '$errors', expected $expected_margin and $expected_errors"
+    return $output
+}
+
+# the smaller lead of two, in both orders
+set output [expect_margin two_accesses {0 1} 0.3 0]
+report [near [figure $output settle_ns] 0.9 0.002] "two_accesses: settle_ns [figure $output settle_ns], expected 0.9"
+report [near [figure $output word_line_ns] 1.2 0.002] "two_accesses: word_line_ns [figure $output word_line_ns], expected 1.2"
+expect_margin two_accesses_reversed {0 1} 0.3 0
+# words swapped: neither selected line rises while its word line is high
+expect_margin two_accesses {1 0} -1.3 2
+# settling after the word line is a negative lead and an error
+expect_margin late_selected {0} -0.2 1
+# the idle line falling late sets the lead, not the selected line
+expect_margin idle_late {1} 0.3 0
+# a dip under 90% before the word line counts from the last crossing
+expect_margin dip {0} 0.4 0
+# an idle line over 10% while the word line is high is an error, not a shorter lead
+expect_margin idle_bump {0} 0.3 1
+
+set samples [samples_of two_accesses]
+expect_failure "y_margin without its samples" $y_margin $y_cases/absent.txt v(wl15) 0 1
+expect_failure "y_margin on garbled samples" $y_margin $y_cases/garbled.txt v(wl15) 0
+expect_failure "y_margin with a missing word line" $y_margin $samples v(wl3) 0 1
+expect_failure "y_margin with a word line that does not rise in every access" $y_margin $samples v(y1) 0 1
+expect_failure "y_margin with fewer words than accesses" $y_margin $samples v(wl15) 0
+expect_failure "y_margin with a word that is not 0 or 1" $y_margin $samples v(wl15) 0 2
+expect_failure "y_margin without words" $y_margin $samples v(wl15)
+file delete $samples
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
