@@ -147,8 +147,15 @@ A run named here is in CI unless the table says otherwise.
      - sense, second_edge
    * - R19
      - The pair's internal nodes left in the opposite polarity cannot set the read's worst
-       start, because the Y line restores them before the word line rises.
+       start, because the Y line restores them before the word line reaches the pair. This
+       holds only while the selected Y line is settled (above 90% of vdd, the port's other Y
+       line below 10%) before the word line of the accessed row reaches 50% of vdd at the
+       farthest pair, where the X devices start to conduct. With the extracted Y lines the
+       selected line settles after t1 at every corner, so the rule cannot be kept against t1.
      - minor
      - The development time is sized from the split printed by the read bench, and the
-       opposite preset stays as a disturb check.
-     - sense, disturb
+       opposite preset stays as a disturb check. The settling rule is held against the word
+       line with at least 0.1 ns of lead, for the Y-line resistance that the extraction leaves
+       out and the mismatch between the Y path and the word-line path.
+     - sense, disturb, and unit_y_decoder at every corner (y_line_margin, y_line_hold), with
+       the real port timing, row decoder and extracted word-line and Y-line loads

@@ -9,7 +9,7 @@ clock.
 
 | Step | Started by | Ends at |
 |---|---|---|
-| Decode and Y settling | go (clock edge) | t1 |
+| Decode and Y settling | go (clock edge) | word line at 50% of vdd at the farthest pair |
 | Precharge and equaliser off, write driver enabled, wlen on | t1 | row driver input |
 | Word line to the farthest pair | wlen | dummy word-line far end |
 | Bit-line development | far-end detector (detect) | t2 |
@@ -18,13 +18,43 @@ clock.
 
 The precharge and equaliser stay on until t1, so the bit-lines sit equal at vdd until shortly
 before the word line rises. The write driver is enabled at the same point, because it must not
-fight the precharge. The Y line is up before t1 at ss, so the cell has restored the pair's
-internal nodes before any X device opens.
+fight the precharge.
 
 wlen, pch_n and wen are each t1 AND NOT t3. go is cleared while t3 is high, t1 falls after go,
 and the dummy row falls after t1. t2 and t3 therefore fall only after t1 has fallen, and no
 enable can turn on a second time within one access. The lockout (idle = NOR(go, t3)) reopens
 when t3 falls, which is after the bit-lines have been restored.
+
+## Y-line settling
+
+The selected Y line must be settled before the word line of the accessed row reaches 50% of vdd
+at the farthest pair. Settled means the selected line above 90% of vdd and the port's other Y
+line below 10% of vdd. The X devices of the row start to conduct only as the word line passes
+about half of vdd, so until then the pair's internal nodes are cut from the bit-lines. In that
+time the Y device connects the addressed cell to its internal nodes, and the cell restores
+nodes that the last access left in the opposite polarity. A node still at the opposite level
+when its X device opens would pull the wrong bit-line down first, which works against the
+split like an offset. The other Y line must be low, or the cells of the other word leave hold
+and the two cells of each pair are shorted through the internal nodes.
+
+The rule is set against the word line and not against t1. The Y decoder starts from go, and
+the word line reaches its row a wlen gate and buffer, a row gate and a driver after t1. With
+the extracted Y lines the selected line settles up to 0.17 ns after t1, which does no harm,
+because the word line is then still more than 0.25 ns away (note on Y-line load).
+
+The lead must be at least 0.1 ns at every corner. The unit deck that measures it lumps each Y
+line and word line into one node, because the extraction holds capacitance only, and it runs
+without mismatch from an ideal supply. Three effects are therefore held in the 0.1 ns:
+
+- the local mismatch between the Y path and the word-line path, which share only go (8.9 ps
+  sigma in ten samples at ff, so about 27 ps at 3 sigma);
+- the metal of a Y line, a met3 bus and eight met2 tracks, which adds under 10 ps at the
+  farthest cell;
+- supply droop under the Y drivers, whose 80 um PMOS draw the largest current of the access,
+  and which the deck cannot show.
+
+The word line's own resistance only delays the far pair, which adds lead. The first two come
+to under 40 ps, and the rest of the 0.1 ns is kept for the droop.
 
 ## Dummy word line
 
@@ -95,5 +125,12 @@ beyond one per t1 pulse. It also prints tail_margin_ps, the time from sae reachi
 (isolation off) to the tail gate reaching 0.45 V on the last read. Each measure has its own
 name, so a failed one voids the run. The rows
 sense_split (at least 104 mV) and sense_resolve (0) hold at every corner.
+
+The Y decoder's unit deck (unit_y_decoder) checks the settling rule at every corner. It runs
+port_ctrl, the delay chain, the dummy row, the row decoder and the Y decoder of one port, with
+word lines loaded like the extracted bwl15 and Y lines loaded like the extracted by0, and the
+other port's Y line coupled to y0. The rows y_line_margin (at least 0.1 ns) and y_line_hold
+(no access in which a Y line leaves its level while the word line is high) hold at every
+corner.
 
 same_row at every corner and wake at ss cover the read path in the whole macro.
