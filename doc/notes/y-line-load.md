@@ -14,16 +14,19 @@ neighbouring Y lines:
 | by0 | 425 | 148.4 (by1) | 86.7 (ay1) | 102.4 |
 | by1 | 355 | 148.4 (by0) | 5.1 (ay1) | 67.8 |
 
-The heavier load delays the selected line, and the read path expects the Y line to be up
-before t1 (Read path, Timing chain). The coupling lifts the idle line of the port when the
+The heavier load delays the selected line. The read path first expected the Y line to be up
+before t1, and now requires it settled before the word line reaches the pair (Read path,
+Y-line settling). The coupling lifts the idle line of the port when the
 selected line rises, and the other port's line adds to it when both ports switch on one edge.
 The idle line opens the Y devices of the other word in every row, so a lift that reaches the
 Y devices' threshold shorts the two cells of a pair through the internal nodes. Only the
 idle line's driver NMOS holds it low.
 
-## Unit deck
+## First unit deck
 
-benches/unit_y_decoder.sp now loads the decoder as follows.
+The first unit deck with extracted loads (benches/unit_y_decoder.sp at commit 135c623) loaded
+the decoder as follows. The deck that now holds the rule keeps these loads (Unit deck with
+the port timing, below).
 
 - Both lines carry the wiring of by0, the heaviest line. 148.4 fF couples y0 to y1, and the
   rest goes to vss, except 87 fF of y0 that couples to the other port's Y line.
@@ -39,7 +42,7 @@ benches/unit_y_decoder.sp now loads the decoder as follows.
   by setting a0 1.0 ns ahead.
 - t1 comes from the delay chain driven by go, with the four t1 gates of port_ctrl as its load.
 
-The deck prints:
+That deck printed:
 
 | Figure | Meaning |
 |---|---|
@@ -53,9 +56,9 @@ The deck prints:
 | t1_ns | go at 50% to t1 at 50% |
 | margin_ns | t1 minus the selected line at 90%, worst access |
 
-The selected line must be at 90% at least 0.1 ns before t1 at ss, 1.62 V, -40 C, and the idle
-line must stay below 162 mV (10% of 1.62 V) with both aggressors. We hold the idle line to
-162 mV at every corner, because the threshold of the Y devices does not follow vdd.
+It held the selected line to 90% at least 0.1 ns before t1 at ss, 1.62 V, -40 C, and the idle
+line below 162 mV (10% of 1.62 V) with both aggressors. We still hold the idle line to 162 mV
+at every corner, because the threshold of the Y devices does not follow vdd.
 
 ## What the probe showed
 
@@ -168,18 +171,106 @@ pass. The faster Y edge takes 53 mV off the smallest cell differential of the di
 sf (1428 to 1375 mV) and 25 mV at fs, and 8 ps off the write margin of the collision slice at
 fs (501 to 492 ps).
 
-## Open
+## Settling before t1
 
-The selected line still reaches 90% 0.19 ns after t1 at ss, which misses the required margin
-by 0.29 ns. From go it takes 0.85 ns, of which 0.32 ns is go to yen through the buf_2 of
-port_ctrl. The decoder cannot close this alone.
+With these sizes the selected line still reached 90% 0.19 ns after t1 at ss, 1.62 V, -40 C.
+From go it took 0.85 ns, of which 0.32 ns was go to yen through the buf_2 of port_ctrl, so the
+decoder could not close this alone. A trial with two more inverters between the NAND3 and the
+driver gave -0.19 ns, and one with yen from a buf_8 gave +0.02 ns. In the sense slice the word
+line reached 50% 1.45 ns after go at ss, 0.6 ns after the Y line was at 90%.
 
-- A trial with two more inverters between the NAND3 and the driver gave -0.19 ns.
-- A trial with yen from a buf_8 and the driver at 80 um gave +0.02 ns.
-- The word line reaches 50% 1.45 ns after go at ss in the sense slice, so the Y line is at 90%
-  0.6 ns before that, and the cell has about this time to restore the internal nodes.
+## Rule against the word line
 
-Either t1 moves to about 1.0 ns after go, which the delay chain was meant to give, or the read
-path's rule is restated against the word line. The first leaves 0.15 ns of margin with the
-present driver and adds about 0.35 ns to every access. Both are outside the Y decoder, so the
-item stays open.
+A read does not depend on the Y line being up at t1. The X devices conduct only as the word
+line passes about half of vdd, and until then the internal nodes are cut from the bit-lines,
+so the cell has until that point to restore them. The rule is now (Read path, Y-line settling):
+the selected Y line above 90% of vdd and the port's other Y line below 10% of vdd before the
+word line of the accessed row reaches 50% of vdd at the farthest pair, with at least 0.1 ns of
+lead at every corner. The Y decoder and the delay chain are unchanged.
+
+## Unit deck with the port timing
+
+benches/unit_y_decoder.sp keeps the Y-line loads of the first deck (by0's wiring on both lines,
+the coupling between them and to the other port's line, 256 Y gates on each) and now times
+both lines from the real port.
+
+- port_ctrl, the delay chain and the dummy row of one port give go, yen, t1, wlen, t2 and t3, so
+  the access ends itself and the lockout decides when the next edge is taken.
+- The row decoder drives 16 word lines, each with 16 X devices on precharged bit-lines and the
+  extracted wiring of bwl15 (15.1 fF). Every access reads row 15 with the row registers
+  unchanged, which gives the earliest word line.
+- Eight columns (precharge, write driver, sense amplifier) load pch_n, wen and sae.
+- The first access starts from the operating point, the settled idle state, with the registers
+  on word 1 of row 15, and reads word 0.
+- The second reads word 1 on an edge made from the fall of t3 of the first, the earliest edge
+  that the lockout takes. y0 breaks at the end of the first access and y1 makes, while the
+  other port's line rises on the same edge beside the idle y0.
+- The third reads word 0 while the other port's line falls beside y0.
+- The fourth reads word 1 while the other port's line rises by itself during the word line.
+
+The deck writes its samples, and scripts/y_margin.tcl finds each access from go, and prints:
+
+| Figure | Meaning |
+|---|---|
+| margin_ns | smallest lead, word line at 50% less the later of the selected line settled above 90% and the other line settled below 10% |
+| errors | accesses in which either line leaves its level while the word line is high |
+| settle_ns | go at 50% to both lines settled, worst access |
+| word_line_ns | go at 50% to the word line at 50%, earliest access |
+| idle_max_v | highest level of the other line in any access |
+
+A line that is already past its level when go rises counts as settled at go, and a dip back
+through the level before the word line counts from its last crossing. The tests in
+tests/measure/test_measure.tcl run the script on cases in tests/cases/y_margin with known leads,
+swapped words, a late selected line, a late idle line, a dip and a bump, and on bad inputs.
+
+## Aggressor alignment
+
+The other port's line slows y0 most when it falls during y0's rise. We swept the time of its
+reset in the third access at ss, driven from a source for the sweep, and took the lead of that
+access (the blocks' schematics with the extracted loads, in the worktree before commit 114aaa2,
+`signoff sim` with alterparam):
+
+| Other line at 50% less y0 at 50% (ps) | -537 | -334 | -157 | -43 | 20 | 81 | 137 | 188 | 282 | 473 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Lead (ps) | 563 | 562 | 542 | 535 | 531 | 528 | 537 | 549 | 566 | 564 |
+
+The falling neighbour costs up to 38 ps of lead. The deck now resets that line from its clock
+pin through a clkdlybuf4s25_1, which puts its 50% crossing 46, -29, -12, 87 and 39 ps from that
+of y0 at ss, ff, fs, sf and tt, inside the band that gives the least lead.
+
+## Figures against the word line
+
+The blocks' schematics with the extracted Y-line and word-line loads, `signoff sim` at each
+corner with the combined models, commit 114aaa2. The lead is given for each access. The time
+is user time from `/usr/bin/time -v`, and every run peaked at 1584 MB.
+
+| Corner | Access 1, first after idle (ns) | Access 2, earliest edge (ns) | Access 3, neighbour falling (ns) | Access 4 (ns) | margin_ns | errors | settle_ns | word_line_ns | idle_max_v (mV) | User time (s) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss, 1.62 V, -40 C | 0.578 | 0.561 | 0.529 | 0.562 | 0.529 | 0 | 0.781 | 1.310 | 40 | 85 |
+| ff, 1.98 V, 125 C | 0.293 | 0.281 | 0.270 | 0.284 | 0.270 | 0 | 0.446 | 0.716 | 94 | 108 |
+| fs, 1.62 V, -40 C | 0.504 | 0.493 | 0.473 | 0.493 | 0.473 | 0 | 0.572 | 1.045 | 50 | 89 |
+| sf, 1.62 V, 125 C | 0.506 | 0.488 | 0.467 | 0.488 | 0.467 | 0 | 0.624 | 1.089 | 64 | 134 |
+| tt, 1.8 V, 25 C | 0.379 | 0.367 | 0.348 | 0.368 | 0.348 | 0 | 0.503 | 0.851 | 67 | 94 |
+
+- ff gives the least lead, 0.27 ns, because the word line follows t1 by only 0.33 ns there
+  against 0.70 ns at ss, while the Y line settles within 0.17 ns of t1 at every corner.
+- In the worst access the selected line settles 0.165, 0.054, 0.066, 0.003 and 0.055 ns after t1
+  at ss, ff, fs, sf and tt, so the rule against t1 is still missed at every corner.
+- The line of the first access has fallen under 10% at least 1.28 ns (ff) before the second
+  access's go, so the break edge never sets the lead. The other line stays under 10% at every
+  corner, and under the 162 mV that we hold it to.
+- The other port's line of the fourth access rises while the word line is high at every corner,
+  and falls after it.
+
+## Mismatch
+
+We ran the deck at ff with ten mismatch samples, through a copy of the configuration with the
+margin row given samples (the blocks' schematics with the extracted loads, the circuit of
+commit 114aaa2 in the worktree before it was committed, `signoff sim -j 1`, 1094 s of user time
+for the nominal run and the ten samples, 1584 MB peak). The lead ranged from 0.261 to 0.291 ns, with a mean of 0.276 ns and a sigma of
+8.9 ps, so 3 sigma is about 27 ps. The nominal run gave 0.270 ns.
+
+The 0.1 ns of the row holds this 27 ps, under 10 ps for the metal of the Y line (a 0.4 um met3
+bus of about 50 um and eight 117 um met2 tracks, at most 145 mohm per square, each track
+loaded by an eighth of the line) and supply droop under the Y drivers, which the deck's ideal
+supply cannot show.
