@@ -42,7 +42,8 @@ the word line reaches its row a wlen gate and buffer, a row gate and a driver af
 the extracted Y lines the selected line settles up to 0.17 ns after t1, which does no harm,
 because the word line is then still more than 0.25 ns away (note on Y-line load).
 
-The lead must be at least 0.1 ns at every corner. The unit deck that measures it lumps each Y
+The lead must be at least 0.1 ns at every corner, and at ff with -40 C, where the word line
+follows t1 most closely. The unit deck that measures it lumps each Y
 line and word line into one node, because the extraction holds capacitance only, and it runs
 without mismatch from an ideal supply. Three effects are therefore held in the 0.1 ns:
 
@@ -129,8 +130,8 @@ sense_split (at least 104 mV) and sense_resolve (0) hold at every corner.
 The Y decoder's unit deck (unit_y_decoder) checks the settling rule at every corner. It runs
 port_ctrl, the delay chain, the dummy row, the row decoder and the Y decoder of one port, with
 word lines loaded like the extracted bwl15 and Y lines loaded like the extracted by0, and the
-other port's Y line coupled to y0. The rows y_line_margin (at least 0.1 ns) and y_line_hold
-(no access in which a Y line leaves its level while the word line is high) hold at every
-corner.
+other port's Y line coupled to y0. The rows y_line_margin (at least 0.1 ns, with
+y_line_margin_ff_cold at ff and -40 C) and y_line_hold (no access in which a Y line leaves its
+level while the word line is high) hold at every corner.
 
 same_row at every corner and wake at ss cover the read path in the whole macro.

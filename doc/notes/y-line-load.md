@@ -262,6 +262,20 @@ is user time from `/usr/bin/time -v`, and every run peaked at 1584 MB.
 - The other port's line of the fourth access rises while the word line is high at every corner,
   and falls after it.
 
+## Crossings
+
+We also ran the deck at three crossings of supply and temperature (same deck and commit,
+`signoff sim` with `--at`):
+
+| Run | margin_ns | errors | settle_ns | word_line_ns | idle_max_v (mV) | User time (s) |
+|---|---|---|---|---|---|---|
+| ff, 1.98 V, -40 C | 0.223 | 0 | 0.384 | 0.607 | 51 | 125 |
+| ff, 1.62 V, 125 C | 0.402 | 0 | 0.577 | 0.978 | 70 | 106 |
+| ss, 1.62 V, 125 C | 0.588 | 0 | 0.703 | 1.291 | 68 | 133 |
+
+Fast and cold gives the least lead of all runs, so it has its own row (y_line_margin_ff_cold),
+which a run of the rows at ff confirmed at 0.223 ns.
+
 ## Mismatch
 
 We ran the deck at ff with ten mismatch samples, through a copy of the configuration with the
