@@ -155,8 +155,9 @@ A run named here is in CI unless the table says otherwise.
      - minor
      - The development time is sized from the split printed by the read bench, and the
        opposite preset stays as a disturb check. The settling rule is held against the word
-       line with at least 0.1 ns of lead, for the Y-line resistance that the extraction leaves
-       out and the mismatch between the Y path and the word-line path.
-     - sense, disturb, and unit_y_decoder at every corner (y_line_margin, y_line_hold) and at
-       ff with -40 C (y_line_margin_ff_cold), with
-       the real port timing, row decoder and extracted word-line and Y-line loads
+       line with at least 0.1 ns of lead, for the mismatch between the Y path and the
+       word-line path, the Y-line resistance that the extraction leaves out, and supply droop
+       under the Y drivers.
+     - sense, disturb, and unit_y_decoder with the real port timing, row decoder and
+       extracted word-line and Y-line loads, at every corner (y_line_margin, y_line_hold)
+       and at ff with -40 C (y_line_margin_ff_cold)
