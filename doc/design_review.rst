@@ -171,3 +171,11 @@ A run named here is in CI unless the table says otherwise.
        gate) is high, so a write cannot set them (note on dout in the port's own write).
      - sense at every corner (doutb within a quarter of vdd of 0 through the write), same_row
        at every corner (the writing port's eight dout bits as levels through each write)
+   * - R23
+     - The sum of ngspice's elapsed times that CI printed (271.7 minutes) follows the load of
+       the machine more than the design, and three runs at once left the cores idle.
+     - serious
+     - signoff runs as many simulations at once as the cores and the memory allow (4.6 GB a
+       run), the macro's runs use noopiter, and CI prints the wall and user time of each
+       configuration and of the whole of make test beside the sum.
+     - the times printed by every CI run (note on CI cost)

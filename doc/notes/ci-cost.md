@@ -81,3 +81,21 @@ retention at three corners before it was stopped for later changes) ran same_row
 430 s against 183 to 359 s on the schematic arrays, pattern in 1510 s against 932 s, and
 retention in 450 to 1053 s against 324 to 344 s at the same corners, most of the rise in gmin
 stepping (note on operating points at fs).
+
+## Runs at once from cores and memory, and CI's own times
+
+The clean-clone CI after the drawn macro landed printed a sum of 271.7 minutes and took 96
+minutes of wall time with three runs at once. The same main, cloned clean and run with five at
+once and noopiter, took 18.6 minutes of wall time and 82.5 minutes of user time. Single runs
+moved by up to five times between the two (retention at fs 2002 s and 448 s), so ngspice's
+elapsed time measures the machine's load as much as the deck. We now judge CI by user time.
+
+- The Makefile sets JOBS to the smaller of the core count and the memory at 4.6 GB a run (a
+  full-array run peaks at 4.1 GB), so five on this machine and two on a 2-core one.
+- signoff/tiadp10.toml passes `.options noopiter`. access at ss on the same design gave read
+  clock-to-Q 3.8939 ns before and 3.8952 ns after at -40 C, 3.7689 ns both at 125 C, and write
+  time 3.1770 and 3.1128 ns both times (`signoff sim`, work tree, after the output-latch change).
+- `make signoff` prints the wall and user time of each configuration's `signoff run`, and
+  `.ci/run` those of the whole of `make test`, beside the sum of run_costs.tcl. The user time
+  counts every process that was waited for, ngspice under signoff included, so it is the CPU
+  time that the 120-minute budget is held to.
