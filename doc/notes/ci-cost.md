@@ -93,8 +93,9 @@ elapsed time measures the machine's load as much as the deck. We now judge CI by
 - The Makefile sets JOBS to the smaller of the core count and the memory at 4.6 GB a run (a
   full-array run peaks at 4.1 GB), so five on this machine and two on a 2-core one.
 - signoff/tiadp10.toml passes `.options noopiter`. access at ss on the same design gave read
-  clock-to-Q 3.8939 ns before and 3.8952 ns after at -40 C, 3.7689 ns both at 125 C, and write
-  time 3.1770 and 3.1128 ns both times (`signoff sim`, work tree, after the output-latch change).
+  clock-to-Q 3.8939 ns before and 3.8952 ns after at -40 C and 3.7689 ns both times at 125 C,
+  and write time 3.1130 and 3.1128 ns at -40 C and 3.1770 ns both times at 125 C (`signoff
+  sim` in the work tree, after the output-latch change, extracted array_crit).
 - `make signoff` prints the wall and user time of each configuration's `signoff run`, and
   `.ci/run` those of the whole of `make test`, beside the sum of run_costs.tcl. The user time
   counts every process that was waited for, ngspice under signoff included, so it is the CPU
