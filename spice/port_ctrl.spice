@@ -7,11 +7,19 @@
 * CLOCK BLOCKED IN RETENTION
 xclkin retain clk vss vss vdd vdd clkr sky130_fd_sc_hd__and2b_1
 
+* READY SYNCHRONISER
+* ready comes from the sequencer's clock. Each rising edge of clkr samples it for the next edge,
+* so the flop has a whole cycle to settle before the gate latch closes. A falling-edge sample
+* leaves only the low phase, which is too short at ss. Reset and its release come while ready
+* is low, where D equals the reset value.
+xreadyrst retain rst_n vss vss vdd vdd ready_reset_n sky130_fd_sc_hd__and2b_1
+xready clkr ready ready_reset_n vss vss vdd vdd ready_sync sky130_fd_sc_hd__dfrtp_1
+
 * EDGE LOCKOUT
 * the gate latch is open while clkr is low, so an edge is taken only if the port was idle
 * through the whole low phase before it; a glitch edge during an access never reaches the registers
 xbusy go t3 vss vss vdd vdd idle sky130_fd_sc_hd__nor2_1
-xtake en ready idle vss vss vdd vdd take sky130_fd_sc_hd__and3_1
+xtake en ready_sync idle vss vss vdd vdd take sky130_fd_sc_hd__and3_1
 xicg clkr take vss vss vdd vdd gclk sky130_fd_sc_hd__dlclkp_4 $ 15 register clocks
 cgclk gclk vss 6f $ 30 um clock spine
 
