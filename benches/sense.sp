@@ -9,14 +9,15 @@ vss vss 0 0
 vbench vbench 0 {vdd}
 
 * INPUT DRIVERS
-* each source is inverted by a kit inverter, which gives the pin a real edge and source impedance
+* each source is inverted by a kit inverter, which gives the pin a real edge and source impedance.
+* Both clocks make an idle edge after reset, which loads ready into the port's synchroniser.
 v_a0_a a0_a_source 0 pwl(0.000000n {vdd})
 xdrive_a0_a a0_a_source vss vss vbench vbench a0_a sky130_fd_sc_hd__inv_2
 v_a0_b a0_b_source 0 pwl(0.000000n {vdd} 3.000000n {vdd} 3.050000n 0)
 xdrive_a0_b a0_b_source vss vss vbench vbench a0_b sky130_fd_sc_hd__inv_2
-v_clk_a clk_a_source 0 pwl(0.000000n {vdd} 4.400000n {vdd} 4.450000n 0 7.400000n 0 7.450000n {vdd} 14.100000n {vdd} 14.150000n 0 17.100000n 0 17.150000n {vdd} 23.800000n {vdd} 23.850000n 0 26.800000n 0 26.850000n {vdd} 45.400000n {vdd} 45.450000n 0 48.400000n 0 48.450000n {vdd} 55.500000n {vdd} 55.550000n 0 58.500000n 0 58.550000n {vdd} 65.600000n {vdd} 65.650000n 0 68.600000n 0 68.650000n {vdd} 75.700000n {vdd} 75.750000n 0 78.700000n 0 78.750000n {vdd} 85.800000n {vdd} 85.850000n 0 88.800000n 0 88.850000n {vdd} 95.900000n {vdd} 95.950000n 0 98.900000n 0 98.950000n {vdd} 106.000000n {vdd} 106.050000n 0 109.000000n 0 109.050000n {vdd})
+v_clk_a clk_a_source 0 pwl(0.000000n {vdd} 1.500000n {vdd} 1.550000n 0 2.500000n 0 2.550000n {vdd} 4.400000n {vdd} 4.450000n 0 7.400000n 0 7.450000n {vdd} 14.100000n {vdd} 14.150000n 0 17.100000n 0 17.150000n {vdd} 23.800000n {vdd} 23.850000n 0 26.800000n 0 26.850000n {vdd} 45.400000n {vdd} 45.450000n 0 48.400000n 0 48.450000n {vdd} 55.500000n {vdd} 55.550000n 0 58.500000n 0 58.550000n {vdd} 65.600000n {vdd} 65.650000n 0 68.600000n 0 68.650000n {vdd} 75.700000n {vdd} 75.750000n 0 78.700000n 0 78.750000n {vdd} 85.800000n {vdd} 85.850000n 0 88.800000n 0 88.850000n {vdd} 95.900000n {vdd} 95.950000n 0 98.900000n 0 98.950000n {vdd} 106.000000n {vdd} 106.050000n 0 109.000000n 0 109.050000n {vdd})
 xdrive_clk_a clk_a_source vss vss vbench vbench clk_a sky130_fd_sc_hd__inv_2
-v_clk_b clk_b_source 0 pwl(0.000000n {vdd} 5.000000n {vdd} 5.050000n 0 8.000000n 0 8.050000n {vdd} 15.000000n {vdd} 15.050000n 0 18.000000n 0 18.050000n {vdd} 25.000000n {vdd} 25.050000n 0 28.000000n 0 28.050000n {vdd} 35.000000n {vdd} 35.050000n 0 38.000000n 0 38.050000n {vdd} 45.000000n {vdd} 45.050000n 0 48.000000n 0 48.050000n {vdd} 55.000000n {vdd} 55.050000n 0 58.000000n 0 58.050000n {vdd} 65.000000n {vdd} 65.050000n 0 68.000000n 0 68.050000n {vdd} 75.000000n {vdd} 75.050000n 0 78.000000n 0 78.050000n {vdd} 85.000000n {vdd} 85.050000n 0 88.000000n 0 88.050000n {vdd} 95.000000n {vdd} 95.050000n 0 98.000000n 0 98.050000n {vdd} 105.000000n {vdd} 105.050000n 0 106.000000n 0 106.050000n {vdd})
+v_clk_b clk_b_source 0 pwl(0.000000n {vdd} 1.500000n {vdd} 1.550000n 0 2.500000n 0 2.550000n {vdd} 5.000000n {vdd} 5.050000n 0 8.000000n 0 8.050000n {vdd} 15.000000n {vdd} 15.050000n 0 18.000000n 0 18.050000n {vdd} 25.000000n {vdd} 25.050000n 0 28.000000n 0 28.050000n {vdd} 35.000000n {vdd} 35.050000n 0 38.000000n 0 38.050000n {vdd} 45.000000n {vdd} 45.050000n 0 48.000000n 0 48.050000n {vdd} 55.000000n {vdd} 55.050000n 0 58.000000n 0 58.050000n {vdd} 65.000000n {vdd} 65.050000n 0 68.000000n 0 68.050000n {vdd} 75.000000n {vdd} 75.050000n 0 78.000000n 0 78.050000n {vdd} 85.000000n {vdd} 85.050000n 0 88.000000n 0 88.050000n {vdd} 95.000000n {vdd} 95.050000n 0 98.000000n 0 98.050000n {vdd} 105.000000n {vdd} 105.050000n 0 106.000000n 0 106.050000n {vdd})
 xdrive_clk_b clk_b_source vss vss vbench vbench clk_b_main sky130_fd_sc_hd__inv_2
 v_d0_a d0_a_source 0 pwl(0.000000n {vdd} 2.400000n {vdd} 2.450000n 0)
 xdrive_d0_a d0_a_source vss vss vbench vbench d0_a sky130_fd_sc_hd__inv_2

@@ -136,6 +136,16 @@ proc preset_sequencer {state_bit netlist} {
     if {$flops == 0 || $found != 1} { fail "no single sequencer flip-flop drives $state_bit in $netlist" }
 }
 
+# Each port's copy of ready at 1, as a clock edge in ACTIVE leaves it. The copy is the kit's
+# dfrtp_1. Both latches are set, because the master follows ready while the clock is low.
+proc preset_ready_sync {} {
+    global initial
+    foreach port {a b} {
+        lappend initial "v(xdut.xport$port.xctrl.xready.a_543_47#)=0"
+        lappend initial "v(xdut.xport$port.xctrl.xready.a_1283_21#)=0"
+    }
+}
+
 # Output latch of a port preset to a value, so the first read moves every bit.
 proc preset_dout {port value} {
     global initial dout_preset
@@ -217,7 +227,7 @@ proc sequencer_clock {from to} {
 }
 
 # Supply ramp with rst_n low, reset released before the edge at 15 ns. WAKE follows at
-# 15 ns and ACTIVE at 25 ns, so ports start at 30 ns.
+# 15 ns and ACTIVE at 25 ns, so a port clock edge at 30 ns samples ready high.
 proc reset_start {ramp} {
     global supply_ramp
     set supply_ramp $ramp
@@ -235,9 +245,16 @@ proc bench_pattern {} {
     set top tiadp10
     expr {srand(11)}
     set cycle 6.0
-    set start [reset_start 5.0]
+    set ready_edge [reset_start 5.0]
     for {set address 0} {$address < 32} {incr address} { set ::memory($address) {0 255} }
 
+    # idle cycles from the end of reset, as a master's clock runs; the port takes accesses from
+    # the edge after the one that samples ready high
+    for {set t 12.0} {$t <= $ready_edge} {set t [expr {$t + $cycle}]} {
+        access a $t idle
+        access b $t idle
+    }
+    set start [expr {$ready_edge + $cycle}]
     for {set step 0} {$step < 16} {incr step} {
         set t [expr {$start + $step * $cycle}]
         access a $t write $step [random_byte]
@@ -257,7 +274,9 @@ proc bench_pattern {} {
 
 # Retention and wake share one run: the macro starts in RETAIN on the settled rail, every
 # clock runs at 100 MHz with both ports enabled, and sleep_req falls just after the edge
-# at 25 ns. WAKE follows at 35 ns, ACTIVE at 45 ns and the first read at 55 ns.
+# at 25 ns. WAKE follows at 35 ns and ACTIVE at 45 ns. The port edge at 45 ns comes just
+# before ready rises, which is the worst phase, so the edge at 55 ns samples ready and the
+# first read is taken at 65 ns.
 proc bench_retention {folder netlist} {
     global top plan
     set top tiadp10
@@ -271,14 +290,14 @@ proc bench_retention {folder netlist} {
     set request 25.2
     drive sleep_req $request 0
 
-    set end 65.0
+    set end 75.0
     for {set t 5.0} {$t < $end} {set t [expr {$t + 10.0}]} {
         access a $t read 31
         access b $t read 0
     }
-    expect_read a 64.5 31
-    expect_read b 64.5 0
-    expect_cells 64.7
+    expect_read a 74.5 31
+    expect_read b 74.5 0
+    expect_cells 74.7
     sequencer_clock 0 $end
 
     save v(xdut.vdda)
@@ -288,10 +307,11 @@ proc bench_retention {folder netlist} {
     set pairs {}
     for {set bit 0} {$bit < 8} {incr bit} { lappend pairs [list v(douta$bit) [expr {($first_a >> $bit) & 1}]] }
     save v(sleep_req)
+    save v(ready)
     set wake [open [file join $folder wake.plan] w]
     puts $wake "# written by scripts/gen_bench.tcl retention"
     puts $wake "value vdda_retain_v v(xdut.vdda) [seconds 1.0]"
-    puts $wake "delay twake_ns v(sleep_req) fall [seconds [expr {$request - 1.0}]] [seconds 64.5] $pairs"
+    puts $wake "delay twake_ns v(sleep_req) fall [seconds [expr {$request - 1.0}]] [seconds 74.5] $pairs"
     foreach line $plan {
         if {[string match level* $line]} { puts $wake $line }
     }
@@ -329,6 +349,7 @@ proc bench_power {netlist} {
 proc active_start {netlist} {
     global initial
     preset_sequencer ready $netlist
+    preset_ready_sync
     foreach port {a b} { lappend initial "v(xdut.xport$port.xctrl.xgo.a_1108_47#)=0" }
     drive rst_n 0 1
     drive sleep_req 0 0
@@ -541,10 +562,14 @@ proc bench_access {netlist} {
     return $t
 }
 
-# Writes at port phases around the ready fall at sleep entry. Each trial raises sleep_req
-# for one edge and drops it in DRAIN, so the next edge returns to ACTIVE.
+# Writes at sleep entry. Both port clocks run throughout, as a master's would, at 10.2 and 9.8 ns
+# against the sequencer's 10 ns, so their phase drifts by 0.4 ns from one trial to the next. A
+# port takes a write only if ready was high at its clock edge before, so in each trial that
+# edge falls near the ready fall, -0.5 to 0.7 ns from the sequencer edge for A and 1.0 to
+# -0.2 ns for B, and the write comes one cycle later. Each trial raises sleep_req for one edge
+# and drops it in DRAIN, so the next edge returns to ACTIVE.
 proc bench_sleep_entry {netlist} {
-    global top
+    global top clock_high_ns
     set top tiadp10_crit
     preset 30 0x00
     preset 31 0xff
@@ -552,24 +577,46 @@ proc bench_sleep_entry {netlist} {
         preset [expr {2 * $row}] 0x00
         preset [expr {2 * $row + 1}] 0xff
     }
-    set edge [expr {[active_start $netlist] + 10.0}]
-    foreach {phase_a phase_b data} {-0.5 0.2 0x0f 0.1 0.45 0xf0 0.3 1.0 0x3c 0.6 10.5 0xc3} {
+    set first [expr {[active_start $netlist] + 10.0}]
+    set trials 4
+    # the run must hold the edge at 10 ns after the last trial, which returns to ACTIVE
+    set end [expr {$first + 20.0 * ($trials - 1) + 17.0}]
+
+    # rising edges of each port clock; edge 2k samples ready in trial k and edge 2k + 1 writes
+    set writes [dict create]
+    foreach {port period phase} {a 10.2 -0.5 b 9.8 1.0} {
+        set rise [expr {$first + $phase}]
+        set count 0
+        while {$rise - $period >= 1.0} {
+            set rise [expr {$rise - $period}]
+            incr count -1
+        }
+        while {$rise + $clock_high_ns + 0.1 < $end} {
+            if {$count > 0 && $count % 2 == 1 && $count < 2 * $trials} {
+                dict set writes $port [expr {($count - 1) / 2}] $rise
+            } else {
+                access $port $rise idle
+            }
+            set rise [expr {$rise + $period}]
+            incr count
+        }
+    }
+
+    foreach data {0x0f 0xf0 0x3c 0xc3} trial {0 1 2 3} {
+        set edge [expr {$first + 20.0 * $trial}]
         drive sleep_req [expr {$edge - 5.0}] 1
         drive sleep_req [expr {$edge + 2.0}] 0
         set old30 $::memory(30)
         set old31 $::memory(31)
-        access a [expr {$edge + $phase_a}] write 30 $data
-        access b [expr {$edge + $phase_b}] write 31 [expr {$data ^ 0xff}]
+        access a [dict get $writes a $trial] write 30 $data
+        access b [dict get $writes b $trial] write 31 [expr {$data ^ 0xff}]
         set ::memory(30) [lsort -unique [concat $old30 $::memory(30)]]
         set ::memory(31) [lsort -unique [concat $old31 $::memory(31)]]
         expect_level [expr {$edge + 5.0}] v(ready) 0
         expect_level [expr {$edge + 15.0}] v(ready) 1
         expect_level [expr {$edge + 15.0}] v(xdut.retain) 0
-        expect_cells [expr {$edge + 14.5}]
-        set edge [expr {$edge + 20.0}]
+        expect_cells [expr {$edge + 17.0}]
     }
-    # the run must hold the edge at 10 ns after the last trial, which returns to ACTIVE
-    set end [expr {$edge - 3.0}]
     sequencer_clock 0 $end
     return $end
 }
