@@ -3,6 +3,8 @@ set here [file dirname [file normalize [info script]]]
 set cases [file normalize [file join $here .. cases measure]]
 set measure [file normalize [file join $here .. .. scripts measure.tcl]]
 set measure_snm [file normalize [file join $here .. .. scripts measure_snm.tcl]]
+set measure_ready [file normalize [file join $here .. .. scripts measure_ready_sync.tcl]]
+set ready_cases [file normalize [file join $here .. cases ready_sync]]
 
 set passed 0
 set failed 0
@@ -87,6 +89,32 @@ foreach {a b} {v(out_a) v(out_b) v(out_b) v(out_a)} {
 expect_failure "snm without its curves" $measure_snm $cases/absent.txt v(in) v(out_a) v(out_b)
 expect_failure "snm with a missing vector" $measure_snm $cases/snm_step.txt v(in) v(out_a) v(out_c)
 expect_failure "snm on garbled samples" $measure_snm $cases/garbled.txt v(clk) v(q) v(r)
+
+# READY SYNCHRONISER
+# normal gclk 100 ps after clk; edges under test at +50 and -70 ps from it, so 70 ps either way;
+# the synchroniser settles at most 400 ps after the sampling edge; ready blocked at 30 ps and
+# taken at 10 ps before the sampling edge. The worst of each comes first in one case and last in the other.
+foreach order {worst_last worst_first} {
+    lassign [run $measure_ready $ready_cases/$order 3] code output
+    foreach {name expected} {errors 0 runs 6 late_ps 70 settle_ps 400 balance_ps -20 gap_ps 20 old_taken 1} {
+        set value [figure $output $name]
+        report [expr {$code == 0 && [near $value $expected 0.5]}] "ready_sync $order: $name = '$value', expected $expected"
+    }
+}
+lassign [run $measure_ready $ready_cases/late_sample 3] code output
+set value [figure $output late_ps]
+report [expr {$code == 0 && [near $value 90 0.5]}] "ready_sync with the sampling edge's gclk 90 ps late: late_ps = '$value'"
+foreach {case what} {runt "a runt gclk" early_pulse "a gclk pulse while clk is low" cut_sample "a cut gclk at the sampling edge"
+                     open_bracket "a bracket that holds no balance point"} {
+    lassign [run $measure_ready $ready_cases/$case 3] code output
+    set value [figure $output errors]
+    report [expr {$code == 0 && $value eq "1"}] "ready_sync with $what: errors = '$value', expected 1"
+}
+expect_failure "ready_sync with a step missing" $measure_ready $ready_cases/missing 3
+expect_failure "ready_sync without a reference gclk" $measure_ready $ready_cases/no_reference 3
+expect_failure "ready_sync on a garbled number" $measure_ready $ready_cases/garbled 3
+expect_failure "ready_sync with more steps than runs" $measure_ready $ready_cases/worst_last 4
+expect_failure "ready_sync without a count of steps" $measure_ready $ready_cases/worst_last
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
