@@ -602,6 +602,11 @@ proc bench_sleep_entry {netlist} {
         }
     }
 
+    foreach port {a b} {
+        save v(clk$port)
+        save v(xdut.xport$port.xctrl.ready_sync)
+        save v(xdut.xport$port.xctrl.gclk)
+    }
     foreach data {0x0f 0xf0 0x3c 0xc3} trial {0 1 2 3} {
         set edge [expr {$first + 20.0 * $trial}]
         drive sleep_req [expr {$edge - 5.0}] 1
