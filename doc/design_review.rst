@@ -152,3 +152,15 @@ A run named here is in CI unless the table says otherwise.
      - The development time is sized from the split printed by the read bench, and the
        opposite preset stays as a disturb check.
      - sense, disturb
+   * - R21
+     - ready comes from the sequencer's clock and went straight into each port's take gate, so
+       ready falling at the gate latch's balance point, about 0.15 ns before the clka edge at
+       tt, made gclk 229 ps late and sampled address and data late.
+     - minor
+     - Each port samples ready with a kit dfrtp_1 on the rising edge of its blocked clock, reset
+       while rst_n is low or retain is high, and takes an access only if ready was high at its
+       previous edge. The first access after ready rises comes at the second port edge, and a
+       master that samples ready itself waits one more edge (note on ready sampled into each port clock).
+     - ready_sync at ss and ff (ready's fall searched onto the synchroniser's balance point in
+       30 steps, the brackets, and ready 0.15 ns before the edge, with every gclk whole or absent and
+       within 20 ps of its normal delay), wake at ss, sleep_entry at tt

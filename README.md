@@ -42,7 +42,7 @@ sequencer handles power-down and a defined wake-up.
 | precharge, write_driver, sense_amp, delay_chain | spice/ | Column circuits and access timing |
 | dummy_wordline | spice/dummy_wordline.spice | Dummy row per port whose far end times the sense enable |
 | row_decoder, y_decoder | spice/ | Static NAND decoders, break-before-make Y drivers |
-| port_ctrl, periphery | spice/ | Clock blocking, edge lockout, registers, pulses, output latches |
+| port_ctrl, periphery | spice/ | Clock blocking, ready synchroniser, edge lockout, registers, pulses, output latches |
 | retention_switch | spice/retention_switch.spice | Header and clamp of the array rail |
 | tiadp10_seq | rtl/tiadp10_seq.sv | Sequencer, synthesised by Yosys and simulated as kit cells |
 | tiadp10 | spice/tiadp10.spice | Top level |
