@@ -8,7 +8,7 @@ JOBS        ?= 3
 CONFIGS     := $(wildcard signoff/*.toml)
 CONFIGS     := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all views layout pex stimuli test test-scripts test-seq signoff sim crossings plots clean
+.PHONY: all views layout pex stimuli test test-scripts test-seq signoff sim crossings plots clean power-seeds power-split power-toggle-cases
 
 all: views layout pex stimuli
 
@@ -106,6 +106,44 @@ crossings: all
 	        signoff sim signoff/tiadp10.toml $$bench --corner $$crossing --samples 0 \
 	            | tee -a build/crossings/$$bench.log; \
 	    done; \
+	done
+
+# POWER RECORDS
+# Outside CI; the results are recorded in the note on power. power-seeds runs 60 cycles of the
+# random row's own seed with each cycle printed, and the row's 40 cycles with another seed.
+# power-split runs both patterns on a copy of the top level that feeds each block class from
+# its own branch of vdd. Each run is one full-array simulation of about 4 GB.
+RECORDS       := build/records
+RECORD_CONFIG := signoff/records/power.toml
+SPLIT_PROBES  := build/spice/split/probes.txt
+
+build/spice/split/tiadp10_split.spice $(SPLIT_PROBES): scripts/gen_split.tcl spice/tiadp10.spice spice/periphery.spice spice/port_ctrl.spice spice/row_decoder.spice spice/y_decoder.spice
+	mkdir -p build/spice/split
+	tclsh scripts/gen_split.tcl spice build/spice/split/tiadp10_split.spice $(SPLIT_PROBES)
+
+power-seeds: all
+	tclsh scripts/gen_bench.tcl power $(RECORDS) -name power_random_long -seed 47 -cycles 60 -per_cycle 1
+	tclsh scripts/gen_bench.tcl power $(RECORDS) -name power_random_seed -seed 59
+	for bench in power_random_long power_random_seed; do \
+	    signoff sim $(RECORD_CONFIG) $$bench --corner tt > $(RECORDS)/$$bench.log 2>&1; \
+	    status=$$?; cat $(RECORDS)/$$bench.log; [ $$status -eq 0 ] || exit 1; \
+	done
+
+power-split: all build/spice/split/tiadp10_split.spice
+	tclsh scripts/gen_bench.tcl power_toggle $(RECORDS) -name power_toggle_split -cycles 4 -split $(SPLIT_PROBES)
+	tclsh scripts/gen_bench.tcl power $(RECORDS) -name power_random_split -split $(SPLIT_PROBES)
+	for bench in power_toggle_split power_random_split; do \
+	    signoff sim $(RECORD_CONFIG) $$bench --corner tt > $(RECORDS)/$$bench.log 2>&1; \
+	    status=$$?; cat $(RECORDS)/$$bench.log; [ $$status -eq 0 ] || exit 1; \
+	done
+
+# the toggle pattern with port B writing, and with clkb 1.8 ns ahead of clka
+power-toggle-cases: all
+	tclsh scripts/gen_bench.tcl power_toggle $(RECORDS) -name power_toggle_writer_b -writer b
+	tclsh scripts/gen_bench.tcl power_toggle $(RECORDS) -name power_toggle_lead -offset -1.8
+	for bench in power_toggle_writer_b power_toggle_lead; do \
+	    signoff sim $(RECORD_CONFIG) $$bench --corner tt > $(RECORDS)/$$bench.log 2>&1; \
+	    status=$$?; cat $(RECORDS)/$$bench.log; [ $$status -eq 0 ] || exit 1; \
 	done
 
 clean:

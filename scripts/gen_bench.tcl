@@ -29,6 +29,10 @@ set supply_ramp 0
 set dout_preset {}
 set sequencer_state {}
 array set memory {}    ;# address -> list of values the word may hold
+# The random row measures 40 cycles: one cycle's power scatters by 2.7% around the mean, so the
+# mean of 40 lies within 0.9% of it at two sigma. The toggle pattern repeats every two cycles.
+set options [dict create name {} seed 47 cycles {} writer a offset 0.0 per_cycle 0 split {}]
+set default_cycles [dict create power 40 power_toggle 4]
 
 proc fail {message} {
     puts stderr "gen_bench: $message"
@@ -97,6 +101,7 @@ proc real_mask {address} {
 # the first Newton steps; without it the full array needs minutes of gmin stepping.
 proc preset {address value} {
     global initial guesses memory
+    if {[info exists memory($address)]} { fail "word $address is preset twice" }
     set memory($address) [list $value]
     for {set bit 0} {$bit < 8} {incr bit} {
         if {![real_cell $address $bit]} { continue }
@@ -300,18 +305,20 @@ proc bench_retention {folder netlist} {
 }
 
 # Port A writes random words while port B reads random words, from data preset by the
-# operating point and the sequencer in ACTIVE. One cycle settles, ten are measured.
-proc bench_power {netlist} {
-    global top plan
+# operating point and the sequencer in ACTIVE. One cycle settles and the rest are measured.
+proc bench_power {netlist seed cycles} {
+    global top
     set top tiadp10
-    expr {srand(47)}
+    expr {srand($seed)}
     for {set address 0} {$address < 32} {incr address} { preset $address [random_byte] }
     preset_sequencer ready $netlist
     drive rst_n 0 1
     drive sleep_req 0 0
 
-    set end 116.0
-    for {set t 5.0} {$t < 110.0} {set t [expr {$t + 10.0}]} {
+    set first 5.0
+    set count [expr {$cycles + 1}]
+    for {set cycle 0} {$cycle < $count} {incr cycle} {
+        set t [expr {$first + 10.0 * $cycle}]
         set write_address [expr {int(rand() * 32)}]
         set read_address [expr {int(rand() * 32)}]
         if {$read_address == $write_address} { set read_address [expr {($read_address + 1) % 32}] }
@@ -319,8 +326,84 @@ proc bench_power {netlist} {
         expect_read b [expr {$t + 9.5}] $read_address
         access a $t write $write_address [random_byte]
     }
+    return [power_window [expr {$first + 10.0}] $cycles]
+}
+
+# Every address, din and dout bit toggles each cycle on both ports, and each port's Y line
+# moves to the other word on every access. The writer alternates between words 0 and 31 and
+# the reader between words 2 and 29, so both ports always select the same word of their pair
+# in different rows: a Y line of one port then switches while the other port's line that it
+# couples to (ay1 and by0, 87 fF) stays low, which costs more than the two switching together.
+proc bench_power_toggle {netlist writer offset cycles} {
+    global top
+    set top tiadp10
+    if {$cycles % 2} { fail "the toggle pattern is measured over whole periods of two cycles, not $cycles" }
+    set reader [expr {$writer eq "a" ? "b" : "a"}]
+    expr {srand(53)}
+    set data 0x55
+    set read_data 0xa5
+    set fixed [dict create 0 [expr {$data ^ 0xff}] 31 $data 2 $read_data 29 [expr {$read_data ^ 0xff}]]
+    for {set address 0} {$address < 32} {incr address} {
+        if {[dict exists $fixed $address]} {
+            preset $address [dict get $fixed $address]
+        } else {
+            preset $address [random_byte]
+        }
+    }
+    preset_dout $reader [expr {$read_data ^ 0xff}]
+    preset_sequencer ready $netlist
+    drive rst_n 0 1
+    drive sleep_req 0 0
+
+    # two cycles settle, so the measured window holds whole periods of the pattern
+    set first 5.0
+    set count [expr {$cycles + 2}]
+    for {set cycle 0} {$cycle < $count} {incr cycle} {
+        set t [expr {$first + 10.0 * $cycle}]
+        set odd [expr {$cycle % 2}]
+        access $writer $t write [expr {$odd ? 31 : 0}] [expr {$odd ? $data ^ 0xff : $data}]
+        set read_address [expr {$odd ? 29 : 2}]
+        access $reader [expr {$t + $offset}] read $read_address
+        expect_read $reader [expr {$t + 9.5}] $read_address
+    }
+    return [power_window [expr {$first + 20.0}] $cycles]
+}
+
+# The power of the measured cycles, from one clock edge to the edge after the last, with the
+# sequencer clock running. With per_cycle set, each cycle's power and the running mean are
+# printed as well; with a list of branches, the power of each branch over the whole window.
+proc power_window {from cycles} {
+    global plan options
+    set to [expr {$from + 10.0 * $cycles}]
+    set end [expr {$to + 1.0}]
     sequencer_clock 0 $end
-    lappend plan "power power_mw v(vdd) i(vdd) [seconds 15.0] [seconds 115.0]"
+    lappend plan "power power_mw v(vdd) i(vdd) [seconds $from] [seconds $to]"
+    if {[dict get $options per_cycle]} {
+        for {set cycle 1} {$cycle <= $cycles} {incr cycle} {
+            set start [expr {$from + 10.0 * ($cycle - 1)}]
+            set stop [expr {$from + 10.0 * $cycle}]
+            lappend plan "power cycle${cycle}_mw v(vdd) i(vdd) [seconds $start] [seconds $stop]"
+            lappend plan "power mean${cycle}_mw v(vdd) i(vdd) [seconds $from] [seconds $stop]"
+        }
+    }
+    set probes [dict get $options split]
+    if {$probes ne ""} {
+        global top
+        set top tiadp10_split
+        if {[catch {open $probes r} channel]} { fail "cannot read $probes" }
+        set lines [split [read $channel] \n]
+        close $channel
+        set branches 0
+        foreach line $lines {
+            if {[string trim $line] eq "" || [string index $line 0] eq "#"} { continue }
+            if {[llength $line] != 2} { fail "$probes: '$line' is not a label and a vector" }
+            lassign $line label vector
+            save $vector
+            lappend plan "power split.${label}_mw v(vdd) $vector [seconds $from] [seconds $to]"
+            incr branches
+        }
+        if {$branches == 0} { fail "$probes lists no branch" }
+    }
     return $end
 }
 
@@ -755,11 +838,30 @@ proc write_stimulus {path bench end} {
 
 # sourced by its test without arguments, which then calls the procedures itself
 if {[info exists ::gen_bench_test]} { return }
-if {$argc != 2} {
-    puts stderr "usage: gen_bench.tcl BENCH FOLDER"
+if {$argc < 2 || $argc % 2} {
+    puts stderr "usage: gen_bench.tcl BENCH FOLDER ?-name NAME? ?-seed N? ?-cycles N? ?-writer a|b? ?-offset NS? ?-per_cycle 0|1? ?-split PROBES?"
     exit 2
 }
-lassign $argv bench folder
+set argv [lassign $argv bench folder]
+foreach {option value} $argv {
+    set key [string range $option 1 end]
+    if {[string index $option 0] ne "-" || ![dict exists $options $key]} { fail "unknown option $option" }
+    dict set options $key $value
+}
+if {[dict get $options cycles] eq "" && [dict exists $default_cycles $bench]} {
+    dict set options cycles [dict get $default_cycles $bench]
+}
+foreach key {seed per_cycle} {
+    if {![string is integer -strict [dict get $options $key]] || [dict get $options $key] < 0} {
+        fail "-$key [dict get $options $key] is not a count"
+    }
+}
+set cycles [dict get $options cycles]
+if {$cycles ne "" && (![string is integer -strict $cycles] || $cycles < 1)} { fail "-cycles $cycles is not a count of at least 1" }
+if {![string is double -strict [dict get $options offset]]} { fail "-offset [dict get $options offset] is not a time" }
+if {[dict get $options writer] ni {a b}} { fail "-writer must be a or b" }
+set name [dict get $options name]
+if {$name eq ""} { set name $bench }
 file mkdir $folder
 set sequencer_netlist build/spice/tiadp10_seq.spice
 switch -- $bench {
@@ -771,12 +873,15 @@ switch -- $bench {
     collision   { set end [bench_collision $sequencer_netlist] }
     access      { set end [bench_access $sequencer_netlist] }
     retention   { set end [bench_retention $folder $sequencer_netlist] }
-    power       { set end [bench_power $sequencer_netlist] }
+    power       { set end [bench_power $sequencer_netlist [dict get $options seed] [dict get $options cycles]] }
+    power_toggle {
+        set end [bench_power_toggle $sequencer_netlist [dict get $options writer] [dict get $options offset] [dict get $options cycles]]
+    }
     sleep_entry { set end [bench_sleep_entry $sequencer_netlist] }
     default     { fail "unknown bench $bench" }
 }
-write_stimulus [file join $folder $bench.stim.spice] $bench $end
-set out [open [file join $folder $bench.plan] w]
-puts $out "# written by scripts/gen_bench.tcl $bench"
+write_stimulus [file join $folder $name.stim.spice] $name $end
+set out [open [file join $folder $name.plan] w]
+puts $out [string trimright "# written by scripts/gen_bench.tcl $bench [join $argv]"]
 foreach line $plan { puts $out $line }
 close $out

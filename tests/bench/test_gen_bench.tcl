@@ -61,5 +61,111 @@ report [catch {read_subckts [file normalize [file join $here .. cases no_such_fo
 # INPUT CHECKS
 report [catch {drive nopin 1.0 1}] "an unknown pin must fail"
 
+
+# POWER PATTERNS
+proc clear_bench {} {
+    global transitions plan memory initial guesses saved dout_preset options input_pins
+    foreach pin $input_pins { dict set transitions $pin {} }
+    set plan {}
+    array unset memory
+    set initial {}
+    set guesses {}
+    set saved {v(vdd) i(vdd)}
+    set dout_preset {}
+    dict set options per_cycle 0
+    dict set options split {}
+}
+set netlist [file join $here .. .. build spice tiadp10_seq.spice]
+set cases_power [file normalize [file join $here .. cases power]]
+
+# levels of an input pin at each time in a list, from its recorded changes
+proc level_at {pin t} {
+    global transitions
+    set level 0
+    foreach change [lsort -real -index 0 [dict get $transitions $pin]] {
+        lassign $change time value
+        if {$time <= $t} { set level $value }
+    }
+    return $level
+}
+
+if {[file exists $netlist]} {
+    # every address bit of both ports and every din bit of the writer toggles between accesses
+    clear_bench
+    set end [bench_power_toggle $netlist a 0.0 4]
+    set toggling {}
+    foreach pin {addra0 addra1 addra2 addra3 addra4 dina0 dina1 dina2 dina3 dina4 dina5 dina6 dina7 addrb0 addrb1 addrb2 addrb3 addrb4} {
+        set changed 1
+        for {set cycle 1} {$cycle < 6} {incr cycle} {
+            set before [level_at $pin [expr {5.0 + 10.0 * ($cycle - 1) - 1.0}]]
+            set after [level_at $pin [expr {5.0 + 10.0 * $cycle - 1.0}]]
+            if {$before == $after} { set changed 0 }
+        }
+        if {!$changed} { lappend toggling $pin }
+    }
+    report [expr {$toggling eq {}}] "pins that do not toggle every cycle: $toggling"
+    report [expr {[level_at web 10.0] == 0 && [level_at wea 10.0] == 1}] "port a writes and port b reads"
+
+    # the reader's dout moves in every bit: read words alternate and differ in all eight bits
+    set reads {}
+    foreach line $plan {
+        if {[lindex $line 0] eq "level" && [lindex $line 2] eq "v(doutb0)"} { lappend reads [lindex $line 3] }
+    }
+    report [expr {$reads eq {1 0 1 0 1 0}}] "doutb0 expected as $reads"
+    report [expr {[lindex $memory(2) 0] == ([lindex $memory(29) 0] ^ 0xff)}] "words 2 and 29 differ in every bit"
+
+    # four measured cycles after two that settle, from the edge at 25 ns to the one at 65 ns
+    set power [lsearch -inline $plan "power power_mw *"]
+    report [expr {$power eq "power power_mw v(vdd) i(vdd) 2.500000e-08 6.500000e-08" && $end == 66.0}] "toggle window is '$power', end $end"
+    clear_bench
+    report [catch {bench_power_toggle $netlist a 0.0 3}] "an odd cycle count of the toggle pattern must fail"
+    clear_bench
+    bench_power_toggle $netlist b -1.8 2
+    report [expr {[level_at web 3.0] == 1 && [level_at clkb 5.2] == 1 && [level_at clka 3.4] == 1 && [level_at clka 6.3] == 0}] \
+        "port b writes and port a reads with its clock 1.8 ns ahead"
+
+    # per-cycle figures: each cycle's own window and the running mean from the first edge
+    clear_bench
+    dict set options per_cycle 1
+    bench_power $netlist 47 3
+    set lines [lsearch -all -inline $plan "power *"]
+    report [expr {[llength $lines] == 7}] "three cycles give [llength $lines] power lines"
+    report [expr {[lsearch -inline $lines "power cycle2_mw *"] eq "power cycle2_mw v(vdd) i(vdd) 2.500000e-08 3.500000e-08"}] \
+        "second cycle window is [lsearch -inline $lines {power cycle2_mw *}]"
+    report [expr {[lsearch -inline $lines "power mean3_mw *"] eq "power mean3_mw v(vdd) i(vdd) 1.500000e-08 4.500000e-08"}] \
+        "running mean of three is [lsearch -inline $lines {power mean3_mw *}]"
+
+    # the same seed draws the same traffic, another seed other traffic
+    clear_bench
+    bench_power $netlist 47 3
+    set first [dict get $transitions addra0]
+    clear_bench
+    bench_power $netlist 47 3
+    report [expr {[dict get $transitions addra0] eq $first}] "seed 47 repeats its draw"
+    clear_bench
+    bench_power $netlist 59 3
+    report [expr {[dict get $transitions addra0] ne $first}] "seed 59 draws other traffic"
+
+    # supply branches of the split copy
+    clear_bench
+    dict set options split [file join $cases_power probes_good.txt]
+    bench_power_toggle $netlist a 0.0 2
+    report [expr {[lsearch -inline $plan "power split.sequencer_mw *"] eq "power split.sequencer_mw v(vdd) i(v.xdut.vsplit_sequencer) 2.500000e-08 4.500000e-08" && $top eq "tiadp10_split"}] \
+        "branch line is '[lsearch -inline $plan {power split.sequencer_mw *}]' on $top"
+    report [expr {"i(v.xdut.xporta.xy.vsplit_y_line)" in $saved}] "branch currents are saved"
+    foreach name {probes_garbled.txt probes_empty.txt no_such_file.txt} {
+        clear_bench
+        dict set options split [file join $cases_power $name]
+        report [catch {bench_power_toggle $netlist a 0.0 2}] "branch list $name must fail"
+    }
+} else {
+    report 0 "$netlist is missing; run make first"
+}
+
+# a word preset twice would hold both nodes of a cell
+clear_bench
+preset 3 0x0f
+report [catch {preset 3 0xf0}] "a word preset twice must fail"
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
