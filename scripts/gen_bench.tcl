@@ -31,7 +31,7 @@ set sequencer_state {}
 array set memory {}    ;# address -> list of values the word may hold
 # The random row measures 40 cycles: one cycle's power scatters by 2.7% around the mean, so the
 # mean of 40 lies within 0.9% of it at two sigma. The toggle pattern repeats every two cycles.
-set options [dict create name {} seed 47 cycles {} writer a offset 0.0 per_cycle 0 split {}]
+set options [dict create name {} seed 47 cycles {} writer a offset 0.0 flip 0 per_cycle 0 split {}]
 set default_cycles [dict create power 40 power_toggle 4]
 
 proc fail {message} {
@@ -334,15 +334,20 @@ proc bench_power {netlist seed cycles} {
 # the reader between words 2 and 29, so both ports always select the same word of their pair
 # in different rows: a Y line of one port then switches while the other port's line that it
 # couples to (ay1 and by0, 87 fF) stays low, which costs more than the two switching together.
-proc bench_power_toggle {netlist writer offset cycles} {
+# With flip set, the writer cycles through words 0, 31 and 6 instead, so din still toggles every
+# cycle and each write flips every cell of its word, at the cost of 10 address-bit toggles in three
+# cycles in place of 15 and of the same word on both ports in half the cycles.
+proc bench_power_toggle {netlist writer offset cycles {flip 0}} {
     global top
     set top tiadp10
-    if {$cycles % 2} { fail "the toggle pattern is measured over whole periods of two cycles, not $cycles" }
+    set period [expr {$flip ? 6 : 2}]
+    if {$cycles % $period} { fail "the toggle pattern is measured over whole periods of $period cycles, not $cycles" }
     set reader [expr {$writer eq "a" ? "b" : "a"}]
     expr {srand(53)}
     set data 0x55
     set read_data 0xa5
     set fixed [dict create 0 [expr {$data ^ 0xff}] 31 $data 2 $read_data 29 [expr {$read_data ^ 0xff}]]
+    if {$flip} { dict set fixed 6 [expr {$data ^ 0xff}] }
     for {set address 0} {$address < 32} {incr address} {
         if {[dict exists $fixed $address]} {
             preset $address [dict get $fixed $address]
@@ -361,7 +366,12 @@ proc bench_power_toggle {netlist writer offset cycles} {
     for {set cycle 0} {$cycle < $count} {incr cycle} {
         set t [expr {$first + 10.0 * $cycle}]
         set odd [expr {$cycle % 2}]
-        access $writer $t write [expr {$odd ? 31 : 0}] [expr {$odd ? $data ^ 0xff : $data}]
+        if {$flip} {
+            set write_address [lindex {0 31 6} [expr {$cycle % 3}]]
+        } else {
+            set write_address [expr {$odd ? 31 : 0}]
+        }
+        access $writer $t write $write_address [expr {$odd ? $data ^ 0xff : $data}]
         set read_address [expr {$odd ? 29 : 2}]
         access $reader [expr {$t + $offset}] read $read_address
         expect_read $reader [expr {$t + 9.5}] $read_address
@@ -839,7 +849,7 @@ proc write_stimulus {path bench end} {
 # sourced by its test without arguments, which then calls the procedures itself
 if {[info exists ::gen_bench_test]} { return }
 if {$argc < 2 || $argc % 2} {
-    puts stderr "usage: gen_bench.tcl BENCH FOLDER ?-name NAME? ?-seed N? ?-cycles N? ?-writer a|b? ?-offset NS? ?-per_cycle 0|1? ?-split PROBES?"
+    puts stderr "usage: gen_bench.tcl BENCH FOLDER ?-name NAME? ?-seed N? ?-cycles N? ?-writer a|b? ?-offset NS? ?-flip 0|1? ?-per_cycle 0|1? ?-split PROBES?"
     exit 2
 }
 set argv [lassign $argv bench folder]
@@ -851,7 +861,7 @@ foreach {option value} $argv {
 if {[dict get $options cycles] eq "" && [dict exists $default_cycles $bench]} {
     dict set options cycles [dict get $default_cycles $bench]
 }
-foreach key {seed per_cycle} {
+foreach key {seed flip per_cycle} {
     if {![string is integer -strict [dict get $options $key]] || [dict get $options $key] < 0} {
         fail "-$key [dict get $options $key] is not a count"
     }
@@ -875,7 +885,7 @@ switch -- $bench {
     retention   { set end [bench_retention $folder $sequencer_netlist] }
     power       { set end [bench_power $sequencer_netlist [dict get $options seed] [dict get $options cycles]] }
     power_toggle {
-        set end [bench_power_toggle $sequencer_netlist [dict get $options writer] [dict get $options offset] [dict get $options cycles]]
+        set end [bench_power_toggle $sequencer_netlist [dict get $options writer] [dict get $options offset] [dict get $options cycles] [dict get $options flip]]
     }
     sleep_entry { set end [bench_sleep_entry $sequencer_netlist] }
     default     { fail "unknown bench $bench" }
