@@ -138,12 +138,13 @@ power-split: all build/spice/split/tiadp10_split.spice
 	done
 
 # the toggle pattern with port B writing, with clkb 1.8 ns ahead of clka, and with writes that
-# flip every cell of their word
+# flip every cell of their word (periods of three and seven words)
 power-toggle-cases: all
 	tclsh scripts/gen_bench.tcl power_toggle $(RECORDS) -name power_toggle_writer_b -writer b
 	tclsh scripts/gen_bench.tcl power_toggle $(RECORDS) -name power_toggle_lead -offset -1.8
-	tclsh scripts/gen_bench.tcl power_toggle $(RECORDS) -name power_toggle_flip -flip 1 -cycles 6
-	for bench in power_toggle_writer_b power_toggle_lead power_toggle_flip; do \
+	tclsh scripts/gen_bench.tcl power_toggle $(RECORDS) -name power_toggle_flip -flip 3 -cycles 6
+	tclsh scripts/gen_bench.tcl power_toggle $(RECORDS) -name power_toggle_flip7 -flip 7 -cycles 14
+	for bench in power_toggle_writer_b power_toggle_lead power_toggle_flip power_toggle_flip7; do \
 	    signoff sim $(RECORD_CONFIG) $$bench --corner tt > $(RECORDS)/$$bench.log 2>&1; \
 	    status=$$?; cat $(RECORDS)/$$bench.log; [ $$status -eq 0 ] || exit 1; \
 	done

@@ -334,20 +334,27 @@ proc bench_power {netlist seed cycles} {
 # the reader between words 2 and 29, so both ports always select the same word of their pair
 # in different rows: a Y line of one port then switches while the other port's line that it
 # couples to (ay1 and by0, 87 fF) stays low, which costs more than the two switching together.
-# With flip set, the writer cycles through words 0, 31 and 6 instead, so din still toggles every
-# cycle and each write flips every cell of its word, at the cost of 10 address-bit toggles in three
-# cycles in place of 15 and of the same word on both ports in half the cycles.
+# With flip set to 3 or 7, the writer cycles through that many words instead, so din still
+# toggles every cycle and each write flips every cell of its word. The words of an odd period
+# are written with alternating data, at the cost of some address-bit toggles (10 in 3 cycles, 30
+# in 7, against 5 a cycle) and of the same word on both ports in only half the cycles.
 proc bench_power_toggle {netlist writer offset cycles {flip 0}} {
     global top
     set top tiadp10
-    set period [expr {$flip ? 6 : 2}]
+    set writer_words {0 {0 31} 3 {0 31 6} 7 {0 31 16 15 24 7 26}}
+    if {![dict exists $writer_words $flip]} { fail "no flip pattern of period $flip" }
+    set words [dict get $writer_words $flip]
+    set period [expr {$flip ? 2 * $flip : 2}]
     if {$cycles % $period} { fail "the toggle pattern is measured over whole periods of $period cycles, not $cycles" }
     set reader [expr {$writer eq "a" ? "b" : "a"}]
     expr {srand(53)}
     set data 0x55
     set read_data 0xa5
     set fixed [dict create 0 [expr {$data ^ 0xff}] 31 $data 2 $read_data 29 [expr {$read_data ^ 0xff}]]
-    if {$flip} { dict set fixed 6 [expr {$data ^ 0xff}] }
+    # each word of the writer starts with the complement of its first write
+    foreach address $words index [lsearch -all $words *] {
+        dict set fixed $address [expr {$index % 2 ? $data : $data ^ 0xff}]
+    }
     for {set address 0} {$address < 32} {incr address} {
         if {[dict exists $fixed $address]} {
             preset $address [dict get $fixed $address]
@@ -366,11 +373,7 @@ proc bench_power_toggle {netlist writer offset cycles {flip 0}} {
     for {set cycle 0} {$cycle < $count} {incr cycle} {
         set t [expr {$first + 10.0 * $cycle}]
         set odd [expr {$cycle % 2}]
-        if {$flip} {
-            set write_address [lindex {0 31 6} [expr {$cycle % 3}]]
-        } else {
-            set write_address [expr {$odd ? 31 : 0}]
-        }
+        set write_address [lindex $words [expr {$cycle % [llength $words]}]]
         access $writer $t write $write_address [expr {$odd ? $data ^ 0xff : $data}]
         set read_address [expr {$odd ? 29 : 2}]
         access $reader [expr {$t + $offset}] read $read_address
@@ -849,7 +852,7 @@ proc write_stimulus {path bench end} {
 # sourced by its test without arguments, which then calls the procedures itself
 if {[info exists ::gen_bench_test]} { return }
 if {$argc < 2 || $argc % 2} {
-    puts stderr "usage: gen_bench.tcl BENCH FOLDER ?-name NAME? ?-seed N? ?-cycles N? ?-writer a|b? ?-offset NS? ?-flip 0|1? ?-per_cycle 0|1? ?-split PROBES?"
+    puts stderr "usage: gen_bench.tcl BENCH FOLDER ?-name NAME? ?-seed N? ?-cycles N? ?-writer a|b? ?-offset NS? ?-flip 0|3|7? ?-per_cycle 0|1? ?-split PROBES?"
     exit 2
 }
 set argv [lassign $argv bench folder]

@@ -124,27 +124,34 @@ if {[file exists $netlist]} {
     report [expr {[level_at web 3.0] == 1 && [level_at clkb 5.2] == 1 && [level_at clka 3.4] == 1 && [level_at clka 6.3] == 0}] \
         "port b writes and port a reads with its clock 1.8 ns ahead"
 
-    # the flip variant: din toggles every cycle and every write lands on a word holding its complement
-    clear_bench
-    bench_power_toggle $netlist a 0.0 6 1
-    set last [dict create 0 0xaa 31 0x55 6 0xaa]
-    set flipped 1
-    set din_toggles 1
-    set previous -1
-    for {set cycle 0} {$cycle < 8} {incr cycle} {
-        set t [expr {5.0 + 10.0 * $cycle - 1.0}]
-        set address 0
-        set data 0
-        for {set bit 0} {$bit < 5} {incr bit} { incr address [expr {[level_at addra$bit $t] << $bit}] }
-        for {set bit 0} {$bit < 8} {incr bit} { incr data [expr {[level_at dina$bit $t] << $bit}] }
-        if {![dict exists $last $address] || [dict get $last $address] != ($data ^ 0xff)} { set flipped 0 }
-        if {$previous >= 0 && $data != ($previous ^ 0xff)} { set din_toggles 0 }
-        dict set last $address $data
-        set previous $data
+    # the flip variants: din toggles every cycle and every write lands on a word holding its complement
+    foreach {period cycles presets} {
+        3 6 {0 0xaa 31 0x55 6 0xaa}
+        7 14 {0 0xaa 31 0x55 16 0xaa 15 0x55 24 0xaa 7 0x55 26 0xaa}
+    } {
+        clear_bench
+        bench_power_toggle $netlist a 0.0 $cycles $period
+        set last $presets
+        set flipped 1
+        set din_toggles 1
+        set previous -1
+        for {set cycle 0} {$cycle < $cycles + 2} {incr cycle} {
+            set t [expr {5.0 + 10.0 * $cycle - 1.0}]
+            set address 0
+            set data 0
+            for {set bit 0} {$bit < 5} {incr bit} { incr address [expr {[level_at addra$bit $t] << $bit}] }
+            for {set bit 0} {$bit < 8} {incr bit} { incr data [expr {[level_at dina$bit $t] << $bit}] }
+            if {![dict exists $last $address] || [dict get $last $address] != ($data ^ 0xff)} { set flipped 0 }
+            if {$previous >= 0 && $data != ($previous ^ 0xff)} { set din_toggles 0 }
+            dict set last $address $data
+            set previous $data
+        }
+        report [expr {$flipped && $din_toggles}] "flip variant of period $period: every write flips its word ($flipped) and din toggles ($din_toggles)"
     }
-    report [expr {$flipped && $din_toggles}] "flip variant: every write flips its word ($flipped) and din toggles ($din_toggles)"
     clear_bench
-    report [catch {bench_power_toggle $netlist a 0.0 4 1}] "the flip variant over part of its six-cycle period must fail"
+    report [catch {bench_power_toggle $netlist a 0.0 10 5}] "a flip period without its words must fail"
+    clear_bench
+    report [catch {bench_power_toggle $netlist a 0.0 4 3}] "the flip variant over part of its six-cycle period must fail"
 
     # per-cycle figures: each cycle's own window and the running mean from the first edge
     clear_bench
