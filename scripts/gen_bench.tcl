@@ -315,18 +315,20 @@ proc bench_power {netlist seed cycles} {
     drive rst_n 0 1
     drive sleep_req 0 0
 
+    # The last access starts at the end of the window and is not checked. Each measured cycle
+    # holds the input change of the next access, so the window needs it.
     set first 5.0
-    set count [expr {$cycles + 1}]
+    set count [expr {$cycles + 2}]
     for {set cycle 0} {$cycle < $count} {incr cycle} {
         set t [expr {$first + 10.0 * $cycle}]
         set write_address [expr {int(rand() * 32)}]
         set read_address [expr {int(rand() * 32)}]
         if {$read_address == $write_address} { set read_address [expr {($read_address + 1) % 32}] }
         access b $t read $read_address
-        expect_read b [expr {$t + 9.5}] $read_address
+        if {$cycle < $count - 1} { expect_read b [expr {$t + 9.5}] $read_address }
         access a $t write $write_address [random_byte]
     }
-    return [power_window [expr {$first + 10.0}] $cycles]
+    return [power_window [expr {$first + 10.0}] $cycles 0.0]
 }
 
 # Every address, din and dout bit toggles each cycle on both ports, and each port's Y line
@@ -367,9 +369,11 @@ proc bench_power_toggle {netlist writer offset cycles {flip 0}} {
     drive rst_n 0 1
     drive sleep_req 0 0
 
-    # two cycles settle, so the measured window holds whole periods of the pattern
+    # Two cycles settle, so the measured window holds whole periods of the pattern. One more
+    # access on each port follows the window, so that the window holds the same part of every
+    # period of both ports whatever the clock offset.
     set first 5.0
-    set count [expr {$cycles + 2}]
+    set count [expr {$cycles + 3}]
     for {set cycle 0} {$cycle < $count} {incr cycle} {
         set t [expr {$first + 10.0 * $cycle}]
         set odd [expr {$cycle % 2}]
@@ -377,18 +381,19 @@ proc bench_power_toggle {netlist writer offset cycles {flip 0}} {
         access $writer $t write $write_address [expr {$odd ? $data ^ 0xff : $data}]
         set read_address [expr {$odd ? 29 : 2}]
         access $reader [expr {$t + $offset}] read $read_address
-        expect_read $reader [expr {$t + 9.5}] $read_address
+        if {$cycle < $count - 1} { expect_read $reader [expr {$t + 9.5}] $read_address }
     }
-    return [power_window [expr {$first + 20.0}] $cycles]
+    return [power_window [expr {$first + 20.0}] $cycles [expr {max($offset, 0.0)}]]
 }
 
 # The power of the measured cycles, from one clock edge to the edge after the last, with the
-# sequencer clock running. With per_cycle set, each cycle's power and the running mean are
+# sequencer clock running. The run goes on until the clock pulses after the window have ended,
+# lag being the latest port's delay behind the window's edges. With per_cycle set, each cycle's power and the running mean are
 # printed as well; with a list of branches, the power of each branch over the whole window.
-proc power_window {from cycles} {
-    global plan options
+proc power_window {from cycles lag} {
+    global plan options clock_high_ns
     set to [expr {$from + 10.0 * $cycles}]
-    set end [expr {$to + 1.0}]
+    set end [expr {$to + $lag + $clock_high_ns + 1.0}]
     sequencer_clock 0 $end
     lappend plan "power power_mw v(vdd) i(vdd) [seconds $from] [seconds $to]"
     if {[dict get $options per_cycle]} {

@@ -116,13 +116,17 @@ if {[file exists $netlist]} {
 
     # four measured cycles after two that settle, from the edge at 25 ns to the one at 65 ns
     set power [lsearch -inline $plan "power power_mw *"]
-    report [expr {$power eq "power power_mw v(vdd) i(vdd) 2.500000e-08 6.500000e-08" && $end == 66.0}] "toggle window is '$power', end $end"
+    report [expr {$power eq "power power_mw v(vdd) i(vdd) 2.500000e-08 6.500000e-08" && $end == 69.0}] "toggle window is '$power', end $end"
+    # one access more on each port starts at the end of the window and is not checked
+    report [expr {[level_at clka 66.0] == 1 && [level_at clkb 66.0] == 1 && [level_at addra0 62.0] == 1 && [level_at addra0 64.0] == 0}] "both ports access again at the end of the window"
     clear_bench
     report [catch {bench_power_toggle $netlist a 0.0 3}] "an odd cycle count of the toggle pattern must fail"
     clear_bench
     bench_power_toggle $netlist b -1.8 2
     report [expr {[level_at web 3.0] == 1 && [level_at clkb 5.2] == 1 && [level_at clka 3.4] == 1 && [level_at clka 6.3] == 0}] \
         "port b writes and port a reads with its clock 1.8 ns ahead"
+    report [expr {[level_at clka 43.4] == 1 && [level_at clkb 45.2] == 1 && [level_at clka 33.4] == 1}] \
+        "the leading reader's access inside the end of the window is there"
 
     # the flip variants: din toggles every cycle and every write lands on a word holding its complement
     foreach {period cycles presets} {
