@@ -152,3 +152,18 @@ A run named here is in CI unless the table says otherwise.
      - The development time is sized from the split printed by the read bench, and the
        opposite preset stays as a disturb check.
      - sense, disturb
+   * - R22
+     - The power row printed 1.416 mW from ten cycles of one seeded draw, a figure that moves by
+       about 5% with the draw, while a legal pattern with every address, din and dout bit
+       toggling and each port's Y lines switching on every access printed 1.49 to 1.50 mW.
+     - serious
+     - The power row averages 40 cycles of random traffic, and one cycle scatters by 2.7%. The
+       toggle-worst pattern is a row of its own, with its reads checked. The power was split by
+       block on a copy of the top level with a supply branch per block class, and the dummy
+       row's start line no longer copies the wlen load (note on power). Writes that flip every
+       cell cost more than toggled address bits, and the worst of those patterns is open in the
+       note.
+     - power (40 cycles) and power_toggle with power_toggle_reads at tt. Outside CI:
+       make power-seeds (a second seed and 60 cycles), make power-split and
+       make power-toggle-cases (port B writing, clkb 1.8 ns ahead, writes that flip their
+       cells), with figures in the note on power

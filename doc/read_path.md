@@ -37,8 +37,10 @@ their source and drain on vss, so they invert earlier than the X devices of a ro
 and the dummy runs slightly slow, which only adds development time.
 
 The dummy is started from t1 through its own and2b gate and buf_4 buffer, the same cells as
-the wlen path, and its input line is loaded like wlen (15 more row-gate inputs and 50 um of
-wire). It is not gated by t3. If it were, t3 would pull the dummy down as soon as it rose,
+the wlen path. Its input line carries only the dummy row gate and a short wire, so it runs
+ahead of wlen by the delay that the 16 row-gate inputs and 50 um of wire add to the real buffer
+(0.11 ns at tt). The development still leaves more than three times the split that the sense
+amplifier needs at every corner (note on power). It is not gated by t3. If it were, t3 would pull the dummy down as soon as it rose,
 t2 and t3 would fall while t1 was still high, and wlen, the precharge release and wen would
 turn on again.
 
