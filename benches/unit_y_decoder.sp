@@ -36,13 +36,16 @@ xglitch_or clk_main glitch vss vss vbench vbench clk sky130_fd_sc_hd__or2_2
 * Reads of row 15, so the word line comes as early as it can, with no predecode change. The
 * first access starts from the operating point, which is the settled idle state, with the
 * registers holding word 1 of row 15 by .ic, so it switches word.
+* The port's reset is held high and its go flop and ready copy are set by .ic, as an edge in
+* ACTIVE leaves them, so the first edge after the deck's reset is taken.
 xctrl clk vdd vss a0 vdd vdd vdd vdd vss vss vss vss vss vss vss vss
 + so0 so1 so2 so3 so4 so5 so6 so7 sob0 sob1 sob2 sob3 sob4 sob5 sob6 sob7
-+ vdd vss rst_n t1 t2 t3 go ra0 ra1 ra2 ra3 ra4 wlen dummy_start yen pch_n wen sae
++ vdd vss vdd t1 t2 t3 go ra0 ra1 ra2 ra3 ra4 wlen dummy_start yen pch_n wen sae
 + dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 q0 q1 q2 q3 q4 q5 q6 q7 vdd vss port_ctrl
 xchain go t1 detect t2 t3 vdd vss delay_chain
 xdummy dummy_start detect vdd vss dummy_wordline
 .ic v(ra0)={vdd} v(ra1)={vdd} v(ra2)={vdd} v(ra3)={vdd} v(ra4)={vdd}
+.ic v(xctrl.xgo.a_1108_47#)=0 v(xctrl.xready.a_543_47#)=0 v(xctrl.xready.a_1283_21#)=0
 
 * DECODERS
 xrow ra1 ra2 ra3 ra4 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss row_decoder
