@@ -1,6 +1,6 @@
 # tiadp10 build and checks
 KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
-BENCHES     := pattern same_row offset disturb second_edge collision access retention power sleep_entry
+BENCHES     := pattern same_row offset disturb second_edge collision access retention power power_toggle sleep_entry
 CORNER      ?= tt
 # A full-array run peaks at 4.1 GB, so signoff starts no more runs at once than the cores, nor
 # than the memory holds at 4.6 GB a run (five on 8 cores and 24 GB, two on 2 cores).
@@ -69,6 +69,7 @@ test-scripts:
 	tclsh tests/costs/test_run_costs.tcl
 	tclsh tests/pex/test_drop_shorted.tcl
 	tclsh tests/seq/test_verilog_to_spice.tcl
+	tclsh tests/split/test_gen_split.tcl
 
 test-seq: build/seq/tiadp10_seq.v
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o build/seq/tb_seq.vvp \
@@ -120,7 +121,7 @@ crossings: all
 # power-split runs both patterns on a copy of the top level that feeds each block class from
 # its own branch of vdd. Each run is one full-array simulation of about 4 GB.
 RECORDS       := build/records
-RECORD_CONFIG := signoff/records/power.toml
+RECORD_CONFIG := benches/records/power.toml
 SPLIT_PROBES  := build/spice/split/probes.txt
 
 build/spice/split/tiadp10_split.spice $(SPLIT_PROBES): scripts/gen_split.tcl spice/tiadp10.spice spice/periphery.spice spice/port_ctrl.spice spice/row_decoder.spice spice/y_decoder.spice

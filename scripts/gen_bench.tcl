@@ -347,6 +347,7 @@ proc bench_power {netlist seed cycles} {
     expr {srand($seed)}
     for {set address 0} {$address < 32} {incr address} { preset $address [random_byte] }
     preset_sequencer ready $netlist
+    preset_ready_sync
     drive rst_n 0 1
     drive sleep_req 0 0
 
@@ -401,6 +402,7 @@ proc bench_power_toggle {netlist writer offset cycles {flip 0}} {
     }
     preset_dout $reader [expr {$read_data ^ 0xff}]
     preset_sequencer ready $netlist
+    preset_ready_sync
     drive rst_n 0 1
     drive sleep_req 0 0
 

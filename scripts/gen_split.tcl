@@ -31,6 +31,7 @@ set copies {
     }
     port_ctrl {
         xclkin clock
+        xready* clock
         xbusy clock
         xtake clock
         xicg clock
@@ -43,7 +44,7 @@ set copies {
         xpch* pch
         xwen* wen
         xdummy* dummy_start
-        xsaeq output
+        xsaeq* output
         xsae* sae
         xyen yen
         xq* output
