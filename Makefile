@@ -10,7 +10,7 @@ SHELL       := /bin/bash
 CONFIGS     := $(wildcard signoff/*.toml)
 CONFIGS     := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all views layout pex stimuli test test-scripts test-seq signoff sim crossings plots clean power-seeds power-split power-toggle-cases
+.PHONY: all views layout pex stimuli test test-scripts test-seq signoff sim crossings plots clean power-seeds power-split power-toggle-cases ready-sync-records
 
 all: views layout pex stimuli
 
@@ -154,6 +154,15 @@ power-toggle-cases: all
 	for bench in power_toggle_writer_b power_toggle_lead power_toggle_flip power_toggle_flip7; do \
 	    signoff sim $(RECORD_CONFIG) $$bench --corner tt > $(RECORDS)/$$bench.log 2>&1; \
 	    status=$$?; cat $(RECORDS)/$$bench.log; [ $$status -eq 0 ] || exit 1; \
+	done
+
+# READY SYNCHRONISER RECORDS
+# ready_sync at the corners that CI leaves out, outside CI; results in the note on the synchroniser
+ready-sync-records: all
+	mkdir -p build/records
+	for corner in ff tt; do \
+	    signoff sim signoff/tiadp10.toml ready_sync --corner $$corner > build/records/ready_sync_$$corner.log 2>&1; \
+	    status=$$?; cat build/records/ready_sync_$$corner.log; [ $$status -eq 0 ] || exit 1; \
 	done
 
 clean:
