@@ -180,9 +180,10 @@ A run named here is in CI unless the table says otherwise.
        while rst_n is low or retain is high, and takes an access only if ready was high at its
        previous edge. The first access after ready rises comes at the second port edge, and a
        master that samples ready itself waits one more edge (note on ready sampled into each port clock).
-     - ready_sync at ss and ff (ready's fall searched onto the synchroniser's balance point in
+     - ready_sync at ss (ready's fall searched onto the synchroniser's balance point in
        30 steps, the brackets, and ready 0.15 ns before the edge, with every gclk whole or absent and
-       within 20 ps of its normal delay), wake at ss, sleep_entry at tt
+       within 20 ps of its normal delay), wake at ss, sleep_entry at tt. ready_sync at ff and tt
+       are recorded runs outside CI (make ready-sync-records).
    * - R22
      - The power row printed 1.416 mW from ten cycles of one seeded draw, a figure that moves by
        about 5% with the draw, while a legal pattern with every address, din and dout bit

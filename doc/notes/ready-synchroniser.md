@@ -68,7 +68,9 @@ scripts/measure_ready_sync.tcl judges every run. gclk at the edge under test mus
 10% of the supply or pass 90%, the sampling edge's own gclk must pass 90%, gclk must stay low
 while clk is low, ready falling 1 ns before the sampling edge must block the edge under test and
 1 ns after must not. errors counts every miss, and late_ps is the largest distance of a whole
-gclk at either edge from the delay with ready held high. The row holds late_ps to 20 ps. The
+gclk at either edge from the delay with ready held high. The row holds late_ps to 20 ps.
+CI runs the bench at ss, where the flop settles slowest. One run costs about 14 CPU-minutes,
+so ff and tt are recorded runs of `make ready-sync-records`, whose figures are given below. The
 maximum time step is 10 ps, because at 100 ps the search stopped at about 0.46 ns of settling
 at tt against 1.01 ns at 10 ps.
 
