@@ -137,21 +137,22 @@ power-seeds: all
 	done
 
 power-split: all build/spice/split/tiadp10_split.spice
-	tclsh scripts/gen_bench.tcl power_toggle $(RECORDS) -name power_toggle_split -cycles 4 -split $(SPLIT_PROBES)
+	tclsh scripts/gen_bench.tcl power_toggle $(RECORDS) -name power_toggle_split -split $(SPLIT_PROBES)
 	tclsh scripts/gen_bench.tcl power $(RECORDS) -name power_random_split -split $(SPLIT_PROBES)
 	for bench in power_toggle_split power_random_split; do \
 	    signoff sim $(RECORD_CONFIG) $$bench --corner tt > $(RECORDS)/$$bench.log 2>&1; \
 	    status=$$?; cat $(RECORDS)/$$bench.log; [ $$status -eq 0 ] || exit 1; \
 	done
 
-# the toggle pattern with port B writing, with clkb 1.8 ns ahead of clka, and with writes that
-# flip every cell of their word (periods of three and seven words)
+# the toggle row's pattern (writes that flip every cell of their word, seven words) with port B
+# writing and with clkb 1.8 ns ahead of clka, the pattern of two words whose writes flip no cell,
+# and the flip pattern of three words
 power-toggle-cases: all
 	tclsh scripts/gen_bench.tcl power_toggle $(RECORDS) -name power_toggle_writer_b -writer b
 	tclsh scripts/gen_bench.tcl power_toggle $(RECORDS) -name power_toggle_lead -offset -1.8
+	tclsh scripts/gen_bench.tcl power_toggle $(RECORDS) -name power_toggle_all -flip 0 -cycles 4
 	tclsh scripts/gen_bench.tcl power_toggle $(RECORDS) -name power_toggle_flip -flip 3 -cycles 6
-	tclsh scripts/gen_bench.tcl power_toggle $(RECORDS) -name power_toggle_flip7 -flip 7 -cycles 14
-	for bench in power_toggle_writer_b power_toggle_lead power_toggle_flip power_toggle_flip7; do \
+	for bench in power_toggle_writer_b power_toggle_lead power_toggle_all power_toggle_flip; do \
 	    signoff sim $(RECORD_CONFIG) $$bench --corner tt > $(RECORDS)/$$bench.log 2>&1; \
 	    status=$$?; cat $(RECORDS)/$$bench.log; [ $$status -eq 0 ] || exit 1; \
 	done

@@ -31,9 +31,12 @@ set sequencer_state {}
 array set memory {}    ;# address -> list of values the word may hold
 array set dout {}      ;# port -> dict of bit and the level its output latch holds
 # The random row measures 40 cycles: one cycle's power scatters by 2.7% around the mean, so the
-# mean of 40 lies within 0.9% of it at two sigma. The toggle pattern repeats every two cycles.
-set options [dict create name {} seed 47 cycles {} writer a offset 0.0 flip 0 per_cycle 0 split {}]
-set default_cycles [dict create power 40 power_toggle 4]
+# mean of 40 lies within 0.9% of it at two sigma. The toggle row runs the flip pattern of seven
+# words, the costliest pattern found, over its whole period of 14 cycles; -flip 0 gives the
+# pattern of two words, whose period is two cycles.
+set options [dict create name {} seed 47 cycles {} writer a offset 0.0 flip {} per_cycle 0 split {}]
+set default_cycles [dict create power 40 power_toggle 14]
+set default_flip [dict create power_toggle 7]
 
 proc fail {message} {
     puts stderr "gen_bench: $message"
@@ -941,6 +944,9 @@ foreach {option value} $argv {
 }
 if {[dict get $options cycles] eq "" && [dict exists $default_cycles $bench]} {
     dict set options cycles [dict get $default_cycles $bench]
+}
+if {[dict get $options flip] eq ""} {
+    dict set options flip [expr {[dict exists $default_flip $bench] ? [dict get $default_flip $bench] : 0}]
 }
 foreach key {seed flip per_cycle} {
     if {![string is integer -strict [dict get $options $key]] || [dict get $options $key] < 0} {

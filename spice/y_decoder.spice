@@ -18,7 +18,7 @@ xy0_nl y0_s2 y1_low vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 as=4.06 ad=4.06 
 xy0_pe y0_n yen vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ driver gate up fast, the break edge
 xy0_pa y0_n a0_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.487 ad=0.487 ps=3.94 pd=3.94 $ switches only while yen is low, kept small
 xy0_pl y0_n y1_low vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.487 ad=0.487 ps=3.94 pd=3.94 $ as xy0_pa
-xy0_p y0 y0_n vdd vdd sky130_fd_pr__pfet_01v8_hvt w=80 l=0.15 as=23.2 ad=23.2 ps=160.58 pd=160.58 $ 425 fF of extracted wiring and 256 Y gates, larger slows the gate more than the line
+xy0_p y0 y0_n vdd vdd sky130_fd_pr__pfet_01v8_hvt w=48 l=0.15 as=13.92 ad=13.92 ps=96.58 pd=96.58 $ 425 fF of wiring and 256 Y gates settled 0.17 ns ahead of the word line at ff, -40 C; its gate is charged every access, so no wider
 xy0_n y0 y0_n vss vss sky130_fd_pr__nfet_01v8 w=22 l=0.15 as=6.38 ad=6.38 ps=44.58 pd=44.58 $ holds the idle line when both neighbours rise at ff, fast break
 xy0_sp y0_low y0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26 $ strong pull-up, low trip point
 xy0_sn y0_low y0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ weak pull-down, low trip point
@@ -30,7 +30,7 @@ xy1_nl y1_s2 y0_low vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 as=4.06 ad=4.06 
 xy1_pe y1_n yen vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ as xy0_pe
 xy1_pa y1_n a0_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.487 ad=0.487 ps=3.94 pd=3.94 $ as xy0_pa
 xy1_pl y1_n y0_low vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.487 ad=0.487 ps=3.94 pd=3.94 $ as xy0_pa
-xy1_p y1 y1_n vdd vdd sky130_fd_pr__pfet_01v8_hvt w=80 l=0.15 as=23.2 ad=23.2 ps=160.58 pd=160.58 $ as xy0_p
+xy1_p y1 y1_n vdd vdd sky130_fd_pr__pfet_01v8_hvt w=48 l=0.15 as=13.92 ad=13.92 ps=96.58 pd=96.58 $ as xy0_p
 xy1_n y1 y1_n vss vss sky130_fd_pr__nfet_01v8 w=22 l=0.15 as=6.38 ad=6.38 ps=44.58 pd=44.58 $ as xy0_n
 xy1_sp y1_low y1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26 $ as xy0_sp
 xy1_sn y1_low y1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ as xy0_sn
