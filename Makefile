@@ -144,15 +144,22 @@ power-split: all build/spice/split/tiadp10_split.spice
 	    status=$$?; cat $(RECORDS)/$$bench.log; [ $$status -eq 0 ] || exit 1; \
 	done
 
-# the toggle row's pattern (writes that flip every cell of their word, seven words) with port B
-# writing and with clkb 1.8 ns ahead of clka, the pattern of two words whose writes flip no cell,
-# and the flip pattern of three words
+# the toggle row's pattern with port B writing and at other clock offsets (clkb 0.9, 1.8 and
+# 3.0 ns ahead of clka, 1.8 and 5.0 ns behind it; the bench cannot start a port more than 3 ns
+# ahead, and 5.0 ns behind is the same as ahead), the pattern of two words whose writes flip no
+# cell, and the flip pattern of three words
+TOGGLE_CASES := power_toggle_writer_b power_toggle_lead_09 power_toggle_lead power_toggle_lead_30 \
+                power_toggle_lag power_toggle_half power_toggle_all power_toggle_flip
 power-toggle-cases: all
 	tclsh scripts/gen_bench.tcl power_toggle $(RECORDS) -name power_toggle_writer_b -writer b
+	tclsh scripts/gen_bench.tcl power_toggle $(RECORDS) -name power_toggle_lead_09 -offset -0.9
 	tclsh scripts/gen_bench.tcl power_toggle $(RECORDS) -name power_toggle_lead -offset -1.8
+	tclsh scripts/gen_bench.tcl power_toggle $(RECORDS) -name power_toggle_lead_30 -offset -3.0
+	tclsh scripts/gen_bench.tcl power_toggle $(RECORDS) -name power_toggle_lag -offset 1.8
+	tclsh scripts/gen_bench.tcl power_toggle $(RECORDS) -name power_toggle_half -offset 5.0
 	tclsh scripts/gen_bench.tcl power_toggle $(RECORDS) -name power_toggle_all -flip 0 -cycles 4
 	tclsh scripts/gen_bench.tcl power_toggle $(RECORDS) -name power_toggle_flip -flip 3 -cycles 6
-	for bench in power_toggle_writer_b power_toggle_lead power_toggle_all power_toggle_flip; do \
+	for bench in $(TOGGLE_CASES); do \
 	    signoff sim $(RECORD_CONFIG) $$bench --corner tt > $(RECORDS)/$$bench.log 2>&1; \
 	    status=$$?; cat $(RECORDS)/$$bench.log; [ $$status -eq 0 ] || exit 1; \
 	done

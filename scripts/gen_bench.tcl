@@ -421,7 +421,9 @@ proc bench_power_toggle {netlist writer offset cycles {flip 0}} {
         access $writer $t write $write_address [expr {$odd ? $data ^ 0xff : $data}]
         set read_address [expr {$odd ? 29 : 2}]
         access $reader [expr {$t + $offset}] read $read_address
-        if {$cycle < $count - 1} { expect_read $reader [expr {$t + 9.5}] $read_address }
+        # checked 0.5 ns before the reader's next edge, so that its next read cannot have
+        # reached dout whatever the offset
+        if {$cycle < $count - 1} { expect_read $reader [expr {$t + $offset + 9.5}] $read_address }
     }
     return [power_window [expr {$first + 20.0}] $cycles [expr {max($offset, 0.0)}]]
 }

@@ -143,6 +143,18 @@ if {[file exists $netlist]} {
         "port b writes and port a reads with its clock 1.8 ns ahead"
     report [expr {[level_at clka 43.4] == 1 && [level_at clkb 45.2] == 1 && [level_at clka 33.4] == 1}] \
         "the leading reader's access inside the end of the window is there"
+    # each read is checked 0.5 ns before the reader's next edge, both ahead of clkb and behind it
+    foreach offset {-3.0 1.8} {
+        clear_bench
+        bench_power_toggle $netlist a $offset 2
+        set checks {}
+        foreach line $plan {
+            if {[lindex $line 0] eq "level" && [lindex $line 2] eq "v(doutb0)"} { lappend checks [format %.2f [expr {[lindex $line 1] * 1e9}]] }
+        }
+        set wanted {}
+        for {set cycle 0} {$cycle < 4} {incr cycle} { lappend wanted [format %.2f [expr {5.0 + 10.0 * $cycle + $offset + 9.5}]] }
+        report [expr {$checks eq $wanted}] "reads with clkb $offset ns from clka checked at $checks, wanted $wanted"
+    }
 
     # the flip variants: din toggles every cycle and every write lands on a word holding its complement
     foreach {period cycles presets} {
