@@ -144,21 +144,21 @@ power-split: all build/spice/split/tiadp10_split.spice
 	    status=$$?; cat $(RECORDS)/$$bench.log; [ $$status -eq 0 ] || exit 1; \
 	done
 
-# the toggle row's pattern with port B writing and at other clock offsets (clkb 0.9, 1.8 and
-# 3.0 ns ahead of clka, 1.8 and 5.0 ns behind it; the bench cannot start a port more than 3 ns
-# ahead, and 5.0 ns behind is the same as ahead), the pattern of two words whose writes flip no
-# cell, and the flip pattern of three words
-TOGGLE_CASES := power_toggle_writer_b power_toggle_lead_09 power_toggle_lead power_toggle_lead_30 \
-                power_toggle_lag power_toggle_half power_toggle_all power_toggle_flip
+# the toggle row's pattern with port B writing (clocks in phase) and at other clock offsets (in phase, clkb 0.9,
+# 1.8 and 3.0 ns ahead of clka, 5.0 ns behind it; the row runs clkb 1.8 ns behind; the bench
+# cannot start a port more than 3 ns ahead, and 5.0 ns behind is the same as ahead), the pattern
+# of two words whose writes flip no cell, and the flip pattern of three words
+TOGGLE_CASES := power_toggle_writer_b power_toggle_phase power_toggle_lead_09 power_toggle_lead \
+                power_toggle_lead_30 power_toggle_half power_toggle_all power_toggle_flip
 power-toggle-cases: all
-	tclsh scripts/gen_bench.tcl power_toggle $(RECORDS) -name power_toggle_writer_b -writer b
+	tclsh scripts/gen_bench.tcl power_toggle $(RECORDS) -name power_toggle_writer_b -writer b -offset 0
 	tclsh scripts/gen_bench.tcl power_toggle $(RECORDS) -name power_toggle_lead_09 -offset -0.9
 	tclsh scripts/gen_bench.tcl power_toggle $(RECORDS) -name power_toggle_lead -offset -1.8
 	tclsh scripts/gen_bench.tcl power_toggle $(RECORDS) -name power_toggle_lead_30 -offset -3.0
-	tclsh scripts/gen_bench.tcl power_toggle $(RECORDS) -name power_toggle_lag -offset 1.8
+	tclsh scripts/gen_bench.tcl power_toggle $(RECORDS) -name power_toggle_phase -offset 0
 	tclsh scripts/gen_bench.tcl power_toggle $(RECORDS) -name power_toggle_half -offset 5.0
-	tclsh scripts/gen_bench.tcl power_toggle $(RECORDS) -name power_toggle_all -flip 0 -cycles 4
-	tclsh scripts/gen_bench.tcl power_toggle $(RECORDS) -name power_toggle_flip -flip 3 -cycles 6
+	tclsh scripts/gen_bench.tcl power_toggle $(RECORDS) -name power_toggle_all -flip 0 -cycles 4 -offset 0
+	tclsh scripts/gen_bench.tcl power_toggle $(RECORDS) -name power_toggle_flip -flip 3 -cycles 6 -offset 0
 	for bench in $(TOGGLE_CASES); do \
 	    signoff sim $(RECORD_CONFIG) $$bench --corner tt > $(RECORDS)/$$bench.log 2>&1; \
 	    status=$$?; cat $(RECORDS)/$$bench.log; [ $$status -eq 0 ] || exit 1; \

@@ -30,13 +30,15 @@ set dout_preset {}
 set sequencer_state {}
 array set memory {}    ;# address -> list of values the word may hold
 array set dout {}      ;# port -> dict of bit and the level its output latch holds
-# The random row measures 40 cycles: one cycle's power scatters by 2.7% around the mean, so the
-# mean of 40 lies within 0.9% of it at two sigma. The toggle row runs the flip pattern of seven
-# words, the costliest pattern found, over its whole period of 14 cycles; -flip 0 gives the
-# pattern of two words, whose period is two cycles.
-set options [dict create name {} seed 47 cycles {} writer a offset 0.0 flip {} per_cycle 0 split {}]
+# The random row measures 40 cycles: one cycle's power scatters by 3% around the mean, so the
+# mean of 40 lies within 1% of it at two sigma. The toggle row runs the costliest pattern
+# found: the flip pattern of seven words over its whole period of 14 cycles, with clkb 1.8 ns
+# behind clka (the worst of the offsets that make power-toggle-cases runs). -flip 0 gives the
+# pattern of two words, whose period is two cycles, and -offset 0 the clocks in phase.
+set options [dict create name {} seed 47 cycles {} writer a offset {} flip {} per_cycle 0 split {}]
 set default_cycles [dict create power 40 power_toggle 14]
 set default_flip [dict create power_toggle 7]
+set default_offset [dict create power_toggle 1.8]
 
 proc fail {message} {
     puts stderr "gen_bench: $message"
@@ -946,6 +948,9 @@ foreach {option value} $argv {
 }
 if {[dict get $options cycles] eq "" && [dict exists $default_cycles $bench]} {
     dict set options cycles [dict get $default_cycles $bench]
+}
+if {[dict get $options offset] eq ""} {
+    dict set options offset [expr {[dict exists $default_offset $bench] ? [dict get $default_offset $bench] : 0.0}]
 }
 if {[dict get $options flip] eq ""} {
     dict set options flip [expr {[dict exists $default_flip $bench] ? [dict get $default_flip $bench] : 0}]

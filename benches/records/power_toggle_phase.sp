@@ -1,11 +1,11 @@
-* power_toggle_lag
+* power_toggle_phase
 .include $ROOT/spice/dp10_cell.spice
 .include $ROOT/spice/dp10_pair.spice
 .include $ROOT/build/spice/array.spice
 .include $ROOT/spice/periphery.spice
 .include $ROOT/build/spice/tiadp10_seq.spice
 .include $ROOT/spice/tiadp10.spice
-.include $ROOT/build/records/power_toggle_lag.stim.spice
+.include $ROOT/build/records/power_toggle_phase.stim.spice
 .options klu
 
 .control
