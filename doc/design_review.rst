@@ -190,15 +190,17 @@ A run named here is in CI unless the table says otherwise.
        toggling and each port's Y lines switching on every access printed 1.49 to 1.50 mW.
      - serious
      - The power row averages 40 cycles of random traffic, and one cycle scatters by 2.7%. The
-       toggle-worst pattern is a row of its own, with its reads checked. The power was split by
-       block on a copy of the top level with a supply branch per block class, and the dummy
-       row's start line no longer copies the wlen load (note on power). Writes that flip every
-       cell cost more than toggled address bits, and the worst of those patterns is open in the
-       note.
-     - power (40 cycles) and power_toggle with power_toggle_reads at tt. Outside CI:
-       make power-seeds (a second seed and 60 cycles), make power-split and
-       make power-toggle-cases (port B writing, clkb 1.8 ns ahead, writes that flip their
-       cells), with figures in the note on power
+       costliest pattern found (din and dout toggling every bit, every write flipping the cells
+       of its word, seven words in turn, Y lines switching on every access, clkb 1.8 ns behind
+       clka, the worst of a sweep of offsets) is a row of its own, with its reads checked. The
+       power was split by block on a copy of the top level with a supply branch per block class.
+       The dummy row's start line no longer copies the wlen load, and the Y driver went from
+       80 to 40 um PMOS and 22 to 16 um NMOS with its NAND3 scaled to match (note on power).
+     - power (40 cycles) and power_toggle with power_toggle_reads at tt, y_line_margin at every
+       corner for the narrower driver. Outside CI: make power-seeds (a second seed and 60
+       cycles), make power-split and make power-toggle-cases (port B writing, five other clock
+       offsets, the pattern of two words, the flip pattern of three words), with figures in the
+       note on power
    * - R23
      - The sum of ngspice's elapsed times that CI printed (271.7 minutes) follows the load of
        the machine more than the design, and three runs at once left the cores idle.

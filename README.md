@@ -160,14 +160,26 @@ make test       # tests, then signoff run on each configuration in signoff/
 make sim BENCH=same_row CORNER=ss   # one bench at one corner while designing
 make crossings  # each block's shortest bench at the supply and temperature crossings
 make plots      # the layout pictures in doc/, from the drawn arrays
+make power-seeds         # random power: 60 cycles of the row's seed, 40 of another seed
+make power-split         # the row patterns on a copy of the top level with a supply branch per block
+make power-toggle-cases  # the toggle pattern with port B writing, other clock offsets, other patterns
+make ready-sync-records  # ready_sync at ff and tt, the corners that CI leaves out
 ```
 
-`.ci/run` is what CI runs. It calls `make test` and prints signoff/pending. The last line of
-`signoff run` gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-every failing item is on the open list in signoff/pending.
+`make signoff` starts as many runs at once as the cores and the memory allow at 4.6 GB a run
+(JOBS, five on 8 cores and 24 GB, two on 2 cores), and prints each configuration's wall and user
+time. The record targets run outside CI, one full-array run of about 4 GB at a time, and their
+results are in the notes named in the Makefile.
+
+`.ci/run` is what CI runs. It calls `make test`, prints the wall and user time of the whole of
+it, and prints signoff/pending. The last line of `signoff run` gives the verdict, and only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the open list in
+signoff/pending.
 
 ## Documents
 
 - doc/design_review.rst: the review of the plan, with the run that covers each finding
 - doc/notes/: a short note on each design failure met, with its cause and fix
+- doc/read_path.md: the read path, its timing rules and the benches that check them
+- doc/crossings.md: each block's shortest bench at the supply and temperature crossings
 - doc/layout.md: the drawn tile and arrays, their checks, and the extracted wiring against the estimate

@@ -51,7 +51,7 @@ without mismatch from an ideal supply. Three effects are therefore held in the 0
   sigma in ten samples at ff, so about 27 ps at 3 sigma);
 - the metal of a Y line, a met3 bus and eight met2 tracks, which adds under 10 ps at the
   farthest cell;
-- supply droop under the Y drivers, whose 80 um PMOS draw the largest current of the access,
+- supply droop under the Y drivers, whose 40 um PMOS draw the largest current of the access,
   and which the deck cannot show.
 
 The word line's own resistance only delays the far pair, which adds lead. The first two come

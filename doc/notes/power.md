@@ -1,23 +1,39 @@
-# Power on random traffic and on the toggle-worst pattern
+# Power on random traffic and on the costliest pattern
 
 The specification's power limit is 1.5 mW at tt with both ports at 100 MHz, one writing and one
-reading random data. Port A writes and port B reads in every power bench, on the full macro
-with the extracted arrays and every other block from its schematic. The data are preset by the
-operating point with the sequencer in ACTIVE, and the power is the mean of v(vdd) times the
-supply current from one clock edge to the edge after the last measured cycle. The input
-drivers and output loads sit on their own supply, so the figure is the macro's alone.
+reading random data. Port A writes and port B reads in every power bench unless a case says
+otherwise, on the full macro with the extracted arrays and every other block from its
+schematic. The data are preset by the operating point with the sequencer in ACTIVE, and the
+power is the mean of v(vdd) times the supply current from one clock edge to the edge after the
+last measured cycle. The input drivers and output loads sit on their own supply, so the figure
+is the macro's alone.
 
 The first power row measured ten cycles of one seeded draw and printed 1.416 mW, and later
 1.426 mW once the output latches took the sense outputs only while sae is high. A legal pattern
-with every address, din and dout bit toggling printed 1.500 mW, at the limit.
+with every address, din and dout bit toggling printed 1.500 mW, at the limit, and a pattern
+whose writes also flip every cell of their word printed 1.5102 mW, over it.
+
+## Cause
+
+Nothing in the design held the power to a margin for the worst legal traffic. The row judged
+one short draw, and a third of the power goes into the Y lines and their drivers, which switch
+on every access whatever the data. The Y drivers had been sized for speed alone, with more lead
+on the word line than the Y-line rule needs.
+
+## Fix
+
+- The random row measures 40 cycles (below), and two seeds are compared.
+- The power_toggle row runs the costliest pattern found, at 1.5 mW or less.
+- The dummy row's start line lost the copy of the wlen load, and the Y driver went from 80 to
+  40 um PMOS and from 22 to 16 um NMOS, with its NAND3 scaled to 0.6 (Cuts, below).
 
 ## Random traffic and its cycle count
 
 Each cycle draws a write address, write data and a read address that differs from the write
-address. We ran 60 cycles of the row's own seed (47) with the power of each cycle printed
-(power_random_split at tt, 60 cycles, circuits of commit 4e55e6b, extracted arrays). One cycle's
-power has a mean of 1.4253 mW and a standard deviation of 0.0388 mW (2.7%), so the mean of N
-cycles has a standard error of 2.7% divided by the square root of N.
+address. A first study ran 60 cycles of the row's own seed (47) with the power of each cycle
+printed (power_random_split at tt, 60 cycles, circuits of commit 4e55e6b, extracted arrays). One
+cycle's power had a mean of 1.4253 mW and a standard deviation of 0.0388 mW (2.7%), so the mean
+of N cycles has a standard error of 2.7% divided by the square root of N.
 
 | Cycles | Running mean (mW) |
 |---|---|
@@ -35,26 +51,33 @@ word on either port 12 uW, and both ports on the same word of their pairs 33 uW.
 the coupling of ay1 and by0 (87 fF of extracted wiring), which is charged whenever one of the
 two lines switches without the other.
 
-The row now measures 40 cycles after one that settles. The mean of 40 lies within 0.85% of
-the mean of the traffic at two sigma, and two seeds differ by 0.6% (one sigma). 30 cycles would
-give 1.0% at two sigma. The run of the row takes 1337 s of user time and peaks at 4.15 GB
-(power at tt, work tree after the dummy start-line change), against 405 s for ten cycles.
+The row measures 40 cycles after one that settles. With 2.7% per cycle, the mean of 40 lies
+within 0.85% of the mean of the traffic at two sigma, and 30 cycles would give 1.0%.
 
-`make power-seeds` runs the 60 cycles of seed 47 with each cycle printed, and the row's 40
-cycles with seed 59. Both runs were made on the work tree after the cut below:
+`make power-seeds` runs 60 cycles of seed 47 with each cycle printed, and the row's 40 cycles
+with seed 59. The runs below are on the circuits of commit e15b7ee, `signoff sim` at tt with
+benches/records/power.toml, user time and peak memory from `/usr/bin/time -v`:
 
 | Run | Seed | Cycles | power_mw | User time (s) | Peak memory (MB) |
 |---|---|---|---|---|---|
-| power (the row) | 47 | 40 | 1.3838 | 1337 | 4056 |
-| power_random_seed | 59 | 40 | SEED59 | SEED59_CPU | SEED59_MEM |
-| power_random_long | 47 | 60 | LONG60 | LONG60_CPU | LONG60_MEM |
+| power_random_split (the row's draw, split copy) | 47 | 40 | 1.3612 | 1129 | 4114 |
+| power_random_seed | 59 | 40 | 1.3599 | 1181 | 4108 |
+| power_random_long | 47 | 60 | 1.3597 | 1700 | 4109 |
 
-SEED_AGREEMENT
+Running means of power_random_long at 10, 20, 30, 40, 50 and 60 cycles: 1.3629, 1.3685,
+1.3577, 1.3613, 1.3595 and 1.3597 mW. One cycle's power has a standard deviation of 0.0404 mW
+(2.97%) over the 60 cycles.
 
-## Toggle-worst pattern
+The two seeds agree within 0.10% over 40 cycles (1.3612 and 1.3599 mW), inside the 1% asked
+of them and inside the 0.94% that 2.97% a cycle gives at two sigma for 40 cycles. The mean of
+the row's 40 cycles lies 0.12% from the mean of 60. These runs are on the circuits of commit
+e15b7ee, before the second Y decoder cut below, which lowers every cycle alike; the row's own
+figure on the final circuits is in the README.
 
-The power_toggle row runs a pattern in which every term of the fit above that a port can
-switch does switch on every cycle:
+## The costliest pattern
+
+The fit above names the terms that a port can switch on every cycle. The pattern of two words
+switches most of them:
 
 - Port A writes words 0 and 31 in turn, so all five address bits toggle, and writes 0x55 and
   0xaa, so all eight din bits toggle.
@@ -62,31 +85,67 @@ switch does switch on every cycle:
   all eight dout bits toggle.
 - Both ports move to the other word of their pairs on every access, so each port's Y lines
   switch on every access, and both ports are always on the same word (0 and 2, then 31 and 29),
-  which charges the ay1 to by0 coupling on every cycle. With the ports on opposite words the
-  pattern printed 1.4906 mW on the design before the output latch change, against 1.5002 mW here
-  (power_toggle_split, 10 cycles, circuits of 4e55e6b).
+  which charges the ay1 to by0 coupling on every cycle.
 - The reads go to rows 1 and 14 and the writes to rows 0 and 15, so no access collides.
 
-The pattern repeats every two cycles. Two cycles settle and four are measured, and the mean of
-four agrees with the mean of ten within 0.15% (1.4987 mW and 1.5002 mW, per-cycle figures of the
-same 10-cycle run). The run takes 365 s of user time and peaks at 4.15 GB (power_toggle at tt,
-after the cut). Its reads are checked, and power_toggle_reads counts the wrong bits.
+Because the address toggles in every bit, each word is written with the data it already holds,
+so no cell flips. The flip patterns cycle the writer through three or seven words instead, so
+din still toggles every cycle and every write lands on a word that holds its complement. They
+trade address-bit toggles (10 in 3 cycles, or 30 in 7, against 5 a cycle) and half of the
+same-word cycles for eight cell flips a write. The pattern of seven words costs the most. The
+clock offset between the ports matters as well: when the two ports' Y lines do not switch
+together, each charges the 87 fF between ay1 and by0 on its own. The power_toggle row therefore
+runs the seven-word flip pattern with clkb 1.8 ns behind clka, the worst offset of the sweep
+below, over its whole period of 14 cycles after two that settle. Its reads are checked, and
+power_toggle_reads counts the wrong bits.
 
-Because the address toggles in every bit, each word is always written with the data it holds
-after the first period, so no cell flips. A pattern whose writes flip every cell (words 0, 31
-and 6 in turn, din still toggling) trades 15 address-bit toggles in three cycles for 10, and
-the same word on both ports in every cycle for half of them. `make power-toggle-cases` runs it
-together with the pattern with port B writing and the pattern with clkb 1.8 ns ahead of clka.
-All three are recorded runs outside CI, on the work tree after the cut:
+On the circuits of commit 8a83da8, before the Y driver cut, the two-word pattern printed
+1.4631 mW (4 cycles, split copy) and the seven-word flip pattern 1.5102 mW (14 cycles, 543 s of
+user time, 4.2 GB). The split copy of the flip pattern on the cut circuits shows where the flips
+cost: the writer's write drivers draw 0.040 mW more and the array rail 0.022 mW more than in the
+two-word pattern, while the address decoders draw slightly less.
+
+`make power-toggle-cases` runs the row's pattern with port B writing and at other clock offsets,
+the two-word pattern, and the flip pattern of three words. On the circuits of commit e15b7ee
+(48 um Y drivers), `signoff sim` at tt with the clocks in phase unless the case says otherwise:
 
 | Case | power_mw | User time (s) | Peak memory (MB) |
 |---|---|---|---|
-| power_toggle (the row, A writes, clocks in phase) | 1.4521 | 365 | 4056 |
-| power_toggle_writer_b (B writes) | WRITERB | WRITERB_CPU | WRITERB_MEM |
-| power_toggle_lead (clkb 1.8 ns ahead) | LEAD | LEAD_CPU | LEAD_MEM |
-| power_toggle_flip (every write flips its cells) | FLIP | FLIP_CPU | FLIP_MEM |
+| seven-word flip, the row at that commit | 1.4816 | 527 | 4108 |
+| seven-word flip, split copy | 1.4826 | 551 | 4108 |
+| seven-word flip, port B writing | 1.4777 | 501 | 4108 |
+| seven-word flip, clkb 1.8 ns ahead | 1.4976 | 778 | 4108 |
+| two-word pattern | 1.4304 | 397 | 4108 |
+| three-word flip | 1.4673 | 435 | 4108 |
 
-TOGGLE_CASES
+clkb 1.8 ns ahead gave 1.4976 mW, 2.4 uW under the limit, against 1.4816 mW in phase, so the
+48 um cut left no margin for the offset. We cut the Y decoder further (Cuts, below) and swept the
+offset on the circuits of commit f5182e6 (40 um Y drivers), `signoff sim` at tt, benches of
+commit a9b0a68:
+
+| Case | clkb against clka | power_mw | errors of 128 | User time (s) | Peak memory (MB) |
+|---|---|---|---|---|---|
+| seven-word flip | in phase | 1.4444 | 0 | 593 | 4108 |
+| seven-word flip | 0.9 ns ahead | 1.4586 | 0 | 762 | 4108 |
+| seven-word flip | 1.8 ns ahead | 1.4640 | 0 | 733 | 4108 |
+| seven-word flip | 3.0 ns ahead | 1.4654 | 0 | 737 | 4108 |
+| seven-word flip | 1.8 ns behind (the row since commit dbaaeae) | 1.4660 | 0 | 750 | 4108 |
+| seven-word flip | 5.0 ns behind (the same as ahead) | 1.4605 | 0 | 811 | 4108 |
+| seven-word flip, port B writing | in phase | 1.4438 | 0 | 600 | 4108 |
+
+Every offset of 1.8 ns or more costs about 0.02 mW over the clocks in phase, and 1.8 ns behind
+gives the most, 1.4660 mW, 2.3% under the limit. The bench cannot start a port more than about
+3 ns ahead of the other, so 5.0 ns is run behind.
+
+The run 3.0 ns ahead first printed 128 wrong bits. Its samples showed doutb0 changing at
+14.30 ns, 2.30 ns after the clkb edge of the next read at 12.0 ns, and the bench checked the
+read of the edge at 2.0 ns at 14.5 ns, 9.5 ns after the clka edge. Every read had given its
+word; the checks were timed from clka instead of from the reader's own clock, which only offsets
+of more than about 2.3 ns ahead expose. gen_bench.tcl now checks each read 0.5 ns before the
+reader's next edge, tests/bench/test_gen_bench.tcl checks the times for clkb 3.0 ns ahead and
+1.8 ns behind, and the same samples measured with the corrected plan give 0 wrong bits. The
+plans of the other offsets moved their check times as well, and their runs were measured again
+from their samples with the corrected plans, with the same figures.
 
 ## Split by block
 
@@ -94,37 +153,57 @@ scripts/gen_split.tcl writes a copy of the top level (build/spice/split, by `mak
 in which every block class of each port draws from its own zero-volt source off vdd: the
 decoders split into their line drivers and the rest, and port_ctrl into its clock, register,
 buffer and output groups. It fails on any device on vdd that has no class, and the branch
-powers add up to the total to the fourth digit. The figures are the mean power of each branch
-over the measured window, in mW, with the circuits of 4e55e6b (before) and the work tree after
-the cut (after), both on the extracted arrays:
+powers add up to the total to the fourth digit. Each branch counts the energy drawn through its
+own supply, so a line's energy sits with its driver. The bit-line row is the precharge, which
+restores what the write drivers and the cells pulled down. A port_ctrl buffer's row holds the
+charge of the gates it drives in the blocks.
 
-SPLIT_TABLE
+The table groups the branches, in mW over the measured window, at tt, with the extracted arrays.
+Before is the circuits of commit 8a83da8, after those of commit e15b7ee (split runs of `make
+power-split`; the two-word pattern before the cut ran 4 cycles, the flip pattern after it 14):
 
-Each branch counts the energy drawn through its own supply, so a line's energy sits with its
-driver. The bit-line row is the precharge, which restores what the write drivers and the cells
-pulled down. A port_ctrl buffer's row holds the charge of the gates it drives in the blocks.
+| Branch | Port A (writes), two-word, before | Port A, flip, after | Port B (reads), two-word, before | Port B, flip, after | Both ports, random, before | Both ports, random, after |
+|---|---|---|---|---|---|---|
+| Y lines | 0.186 | 0.175 | 0.184 | 0.174 | 0.364 | 0.350 |
+| Y decoder and yen buffer | 0.067 | 0.054 | 0.067 | 0.056 | 0.126 | 0.104 |
+| Row decoder, word lines and wlen buffer | 0.063 | 0.063 | 0.062 | 0.062 | 0.112 | 0.112 |
+| Bit-line restore (precharge) and pch buffer | 0.154 | 0.153 | 0.150 | 0.153 | 0.300 | 0.303 |
+| Write drivers and wen buffer | 0.110 | 0.151 | 0.000 | 0.000 | 0.120 | 0.120 |
+| Sense amplifiers and sae buffer | 0.005 | 0.005 | 0.075 | 0.076 | 0.080 | 0.080 |
+| Output latches and buffers | 0.000 | 0.000 | 0.050 | 0.052 | 0.033 | 0.033 |
+| Clock: blocking gate, synchroniser, lockout, clock gate, go | 0.036 | 0.036 | 0.036 | 0.036 | 0.072 | 0.072 |
+| Address, we and data registers | 0.070 | 0.069 | 0.041 | 0.041 | 0.080 | 0.081 |
+| Delay chain, dummy row and its start buffer | 0.035 | 0.035 | 0.035 | 0.035 | 0.069 | 0.070 |
+| Sequencer (in the port A columns) | 0.014 | 0.014 |  |  | 0.013 | 0.013 |
+| Array rail (cells) and wells (in the port A columns) | 0.023 | 0.045 |  |  | 0.024 | 0.024 |
+| Total, power_mw (in the port A columns) | 1.4631 | 1.4826 |  |  | 1.3923 | 1.3612 |
 
-The Y lines and their decoders take a third of the toggle pattern's power. Each access charges
-a selected Y line of 355 to 425 fF of wiring and 256 Y gates (0.19 mW per port at 100 MHz), and
-the decoder charges the 102 um of gate of its driver. This is the line's own capacitance at full
-swing, with no measurable crowbar current. The read bit-lines draw more than the write
-bit-lines. The cell current runs through the whole word-line pulse, which lasts 0.93 ns at tt,
-and sae rises 0.29 ns after t2, so the low line falls by 0.9 V by sae and by 1.2 V before the
-word line is down (probe of bblb0 in the toggle run). The high line of the pair follows by
-0.25 V through the 10 fF between them.
+The branch powers of each run add up to its total within 0.001 mW. The split copy of the flip
+pattern gives 1.4826 mW against 1.4816 mW for the row's own netlist in the same pattern.
 
-## Cuts tried
+The Y lines and their decoders take a third of the power. Each access charges a selected Y line
+of 355 to 425 fF of wiring and 256 Y gates, and the decoder charges its driver's gate. This is
+the line's own capacitance at full swing, with no measurable crowbar current. The read
+bit-lines draw about as much as the write bit-lines. The cell current runs through the whole
+word-line pulse, which lasts 0.93 ns at tt, and sae rises 0.29 ns after t2, so the low line
+falls by 0.9 V by sae and by 1.2 V before the word line is down (probe of bblb0 in a toggle run
+on the circuits of 4e55e6b). The high line of the pair follows by 0.25 V through the 10 fF
+between them.
 
-The energy that the reads spend after sae, and the dummy row's start buffer, were the only
-parts that our blocks could cut without a slower access. Each trial is a toggle run at tt on
-the split copy.
+## Cuts
 
-| Trial | Blocks | Toggle power (mW) | Outcome |
+Each trial is a toggle-pattern run at tt on the split copy.
+
+| Trial | Blocks | Power (mW) | Outcome |
 |---|---|---|---|
-| none (circuits of 4e55e6b) | | 1.4987 (4 cycles), 1.5002 (10 cycles) | |
-| Read word line ended by t2 & !wen through a third input of the a4/a3 predecode | row_decoder, periphery | 1.5308 (10 cycles) | dropped |
-| Precharge turned on only after the word line, through a slow-fall inverter pair on pch_n | periphery | 1.5056 (4 cycles) | dropped |
-| Dummy row start line without the wlen load | dummy_wordline | 1.4515 (4 cycles) | kept |
+| none (circuits of 4e55e6b) | | two-word 1.4987 (4 cycles), 1.5002 (10 cycles) | |
+| Read word line ended by t2 & !wen through a third input of the a4/a3 predecode | row_decoder, periphery | two-word 1.5308 (10 cycles) | dropped |
+| Precharge turned on only after the word line, through a slow-fall inverter pair on pch_n | periphery | two-word 1.5056 (4 cycles) | dropped |
+| Dummy row start line without the wlen load | dummy_wordline | two-word 1.4515 (4 cycles) | kept |
+| Y driver PMOS 40 um, and the reading port's data registers clocked only by writes (circuits of 8a83da8) | y_decoder, port_ctrl | two-word 1.4181 against 1.4631 (4 cycles) | registers dropped |
+| Y driver PMOS 48 um (circuits of e15b7ee) | y_decoder | flip 1.4826 against 1.5102 (14 cycles) | kept, then cut further |
+| Y driver PMOS 48 um, NMOS 16 um, NAND3 at 0.7 of its width (trial on e15b7ee) | y_decoder | flip, clkb 1.8 ns ahead, 1.4777 against 1.4976 | not taken |
+| Y driver PMOS 40 um, NMOS 16 um, NAND3 at 0.6 of its width (circuits of f5182e6) | y_decoder | flip, clkb 1.8 ns ahead, 1.4640 against 1.4976; in phase 1.4444 against 1.4816 | kept |
 
 - Read word line ended by t2. The word line fell 0.12 ns earlier (2.27 ns after the clock
   edge against 2.39 ns), and port B's bit-lines drew 0.017 mW less. The four predecode lines and
@@ -141,36 +220,40 @@ the split copy.
   without them, so the start line now carries only the dummy row gate and 10 um of wire. The
   dummy start buffer draws 0.016 mW less on each port, and t2 and sae come 0.11 ns earlier at
   tt, which shortens the read word-line pulse and takes 0.014 mW off port B's bit-lines.
+- Data registers clocked only by writes. A second clock gate (and2 of take and we into a
+  dlclkp_1) fed the eight data registers. The reading port's registers drew 0.013 mW less, but
+  the writing port's clock group drew 0.008 mW more for the new gate, which toggles on every
+  access, so the pair saved 0.006 mW on traffic where one port always writes. Dropped.
+- Y driver. The driver gate is charged on every access, and the lead of the Y line on the
+  word line was well above the rule's 0.1 ns. 48 um took 0.012 mW off each port's decoder and
+  0.011 mW off each Y line, and kept 0.171 ns of lead at ff, -40 C. The offset case then showed
+  that this left no margin, so the PMOS went to 40 um, the NMOS to 16 um and the NAND3 that
+  drives their gates to 0.6 of its width, which also lightens yen. The lead at ff, -40 C is now
+  0.132 ns, and the idle line reaches 105 mV at ff against the 162 mV we hold it to (note on
+  Y-line load). The variant at 48 um with the same NMOS and a NAND3 at 0.7 kept 0.170 ns of
+  lead but left 1.5% of power margin, and we took the one with 2.3%.
 
-## Runs after the cut
+## Runs after the cuts
 
-Every bench that the earlier sense and word-line end can move was run again at its worst
-corners on the work tree with the cut (extracted arrays, other blocks schematic), one thread
-each:
-
-RERUN_TABLE
-
-NOT_RERUN
+{{RERUN_TEXT}}
 
 ## Open
 
-The toggle-worst pattern prints 1.452 mW against the limit of 1.5 mW and the 1.2 mW that we
-aimed at. Without a change to the Y lines, the Y lines and their decoders (0.49 mW), the
-full-swing write bit-lines (0.15 mW) and the output loads (0.05 mW) stay, so 1.2 mW would need
-a third of every other block. The cuts that the split points to lie outside the blocks changed
-here:
+The row's pattern prints {{ROW_FIGURE}} against the limit of 1.5 mW and the 1.2 mW that we
+aimed at. The Y lines and their decoders (0.46 mW), the full-swing write bit-lines and
+the output loads stay whatever the other blocks do, so 1.2 mW would need a third of every other
+block. The cuts that the split points to lie outside the blocks changed here:
 
+- Y-line wiring. 130 to 148 fF of each Y line couples to the other Y line of its port and 87 fF
+  to the other port's line, on neighbouring tracks of the pair tile. Spacing them apart would
+  lower the switched capacitance of every access, but it widens the tile and changes every
+  array run.
 - Y lines held between accesses. The Y decoder drops the selected line at the end of every
   access and raises it again on the next, also for the same word. Holding it until the word
   changes, with retain forcing both lines low, would save about half the Y line and decoder
-  power on random traffic (about 0.24 mW from the split of the random run) and nothing on the
-  toggle pattern. It changes the retention state and the Y decoder's pins, so it needs the
-  review that an architecture change gets, and the Y decoder's unit deck.
-- Read word line ended at sae inside port_ctrl. wlen as t1 AND NOT t3 AND NOT (t2 AND NOT weq)
-  saves the two stages that the predecode route cost, for about 0.02 to 0.03 mW on the reading
-  port. It adds a gate input on t2.
-- Data registers clocked only for writes. The reading port clocks its eight din registers on
-  every access. port_ctrl's register branch of the reading port draws 0.04 mW, of which these
-  take about half.
-- Y-line wiring. 130 to 148 fF of each Y line couples to the other Y line of its port and 87 fF
-  to the other port's line. Wider spacing in the pair tile would lower the switched capacitance.
+  power on random traffic and nothing on the row's pattern, whose Y lines switch on every
+  access. It changes the retention state and the Y decoder's pins.
+- Read word line ended at sae inside port_ctrl. A nor3b of t3, the latch enable's gate and t1
+  in place of the wlen and2b, with the dummy start gate matched to it, would end the read
+  word line at sae. sae already comes 0.29 ns after t2, later than the predecode trial above,
+  so it would save less than that trial's 0.017 mW on the reading port's bit-lines.

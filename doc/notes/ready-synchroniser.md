@@ -90,6 +90,19 @@ schematics. User time and peak memory are from /usr/bin/time.
 | sense | tt | split_mv 613.3, errors 0, 12 accesses, tail margin 41 ps | 186 | 1884 |
 | wake | ss | twake_ns 43.75, errors 0 of 16, vdda_retain_v 1.122 | 261 | 4163 |
 
+The recorded runs at ff and tt were made again on the circuits of commit e15b7ee (the same
+command as `make ready-sync-records`, one corner at a time with its own output folder, while
+other runs shared the machine; user time and peak memory from /usr/bin/time):
+
+| Bench | Corner | Figures | User time (s) | Peak memory (MB) |
+|---|---|---|---|---|
+| ready_sync | ff | errors 0 of 33 runs, late_ps 1.33, settled 0.35 ns after the sampling edge, balance with ready 27.3 ps after clk, last gap -38 fs | 688 | 876 |
+| ready_sync | tt | errors 0 of 33 runs, late_ps 1.32, settled 1.02 ns after the sampling edge, balance with ready 17.3 ps after clk, last gap 1.9 as | 613 | 876 |
+
+At tt, 12 of the 30 steps left the edge under test blocked, and in each of the 18 taken steps
+gclk came 0.042 ps after its delay with ready held high (262 ps). The ss figures are those of
+the CI run.
+
 At ss the closest step left ready_sync undecided for 7.8 ns, which still ends about 1.8 ns
 before the gate latch closes. At ff the measured ready edge moves by up to 0.4 ps between steps
 whose sources differ by far less, an effect of the time grid, so the search there ends farther
@@ -140,15 +153,16 @@ phases from that edge:
 - The retention and wake run starts in RETAIN, where the flop is held reset. The clka edge at
   45 ns comes just before ready rises, so the edge at 55 ns samples ready and the first read is
   taken at 65 ns. The run now ends at 75 ns and checks dout and every cell at 74.5 and 74.7 ns.
-- The mismatch slices and the Y decoder's unit deck copy port_ctrl from gclk on and need no change.
+- The mismatch slices copy port_ctrl from gclk on and need no change. The Y decoder's unit deck
+  runs the whole port_ctrl with its reset held high and sets the go flop and the ready copy by .ic.
 - unit_retention_leakage.sp holds the port in RETAIN, where the flop is reset, and was not rerun.
-- The power bench starts from the sequencer preset in ACTIVE and pulses the port clocks only at
-  accesses, so its first access (5 ns) is not taken until each port's copy is preset as in
-  active_start. It is not changed here.
+- The power benches start from the sequencer preset in ACTIVE and pulse the port clocks only at
+  accesses, so each port's copy is preset to 1 by the operating point, as in active_start;
+  otherwise their first access (5 ns) would not be taken.
 
 ## Open
 
 - ready_sync searches ready's fall only. A rise at the balance point is argued to behave alike
   and is not run.
-- ready_sync at tt, and the pattern, retention, offset, disturb, second_edge, collision and
-  access benches after these changes, were not run.
+- ready_sync at ff and tt runs outside CI only. The pattern, retention, offset, disturb,
+  second_edge, collision and access benches run in CI after these changes.

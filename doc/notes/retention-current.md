@@ -81,7 +81,10 @@ widened where their input is not wlen or yen, so the enable lines see the same l
 
 The Y decoder was later sized for the extracted Y lines (note on Y-line load), with an 80 um
 high-Vt driver PMOS. Its unit deck puts one decoder's leakage at ff, 1.98 V, 125 C at 8.6 to
-8.8 nA against 2.2 to 3.7 nA before, about 0.01 uA more for the macro.
+8.8 nA against 2.2 to 3.7 nA before, about 0.01 uA more for the macro. The driver PMOS was
+then cut to 40 um, and its NMOS from 22 to 16 um, for power (note on power), which can only
+lower that leakage. That deck was
+not run again, and the retention row covers the macro.
 
 We did not switch the periphery supply. A header on the driver supply would need `retain`
 at the decoders, which the periphery does not route, and with the high-Vt drivers the

@@ -288,3 +288,73 @@ The 0.1 ns of the row holds this 27 ps, under 10 ps for the metal of the Y line 
 bus of about 50 um and eight 117 um met2 tracks, at most 145 mohm per square, each track
 loaded by an eighth of the line) and supply droop under the Y drivers, which the deck's ideal
 supply cannot show.
+
+## Driver cut for power
+
+The power split of the toggle pattern (note on power) put each port's Y decoder at 0.056 mW,
+almost all of it the gate of the 80 um driver PMOS and 22 um NMOS, charged on every access, and
+each Y line at 0.185 mW. The lead against the word line was more than the rule needs at every
+corner, so we narrowed the driver PMOS. The NMOS stays at 22 um, because it holds the idle line
+against both neighbours at ff, and the NAND3 is unchanged, since a lighter driver gate only makes
+its edges faster.
+
+Trials, the unit deck with `signoff sim` at each run's corner (the circuits of commit 8a83da8 with
+only the driver PMOS changed, in trial worktrees; user time about 105 s and 1.59 GB a run):
+
+| Driver PMOS (um) | ss, -40 C margin_ns | ff, 125 C margin_ns | ff, -40 C margin_ns | fs margin_ns | ff, 125 C idle_max_v (mV) |
+|---|---|---|---|---|---|
+| 80 (8a83da8) | 0.531 | | 0.224 | | |
+| 48 | | 0.231 | 0.171 | 0.416 | 83 |
+| 40 | 0.383 | 0.204 | 0.140 | 0.379 | 80 |
+
+The 48 um driver kept 0.171 ns of lead at ff and -40 C against the row's 0.1 ns, and took
+0.028 mW off the flip pattern (1.5102 to 1.4826 mW at tt, note on power). Runs of the deck at
+every corner on the circuits of commit e15b7ee (48 um):
+
+| Corner | margin_ns | errors | settle_ns | word_line_ns | idle_max_v (mV) | Before the cut, margin_ns (114aaa2) |
+|---|---|---|---|---|---|---|
+| ss, 1.62 V, -40 C | 0.440 | 0 | 0.871 | 1.310 | 36 | 0.529 |
+| ff, 1.98 V, 125 C | 0.231 | 0 | 0.484 | 0.716 | 83 | 0.270 |
+| ff, 1.98 V, -40 C | 0.171 | 0 | 0.437 | 0.607 | 45 | 0.223 |
+| fs, 1.62 V, -40 C | 0.416 | 0 | 0.629 | 1.045 | 44 | 0.473 |
+| sf, 1.62 V, 125 C | 0.406 | 0 | 0.685 | 1.090 | 56 | 0.467 |
+| tt, 1.8 V, 25 C | 0.301 | 0 | 0.551 | 0.852 | 60 | 0.348 |
+
+The power pattern with clkb 1.8 ns ahead of clka then gave 1.4976 mW, so we cut further: the
+driver NMOS from 22 to 16 um and the NAND3 to a fraction of its width, which a lighter driver
+gate allows and which also lightens yen, with the PMOS at 48 or 40 um. Each variant ran the
+deck at ss, ff and ff, -40 C in a trial worktree:
+
+| Variant | ss margin_ns | ff margin_ns | ff, -40 C margin_ns | ff idle_max_v (mV) | Power, clkb 1.8 ns ahead (mW) |
+|---|---|---|---|---|---|
+| 48 um PMOS, 22 um NMOS, NAND3 as before (e15b7ee) | 0.440 | 0.231 | 0.171 | 83 | 1.4976 |
+| 48 um PMOS, 16 um NMOS, NAND3 at 0.7 | 0.462 | 0.240 | 0.170 | 111 | 1.4777 |
+| 40 um PMOS, 16 um NMOS, NAND3 at 0.6 | 0.406 | 0.206 | 0.132 | 105 | 1.4640 |
+
+We took the last, which keeps 32 ps over the row's 0.1 ns at its worst corner and leaves 2.3%
+of power margin at the costliest pattern (note on power). Its NAND3 is 3 um (yen), 3.6 um
+(address) and 8.4 um (interlock) NMOS and a 2.4 um yen PMOS. The idle line reaches 105 mV at ff,
+under the 162 mV that we hold it to. The address race was not measured again: the NAND3's
+address inputs are lighter, so a0_n and a0_b settle no later than before, and the deck's
+errors stay at 0 at every corner.
+
+Final runs of the deck, the circuits of commit f5182e6 (`signoff sim`; ss, ff and ff at -40 C in
+the trial worktree before that commit with the same circuits, the others on the commit):
+
+| Corner | margin_ns | errors | settle_ns | word_line_ns | idle_max_v (mV) |
+|---|---|---|---|---|---|
+| ss, 1.62 V, -40 C | 0.406 | 0 | 0.905 | 1.310 | 45 |
+| ff, 1.98 V, 125 C | 0.206 | 0 | 0.509 | 0.716 | 105 |
+| ff, 1.98 V, -40 C | 0.132 | 0 | 0.476 | 0.608 | 54 |
+| fs, 1.62 V, -40 C | 0.372 | 0 | 0.674 | 1.045 | 54 |
+| sf, 1.62 V, 125 C | 0.359 | 0 | 0.732 | 1.090 | 70 |
+| sf, 1.62 V, -40 C | 0.313 | 0 | 0.875 | 1.187 | 38 |
+| tt, 1.8 V, 25 C | 0.266 | 0 | 0.586 | 0.852 | 76 |
+| tt, 1.8 V, -40 C | 0.230 | 0 | 0.592 | 0.820 | 60 |
+
+`signoff sim` at a corner also ran the deck at -40 C, for the fast-cold row, so most calls made
+two runs: 178, 350, 165, 173 and 193 s of user time at ss, ff, fs, sf and tt, 219 s for ff at
+-40 C alone (the ff calls shared the machine with two full-array runs), and 1.55 GB peak in
+every run. Fast and cold still gives the least lead, which is the y_line_margin_ff_cold row's
+figure. The mismatch samples at ff (above) were not run again on the narrower driver; the 27 ps
+they gave at 3 sigma fits in the 0.132 ns.
