@@ -49,104 +49,119 @@ sequencer handles power-down and a defined wake-up.
 
 ## Results
 
-Every figure below is from the clean-clone `.ci/run` of commit a9c6041, which ran the whole
-`signoff run` of each configuration in signoff/. Later commits change only documents and the
-open list. The transistor rows of tiadp10.toml run on
-Magic's extraction of the drawn arrays (capacitance only, less the dummy ring's transistors
-whose terminals are all on vss), with the other blocks from their schematics. The sense bench
-and the mismatch slices carry the extracted wiring of one column as capacitors
-(spice/dp10_column_wires.spice). There is no model yet. The last column gives the figures of
-the clean-clone run of commit a8ea058, on the schematic arrays with estimated wire loads and
-before the write driver and Y decoder changes that the extraction called for (notes on writes
-lost beside a column writing 0 and on Y-line load).
+Every figure below is from the clean-clone `.ci/run` of commit 5df718a, with an empty HOME, which
+ran the whole `signoff run` of each configuration in signoff/ and ended with exit status 0.
+The transistor rows of tiadp10.toml run on Magic's extraction of the drawn arrays (capacitance
+only, less the dummy ring's transistors whose terminals are all on vss), with the other blocks
+from their schematics; signoff's table calls every row "met on the schematic" because the
+extraction is named as the cells' own netlist. The sense bench and the mismatch slices carry the
+extracted wiring of one column as capacitors (spice/dp10_column_wires.spice). There is no model
+yet. The margin is the distance to the limit as a share of the limit.
 
-| Row | Limit | Figure, extracted arrays | Corners | Schematic arrays (a8ea058) |
+| Row | Limit | Figure | Margin | Corners |
 |---|---|---|---|---|
-| pattern_tt | 0 bits | 0 of 256 | tt | 0 of 256 |
-| same_row | 0 bits | 0 of 94 at each corner | tt, ss, ff, sf, fs | 0 of 94 at each corner |
-| read_cq | at most 5 ns | 3.87 ns (-40 C), 3.73 ns (125 C) | ss, 1.62 V | 3.94 ns, 3.77 ns |
-| read_cq_stretch (gates nothing) | at most 4 ns | 3.87 ns | ss, 1.62 V | 3.94 ns |
-| write_time | at most 4 ns | 3.11 ns (-40 C), 3.18 ns (125 C) | ss, 1.62 V | 2.72 ns, 2.81 ns |
-| hold_snm | at least 200 mV, mean - 3 sigma | 612.7 mV, 50 samples (one cell, no array) | tt, 1.62 V | 612.7 mV |
-| retention_current | at most 20 uA | 2.88 uA | ff, 1.98 V, 125 C | 2.84 uA |
-| retention_data | 0 bits | 0 of 272 at each corner | tt, ss, ff, sf, fs | 0 of 272 at each corner |
-| wake_up | at most 50 ns | 33.67 ns | ss, 1.62 V, -40 C | 33.6 ns |
-| power | at most 1.5 mW | 1.416 mW | tt | 1.030 mW |
+| pattern_tt | 0 bits | 0 of 256 | | tt |
+| same_row | 0 bits | 0 of 126 at each corner | | tt, ss, ff, sf, fs |
+| read_cq | at most 5 ns | 3.733 ns (-40 C), 3.669 ns (125 C) | 25% | ss, 1.62 V |
+| read_cq_stretch (gates nothing) | at most 4 ns | 3.733 ns | 7% | ss, 1.62 V |
+| write_time | at most 4 ns | 3.135 ns (-40 C), 3.220 ns (125 C) | 20% | ss, 1.62 V |
+| hold_snm | at least 200 mV, mean - 3 sigma | 612.8 mV, 50 samples (one cell) | | tt, 1.62 V |
+| retention_current | at most 20 uA | 2.87 uA | 86% | ff, 1.98 V, 125 C |
+| retention_data | 0 bits | 0 of 272 at each corner | | tt, ss, ff, sf, fs |
+| wake_up | at most 50 ns | 43.57 ns | 13% | ss, 1.62 V, -40 C |
+| power | at most 1.5 mW | 1.3269 mW, 40 cycles of random traffic | 11.5% | tt |
+| model_tcq, seq_bench, seq_reset, flow_violations, flow_slack_slow, flow_slack_fast | | not built, open in signoff/pending | | |
 
 The project's own rows, from the same run:
 
-| Row | Limit | Figure | Corners | Schematic arrays (a8ea058) |
-|---|---|---|---|---|
-| sense_split | at least 104 mV | 474 mV at the worst corner (fs) | every corner | 791 mV at fs |
-| sense_resolve | 0 | 0 | every corner | 0 |
-| clock_offset | 0 bits | 0 | ss, fs | 0 |
-| disturb | 0 bits | 0 | sf, fs | 0 |
-| second_edge | 0 bits | 0 | ss, ff | 0 |
-| collision | 0 bits | 0 | fs, ss | 0 |
-| sleep_entry_tt | 0 bits | 0 of 196 | tt | 0 of 196 |
-| row_decode, row_decode_margin | 0, at least 0.3 ns | 0, 0.531 ns at the worst corner (ss) | every corner | 0, 0.531 ns at ss |
-| hold_snm_sf | at least 200 mV, mean - 3 sigma | 533.3 mV, 30 samples | sf, 1.62 V, 125 C | 533.3 mV |
-| sense_mismatch | 0 bits in every sample | 0 in each of 30 samples | ss | 0 in each of 30 |
-| collision_mismatch | 0 bits in every sample | 0 in each of 30 samples | fs | 0 in each of 30 |
-| disturb_mismatch | 0 bits in every sample | 0 in each of 30 samples | sf | 0 in each of 30 |
+| Row | Limit | Figure | Corners |
+|---|---|---|---|
+| power_toggle | at most 1.5 mW | 1.4660 mW, margin 2.3% (seven-word flip pattern, clkb 1.8 ns behind clka) | tt |
+| power_toggle_reads | 0 bits | 0 of 128 | tt |
+| sense_split | at least 104 mV | 372 mV at the worst corner (fs); 487, 429, 496 and 456 mV at tt, ss, ff and sf | every corner |
+| sense_resolve | 0 | 0, with doutb held within a quarter of vdd of 0 through port B's own write | every corner |
+| clock_offset | 0 bits | 0 | ss, fs |
+| disturb | 0 bits | 0 | sf, fs |
+| second_edge | 0 bits | 0 | ss, ff |
+| collision | 0 bits | 0 | fs, ss |
+| sleep_entry_tt | 0 bits | 0 of 196 | tt |
+| ready_sync, ready_sync_late | 0 runs, at most 20 ps | 0 of 33, 3.79 ps | ss |
+| row_decode, row_decode_margin | 0, at least 0.3 ns | 0, 0.531 ns at the worst corner (ss) | every corner |
+| y_line_margin | at least 0.1 ns | 0.206 ns at the worst corner (ff); 0.266, 0.406, 0.359 and 0.372 ns at tt, ss, sf and fs | every corner |
+| y_line_margin_ff_cold | at least 0.1 ns | 0.132 ns | ff, -40 C |
+| y_line_hold | 0 accesses | 0 | every corner |
+| hold_snm_sf | at least 200 mV, mean - 3 sigma | 533.3 mV, 30 samples | sf, 1.62 V, 125 C |
+| sense_mismatch | 0 bits in every sample | 0 in each of 30 samples | ss |
+| collision_mismatch | 0 bits in every sample | 0 in each of 30 samples | fs |
+| disturb_mismatch | 0 bits in every sample | 0 in each of 30 samples | sf |
 
-The mismatch rows run on slices of the array, described in the note on mismatch slices. The
-shortest bench of each block was also run once at the crossings of supply and temperature
-(doc/crossings.md), outside CI, and every block worked there. The sense rows were run again
-on the extracted wiring, and the access rows were not.
+The sense bench also prints the tail margin, the least of which is 23.7 ps at ff. The verdict of
+tiadp10.toml is SIGNOFF OPEN: 29 of its 35 rows pass, and the six that do not are the model,
+sequencer-bench and flow rows of signoff/pending, which are not built yet. The planted row
+decoder fault is caught (faults passes). The mismatch rows run on slices of the array,
+described in the note on mismatch slices.
 
-The drawn arrays (doc/layout.md) have their own configurations, from the same run:
+The drawn arrays (doc/layout.md) have their own configurations, both SIGNOFF PASS in the same run:
 
 | Figure | array | array_crit |
 |---|---|---|
 | DRC (KLayout deck and Magic) | 0 errors | 0 errors |
 | LVS | match | match |
 | Area | 6828.6 um2 (4515.8 um2 of tiles, the rest the dummy ring, buses and straps) | 6828.6 um2 |
-| Extracted wiring capacitance | 3387.2 fF | 2680.2 fF |
 | read_current, farthest cell, at least 8.3 uA (extracted) | 58.47 uA at ss | 58.61 uA at ss, 61.14 uA at fs |
 
-Two planted faults are caught in the same run: a row-decoder predecode gate wired to the wrong
-address phase (row_decode) and a bit-line via of the array moved onto the neighbouring track
-(LVS of array).
+The layout fault, a bit-line via moved onto the neighbouring track, is caught by LVS of array.
+
+### Recorded runs outside CI
+
+- Power (note on power): two seeds of random traffic agree within 0.13% (1.3278 and 1.3261 mW
+  on the split copy), a sweep of clock offsets and writers of the row's pattern (1.4438 to
+  1.4660 mW), and the split by block.
+- ready_sync at ff and tt (note on ready sampled into each port clock): 0 errors, 1.33 and
+  1.32 ps late.
+- The Y decoder's unit deck at every corner and at -40 C (note on Y-line load).
+- Access at the crossings of supply and temperature (doc/crossings.md): read 2.59 to 3.75 ns and
+  write 2.13 to 3.22 ns.
 
 ## Cost of each bench
 
 Each run is one ngspice thread. The time is the elapsed time that ngspice reports for the whole
-run (parsing, operating point and transient), and the memory is its peak program size.
-`make signoff` prints both for every run with their sum. The figures are from the same
-clean-clone run of a9c6041, with three runs at once.
+run (parsing, operating point and transient), and the memory is its peak program size, as
+scripts/run_costs.tcl prints them after each `signoff run`. The run had eight cores, with five
+simulations at once, so these times are close to CPU time.
 
 | Bench | Netlist | Time per run (s) | Peak memory (MB) |
 |---|---|---|---|
-| pattern | extracted full array | 1298 (tt) | 4065 |
-| power | extracted full array | 719 (tt) | 4063 |
-| retention | extracted full array | 719 (ff), 2002 (fs), 958 (sf), 913 (ss), 872 (tt) | 4080 |
-| wake | extracted full array | 905 (ss) | 4080 |
-| same_row | extracted array_crit | 286 (ff), 404 (fs), 346 (sf), 289 (ss), 303 (tt) | 3395 |
-| offset | extracted array_crit | 395 (fs), 229 (ss) | 3395 |
-| disturb | extracted array_crit | 495 (fs), 459 (sf) | 3395 |
-| second_edge | extracted array_crit | 231 (ff), 180 (ss) | 3395 |
-| collision | extracted array_crit | 585 (fs), 463 (ss) | 3398 |
-| access | extracted array_crit | 237 (ss -40), 244 (ss 125) | 3395 |
-| sleep_entry | extracted array_crit | 359 (tt) | 3397 |
-| sense | one column of each port, extracted wiring | 215 (ff), 241 (fs), 205 (sf), 248 (ss), 246 (tt) | 1802 |
-| unit_row_decoder | row decoder | 18 (ff), 18 (fs), 30 (sf), 21 (ss), 32 (tt) | 370 |
-| snm | one cell, 80 samples | 105 in all | 37 |
-| sense_mismatch | column slice, 30 samples | 145 in all | 257 |
-| collision_mismatch | column slice, 30 samples | 256 in all | 485 |
-| disturb_mismatch | row slice, 30 samples | 194 in all | 326 |
-| read (array) | extracted full array | 183 (ss) | 2867 |
-| read (array_crit) | extracted array_crit | 129 (fs), 127 (ss) | 2201 |
+| pattern | extracted full array | 712 (tt) | 4118 |
+| power | extracted full array, 40 cycles | 1129 (tt) | 4118 |
+| power_toggle | extracted full array, 14 cycles | 746 (tt) | 4118 |
+| retention | extracted full array | 176 (ff), 550 (fs), 367 (sf), 236 (ss), 271 (tt) | 4136 |
+| wake | extracted full array | 235 (ss) | 4136 |
+| same_row | extracted array_crit | 129 (ff), 157 (fs), 119 (sf), 132 (ss), 116 (tt) | 3448 |
+| offset | extracted array_crit | 139 (fs), 160 (ss) | 3448 |
+| disturb | extracted array_crit | 133 (fs), 134 (sf) | 3448 |
+| second_edge | extracted array_crit | 76 (ff), 111 (ss) | 3448 |
+| collision | extracted array_crit | 247 (fs), 274 (ss) | 3451 |
+| access | extracted array_crit | 115 (ss -40), 115 (ss 125) | 3448 |
+| sleep_entry | extracted array_crit | 189 (tt) | 3450 |
+| sense | one column of each port, extracted wiring | 162 (ff), 134 (fs), 119 (sf), 151 (ss), 121 (tt) | 1855 |
+| ready_sync | port_ctrl, 33 transients | 637 (ss) | 882 |
+| unit_y_decoder | one port's timing, row and Y decoders, extracted loads | 89 (ff), 161 (ff -40), 110 (fs), 86 (sf), 89 (ss), 70 (tt) | 1555 |
+| unit_row_decoder | row decoder | 9 to 11 at each corner | 370 |
+| snm | one cell, 80 samples | 1 to 2 a sample | 37 |
+| sense_mismatch | column slice, 30 samples | 1.5 to 2.8 a sample | 233 |
+| collision_mismatch | column slice, 30 samples | 2.1 to 3.5 a sample | 437 |
+| disturb_mismatch | row slice, 30 samples | 2.2 to 3.2 a sample | 302 |
+| read (array) | extracted full array | 70 (ss) | 2867 |
+| read (array_crit) | extracted array_crit | 34 (fs), 39 (ss) | 2201 |
 
-The 207 runs took 271.7 minutes of ngspice time in all (264.4 in tiadp10.toml, 7.3 in the two
-array configurations), and the run took 96 minutes of wall time. The two clean-clone runs on the
-schematic arrays with estimated wire loads (commits 3e52dee and a8ea058) took 155.8 and 165.9
-minutes. Both are over the 120 CPU-minutes that CI may spend, and it is listed as open. The
-full-array runs (pattern, power, retention, wake) take 8,386 s of the 15,865 s of tiadp10.toml.
-Most runs on either array go through gmin stepping at their operating point, which costs from
-about 100 s to about 29 minutes (retention at fs, whose operating point took 957 of its 3956
-iterations), and its cause at fs and in retention is not found (note on operating points at fs). The same decks have taken up to twice as long
-from one whole run to the next on this machine, so one run's sum is only a rough figure.
+The 212 runs of tiadp10.toml took 151.1 minutes of ngspice time, and the two array
+configurations 2.4 minutes. CI printed for the whole of `make test` a wall time of 2359 s
+(39.3 minutes) and a user time of 9215 s (153.6 minutes), over the 120 CPU-minutes that CI may
+spend, so ci_cpu stays open in signoff/pending (note on CI cost). Per configuration:
+tiadp10.toml 2220 s wall and 9029 s user, array.toml 81 s and 89 s, array_crit.toml 44 s and
+83 s. The runs that this release added or lengthened, power at 40 cycles, power_toggle,
+ready_sync and unit_y_decoder, take 3117 s of it.
 
 ## Use
 

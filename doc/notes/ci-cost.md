@@ -100,3 +100,33 @@ elapsed time measures the machine's load as much as the deck. We now judge CI by
   `.ci/run` those of the whole of `make test`, beside the sum of run_costs.tcl. The user time
   counts every process that was waited for, ngspice under signoff included, so it is the CPU
   time that the 120-minute budget is held to.
+
+## CI after the synchroniser and power rows
+
+The clean-clone `.ci/run` of commit 5df718a, with an empty HOME on a machine with eight cores
+and 24 GB (five runs at once), ended with exit status 0 and printed:
+
+| Part | Wall (s) | User (s) |
+|---|---|---|
+| signoff/array.toml | 81 | 89 |
+| signoff/array_crit.toml | 44 | 83 |
+| signoff/tiadp10.toml | 2220 | 9029 |
+| the whole of make test | 2359 | 9215 |
+
+The sum of ngspice's times was 151.1 minutes over 212 runs of tiadp10.toml, close to the user
+time because no run waited for a core. The 153.6 minutes of user time are over the 120 that CI
+may spend, against 82.5 minutes for the main that the earlier run measured. The rows added since
+then take 3117 s of the sum: power at 40 cycles of random traffic (1129 s, against about 405 s
+for ten cycles), power_toggle (746 s), ready_sync at ss (637 s) and the Y decoder's unit deck at
+six corners (605 s). Each of them was asked for so that a figure settles or a fault is covered,
+and none has a shorter form that judges the same thing: the random row needs its 40 cycles for
+1% at two sigma (note on power), the toggle row's pattern repeats every 14 cycles, ready_sync's
+30 steps are what reach the balance point, and the Y rule holds at every corner.
+
+The attempts on record that cut CPU time are the preset nodes by nodeset (retention 495 to
+203 s), the dwell of same_row ended by .ic with the own rows at their bounding corners, the
+800 shorted dummy transistors left out of the extraction (a sixth of each operating point),
+and noopiter (8.5% off retention at fs), with the run count fitted to cores and memory so that
+no run waits. The lever still untried is fewer nodes held by .ic: each costs about 30 ns per
+circuit equation in every operating-point iteration, and the full-array benches hold one node
+of every cell. ci_cpu stays open with 153.6 minutes as its best figure.

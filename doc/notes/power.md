@@ -55,24 +55,26 @@ The row measures 40 cycles after one that settles. With 2.7% per cycle, the mean
 within 0.85% of the mean of the traffic at two sigma, and 30 cycles would give 1.0%.
 
 `make power-seeds` runs 60 cycles of seed 47 with each cycle printed, and the row's 40 cycles
-with seed 59. The runs below are on the circuits of commit e15b7ee, `signoff sim` at tt with
-benches/records/power.toml, user time and peak memory from `/usr/bin/time -v`:
+with seed 59. `signoff sim` at tt with benches/records/power.toml, user time and peak memory
+from `/usr/bin/time -v`:
 
-| Run | Seed | Cycles | power_mw | User time (s) | Peak memory (MB) |
-|---|---|---|---|---|---|
-| power_random_split (the row's draw, split copy) | 47 | 40 | 1.3612 | 1129 | 4114 |
-| power_random_seed | 59 | 40 | 1.3599 | 1181 | 4108 |
-| power_random_long | 47 | 60 | 1.3597 | 1700 | 4109 |
+| Run | Circuits | Seed | Cycles | power_mw | User time (s) | Peak memory (MB) |
+|---|---|---|---|---|---|---|
+| power_random_split (the row's draw, split copy) | e15b7ee | 47 | 40 | 1.3612 | 1129 | 4114 |
+| power_random_seed | e15b7ee | 59 | 40 | 1.3599 | 1181 | 4108 |
+| power_random_long | e15b7ee | 47 | 60 | 1.3597 | 1700 | 4109 |
+| power_random_split (the row's draw, split copy) | f5182e6 | 47 | 40 | 1.3278 | 1106 | 4114 |
+| power_random_seed | f5182e6 | 59 | 40 | 1.3261 | 1081 | 4108 |
 
 Running means of power_random_long at 10, 20, 30, 40, 50 and 60 cycles: 1.3629, 1.3685,
 1.3577, 1.3613, 1.3595 and 1.3597 mW. One cycle's power has a standard deviation of 0.0404 mW
-(2.97%) over the 60 cycles.
+(2.97%) over the 60 cycles, so the mean of 40 lies within 0.94% of the mean of the traffic at
+two sigma.
 
-The two seeds agree within 0.10% over 40 cycles (1.3612 and 1.3599 mW), inside the 1% asked
-of them and inside the 0.94% that 2.97% a cycle gives at two sigma for 40 cycles. The mean of
-the row's 40 cycles lies 0.12% from the mean of 60. These runs are on the circuits of commit
-e15b7ee, before the second Y decoder cut below, which lowers every cycle alike; the row's own
-figure on the final circuits is in the README.
+The two seeds agree within 0.10% on the circuits of e15b7ee and within 0.13% on the final
+circuits (f5182e6), inside the 1% asked of them, and the row's 40 cycles lie 0.12% from the mean
+of 60. The 60-cycle run was not repeated on the final circuits. The row's own figure on them is
+in the README.
 
 ## The costliest pattern
 
@@ -159,29 +161,35 @@ restores what the write drivers and the cells pulled down. A port_ctrl buffer's 
 charge of the gates it drives in the blocks.
 
 The table groups the branches, in mW over the measured window, at tt, with the extracted arrays.
-Before is the circuits of commit 8a83da8, after those of commit e15b7ee (split runs of `make
-power-split`; the two-word pattern before the cut ran 4 cycles, the flip pattern after it 14):
+Before is the circuits of commit 8a83da8 with the two-word pattern (4 cycles, clocks in phase),
+after those of commit f5182e6 with the row's pattern (seven-word flip, clkb 1.8 ns behind, 14
+cycles), and random traffic is seed 47 over 40 cycles for both (split runs of `make
+power-split`):
 
-| Branch | Port A (writes), two-word, before | Port A, flip, after | Port B (reads), two-word, before | Port B, flip, after | Both ports, random, before | Both ports, random, after |
+| Branch | Port A (writes), two-word, before | Port A, row pattern, after | Port B (reads), two-word, before | Port B, row pattern, after | Both ports, random, before | Both ports, random, after |
 |---|---|---|---|---|---|---|
-| Y lines | 0.186 | 0.175 | 0.184 | 0.174 | 0.364 | 0.350 |
-| Y decoder and yen buffer | 0.067 | 0.054 | 0.067 | 0.056 | 0.126 | 0.104 |
-| Row decoder, word lines and wlen buffer | 0.063 | 0.063 | 0.062 | 0.062 | 0.112 | 0.112 |
-| Bit-line restore (precharge) and pch buffer | 0.154 | 0.153 | 0.150 | 0.153 | 0.300 | 0.303 |
-| Write drivers and wen buffer | 0.110 | 0.151 | 0.000 | 0.000 | 0.120 | 0.120 |
-| Sense amplifiers and sae buffer | 0.005 | 0.005 | 0.075 | 0.076 | 0.080 | 0.080 |
+| Y lines | 0.186 | 0.179 | 0.184 | 0.181 | 0.364 | 0.343 |
+| Y decoder and yen buffer | 0.067 | 0.041 | 0.067 | 0.042 | 0.126 | 0.079 |
+| Row decoder, word lines and wlen buffer | 0.063 | 0.062 | 0.062 | 0.062 | 0.112 | 0.112 |
+| Bit-line restore (precharge) and pch buffer | 0.154 | 0.153 | 0.150 | 0.148 | 0.300 | 0.302 |
+| Write drivers and wen buffer | 0.110 | 0.150 | 0.000 | 0.000 | 0.120 | 0.120 |
+| Sense amplifiers and sae buffer | 0.005 | 0.005 | 0.075 | 0.075 | 0.080 | 0.080 |
 | Output latches and buffers | 0.000 | 0.000 | 0.050 | 0.052 | 0.033 | 0.033 |
 | Clock: blocking gate, synchroniser, lockout, clock gate, go | 0.036 | 0.036 | 0.036 | 0.036 | 0.072 | 0.072 |
-| Address, we and data registers | 0.070 | 0.069 | 0.041 | 0.041 | 0.080 | 0.081 |
+| Address, we and data registers | 0.070 | 0.072 | 0.041 | 0.042 | 0.080 | 0.081 |
 | Delay chain, dummy row and its start buffer | 0.035 | 0.035 | 0.035 | 0.035 | 0.069 | 0.070 |
-| Sequencer (in the port A columns) | 0.014 | 0.014 |  |  | 0.013 | 0.013 |
-| Array rail (cells) and wells (in the port A columns) | 0.023 | 0.045 |  |  | 0.024 | 0.024 |
-| Total, power_mw (in the port A columns) | 1.4631 | 1.4826 |  |  | 1.3923 | 1.3612 |
+| Sequencer (in the port A columns) | 0.014 | 0.014 |  |  | 0.013 | 0.014 |
+| Array rail (cells) and wells (in the port A columns) | 0.023 | 0.044 |  |  | 0.024 | 0.024 |
+| Total, power_mw (in the port A columns) | 1.4631 | 1.4644 |  |  | 1.3923 | 1.3278 |
 
-The branch powers of each run add up to its total within 0.001 mW. The split copy of the flip
-pattern gives 1.4826 mW against 1.4816 mW for the row's own netlist in the same pattern.
+The branch powers of each run add up to its total within 0.001 mW. The split copy of the row's
+pattern gives 1.4644 mW (704 s of user time, 4.1 GB) against 1.4660 mW for the row's own netlist
+in the same pattern. Against the two-word pattern, the row's pattern costs 0.04 mW more in the
+writer's write drivers and 0.02 mW more in the array rail, the eight cells that each write
+flips.
 
-The Y lines and their decoders take a third of the power. Each access charges a selected Y line
+The Y lines and their decoders took a third of the power before the cuts and just under a
+third after them (0.44 mW of 1.46 in the row's pattern, 0.42 of 1.33 on random traffic). Each access charges a selected Y line
 of 355 to 425 fF of wiring and 256 Y gates, and the decoder charges its driver's gate. This is
 the line's own capacitance at full swing, with no measurable crowbar current. The read
 bit-lines draw about as much as the write bit-lines. The cell current runs through the whole
@@ -235,12 +243,21 @@ Each trial is a toggle-pattern run at tt on the split copy.
 
 ## Runs after the cuts
 
-{{RERUN_TEXT}}
+The clean-clone CI run of commit 5df718a, whose circuits are those of f5182e6, ran every row
+after both cuts, at the corners of each row, and every built row passed: power 1.3269 mW,
+power_toggle 1.4660 mW, read_cq 3.733 and 3.669 ns, write_time 3.135 and 3.220 ns, sense_split
+372 mV at its worst (fs), y_line_margin 0.206 ns at its worst (ff) and y_line_margin_ff_cold
+0.132 ns (README, Results). Outside CI, the Y decoder's unit deck ran at every corner and at
+-40 C (note on Y-line load), collision at fs and disturb at sf ran on the 48 um driver (0 wrong
+bits each), and `make crossings CROSSING_BENCHES=access` ran on the circuits of e15b7ee
+(doc/crossings.md). The access crossings, the 60-cycle random run and the two-word and
+three-word patterns were not run again on the final Y decoder, and the mismatch samples of the
+Y decoder's unit deck were not run again after either cut.
 
 ## Open
 
-The row's pattern prints {{ROW_FIGURE}} against the limit of 1.5 mW and the 1.2 mW that we
-aimed at. The Y lines and their decoders (0.46 mW), the full-swing write bit-lines and
+The row's pattern prints 1.4660 mW (clkb 1.8 ns behind, circuits of f5182e6) against the limit of 1.5 mW and the 1.2 mW that we
+aimed at. The Y lines and their decoders (0.44 mW), the full-swing write bit-lines and
 the output loads stay whatever the other blocks do, so 1.2 mW would need a third of every other
 block. The cuts that the split points to lie outside the blocks changed here:
 
