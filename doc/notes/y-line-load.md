@@ -98,7 +98,7 @@ because the NAND and driver are too slow to follow.
 
 We sized the drivers for the extracted load and moved the address complement off the register.
 
-| Device | First cut (um) | Now (um) |
+| Device | First cut (um) | For the extracted load (um), before the power cut below |
 |---|---|---|
 | Driver PMOS, high Vt (xy0_p, xy1_p) | 16 | 80 |
 | Driver NMOS (xy0_n, xy1_n) | 5 | 22 |
