@@ -95,8 +95,9 @@ so no cell flips. The flip patterns cycle the writer through three or seven word
 din still toggles every cycle and every write lands on a word that holds its complement. They
 trade address-bit toggles (10 in 3 cycles, or 30 in 7, against 5 a cycle) and half of the
 same-word cycles for eight cell flips a write. The pattern of seven words costs the most. The
-clock offset between the ports matters as well: when the two ports' Y lines do not switch
-together, each charges the 87 fF between ay1 and by0 on its own. The power_toggle row therefore
+clock offset between the ports matters as well, by about 0.02 mW (sweep below). We read it as
+the 87 fF between ay1 and by0, which each line charges on its own when the two do not switch
+together, as in the fit's same-word term; no run probed it. The power_toggle row therefore
 runs the seven-word flip pattern with clkb 1.8 ns behind clka, the worst offset of the sweep
 below, over its whole period of 14 cycles after two that settle. Its reads are checked, and
 power_toggle_reads counts the wrong bits.
