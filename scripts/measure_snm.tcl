@@ -12,33 +12,20 @@ proc fail {message} {
     exit 1
 }
 
+source [file join [file dirname [info script]] samples.tcl]
+
 proc read_curves {path input output_a output_b} {
-    if {[catch {open $path r} channel]} { fail "cannot read $path" }
-    set lines [split [string trim [read $channel]] "\n"]
-    close $channel
-    if {[llength $lines] < 3} { fail "$path holds fewer than two samples" }
-    set names [string tolower [lindex $lines 0]]
+    set samples [read_samples $path]
     foreach wanted [list $input $output_a $output_b] {
-        if {[lsearch -exact $names $wanted] < 0} { fail "no vector $wanted in $path" }
+        if {![dict exists $samples data $wanted]} { fail "no vector $wanted in $path" }
     }
-    set columns [llength $names]
-    set x {}
-    set ya {}
-    set yb {}
-    set line_number 1
-    foreach line [lrange $lines 1 end] {
-        incr line_number
-        if {[llength $line] != $columns} { fail "$path line $line_number has [llength $line] values, not $columns" }
-        foreach name $names value $line {
-            if {![string is double -strict $value]} { fail "$path line $line_number: '$value' is not a number" }
-            set row($name) $value
+    set x [dict get $samples data $input]
+    for {set index 1} {$index < [llength $x]} {incr index} {
+        if {[lindex $x $index] <= [lindex $x [expr {$index - 1}]]} {
+            fail "$path: the sweep does not increase at line [expr {$index + 2}]"
         }
-        if {[llength $x] > 0 && $row($input) <= [lindex $x end]} { fail "$path: the sweep does not increase at line $line_number" }
-        lappend x $row($input)
-        lappend ya $row($output_a)
-        lappend yb $row($output_b)
     }
-    return [list $x $ya $yb]
+    return [list $x [dict get $samples data $output_a] [dict get $samples data $output_b]]
 }
 
 # Crossing of the sampled curve (x, f(x)) with g(x) = f(x) - x = c, where g falls.

@@ -108,20 +108,26 @@ The drawn arrays (doc/layout.md) have their own configurations, both SIGNOFF PAS
 | DRC (KLayout deck and Magic) | 0 errors | 0 errors |
 | LVS | match | match |
 | Area | 6828.6 um2 (4515.8 um2 of tiles, the rest the dummy ring, buses and straps) | 6828.6 um2 |
+| Extracted wiring capacitance (doc/layout.md; the layout has not changed since) | 3387.2 fF | 2680.2 fF |
 | read_current, farthest cell, at least 8.3 uA (extracted) | 58.47 uA at ss | 58.61 uA at ss, 61.14 uA at fs |
 
 The layout fault, a bit-line via moved onto the neighbouring track, is caught by LVS of array.
 
 ### Recorded runs outside CI
 
-- Power (note on power): two seeds of random traffic agree within 0.13% (1.3278 and 1.3261 mW
-  on the split copy), a sweep of clock offsets and writers of the row's pattern (1.4438 to
-  1.4660 mW), and the split by block.
-- ready_sync at ff and tt (note on ready sampled into each port clock): 0 errors, 1.33 and
-  1.32 ps late.
-- The Y decoder's unit deck at every corner and at -40 C (note on Y-line load).
-- Access at the crossings of supply and temperature (doc/crossings.md): read 2.59 to 3.75 ns and
-  write 2.13 to 3.22 ns.
+Each on the extracted arrays where the bench uses one, with the other blocks from their
+schematics, `signoff sim` one corner at a time:
+
+- Power (note on power), circuits of commit f5182e6 as in CI: two seeds of random traffic agree
+  within 0.13% (1.3278 and 1.3261 mW on the split copy), a sweep of clock offsets and writers of
+  the row's pattern (1.4438 to 1.4660 mW), and the split by block.
+- The Y decoder's unit deck at every corner and at -40 C, circuits of f5182e6 (note on Y-line
+  load).
+- ready_sync at ff and tt, circuits of e15b7ee, whose port_ctrl is that of CI and whose Y
+  decoder is the 48 um one (note on ready sampled into
+  each port clock): 0 errors, 1.33 and 1.32 ps late.
+- Access at the crossings of supply and temperature, circuits of e15b7ee with the 48 um Y driver
+  before the last Y cut (doc/crossings.md): read 2.59 to 3.75 ns and write 2.13 to 3.22 ns.
 
 ## Cost of each bench
 
