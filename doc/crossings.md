@@ -35,7 +35,7 @@ design (3.935, 2.726, 3.421, 3.120 and 3.774 ns read; 2.831, 1.949, 2.404, 2.407
 write, on the schematic arrays before the write driver and Y decoder changes), reads are 0.09
 to 0.19 ns faster and writes 0.30 to 0.44 ns slower. At ss, -40 C the read was 3.895 ns on the
 circuits after the output latch change and 3.750 ns here, which fits the 0.11 ns that the
-dummy start-line cut took off sae (note on power). The write was already 3.11 ns at ss, -40 C in
+dummy start-line cut took off sae at tt (note on power); the cut was not measured at ss. The write was already 3.11 ns at ss, -40 C in
 the clean-clone CI run of commit a9c6041 on the extracted arrays, so most of the write change
 came before these runs; we did not split it by cause. Each figure stays within the
 specification's 5 ns (read) and 4 ns (write).

@@ -119,7 +119,7 @@ may spend, against 82.5 minutes for the main that the earlier run measured. The 
 then take 3117 s of the sum: power at 40 cycles of random traffic (1129 s, against about 405 s
 for ten cycles), power_toggle (746 s), ready_sync at ss (637 s) and the Y decoder's unit deck at
 six corners (605 s). Each of them was asked for so that a figure settles or a fault is covered,
-and none has a shorter form that judges the same thing: the random row needs its 40 cycles for
+and we found no shorter form that judges the same thing: the random row needs its 40 cycles for
 1% at two sigma (note on power), the toggle row's pattern repeats every 14 cycles, ready_sync's
 30 steps are what reach the balance point, and the Y rule holds at every corner.
 

@@ -99,7 +99,7 @@ other runs shared the machine; user time and peak memory from /usr/bin/time):
 | ready_sync | ff | errors 0 of 33 runs, late_ps 1.33, settled 0.35 ns after the sampling edge, balance with ready 27.3 ps after clk, last gap -38 fs | 688 | 876 |
 | ready_sync | tt | errors 0 of 33 runs, late_ps 1.32, settled 1.02 ns after the sampling edge, balance with ready 17.3 ps after clk, last gap 1.9 as | 613 | 876 |
 
-At tt, 12 of the 30 steps left the edge under test blocked, and in each of the 18 taken steps
+At tt, 13 of the 30 steps left the edge under test blocked, and in each of the 17 taken steps
 gclk came 0.042 ps after its delay with ready held high (262 ps). The ss figures are those of
 the CI run.
 

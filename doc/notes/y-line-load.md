@@ -294,9 +294,9 @@ supply cannot show.
 The power split of the toggle pattern (note on power) put each port's Y decoder at 0.056 mW,
 almost all of it the gate of the 80 um driver PMOS and 22 um NMOS, charged on every access, and
 each Y line at 0.185 mW. The lead against the word line was more than the rule needs at every
-corner, so we narrowed the driver PMOS. The NMOS stays at 22 um, because it holds the idle line
-against both neighbours at ff, and the NAND3 is unchanged, since a lighter driver gate only makes
-its edges faster.
+corner, so we first narrowed the driver PMOS. That first cut kept the NMOS at 22 um, as it
+holds the idle line against both neighbours at ff, and the NAND3 as it was, since a lighter
+driver gate only makes its edges faster.
 
 Trials, the unit deck with `signoff sim` at each run's corner (the circuits of commit 8a83da8 with
 only the driver PMOS changed, in trial worktrees; user time about 105 s and 1.59 GB a run):
