@@ -167,7 +167,9 @@ configurations 2.4 minutes. CI printed for the whole of `make test` a wall time 
 spend, so ci_cpu stays open in signoff/pending (note on CI cost). Per configuration:
 tiadp10.toml 2220 s wall and 9029 s user, array.toml 81 s and 89 s, array_crit.toml 44 s and
 83 s. The runs that this release added or lengthened, power at 40 cycles, power_toggle,
-ready_sync and unit_y_decoder, take 3117 s of it.
+ready_sync and unit_y_decoder, take 3117 s of it. A second clean-clone run, of commit 034a525
+after measure_snm.tcl took the shared sample reader, ended with exit status 0, the same verdicts
+and the same hold SNM figures, in 2431 s of wall time and 9115 s (151.9 minutes) of user time.
 
 ## Use
 

@@ -129,4 +129,6 @@ The attempts on record that cut CPU time are the preset nodes by nodeset (retent
 and noopiter (8.5% off retention at fs), with the run count fitted to cores and memory so that
 no run waits. The lever still untried is fewer nodes held by .ic: each costs about 30 ns per
 circuit equation in every operating-point iteration, and the full-array benches hold one node
-of every cell. ci_cpu stays open with 153.6 minutes as its best figure.
+of every cell. A second clean-clone run, of commit 034a525 (a change to a measuring script only),
+took 2431 s of wall time and 9115 s of user time, so ci_cpu stays open with 151.9 minutes as its
+best figure.
