@@ -10,7 +10,7 @@ SHELL       := /bin/bash
 CONFIGS     := $(wildcard signoff/*.toml)
 CONFIGS     := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all views layout pex stimuli test test-scripts test-seq signoff sim crossings plots clean power-seeds power-split power-toggle-cases ready-sync-records
+.PHONY: all views layout pex stimuli test test-scripts test-seq signoff sim crossings plots clean power-seeds power-split power-toggle-cases ready-sync-records datasheet-runs datasheet-plots
 
 all: views layout pex stimuli
 
@@ -172,6 +172,18 @@ ready-sync-records: all
 	    signoff sim signoff/tiadp10.toml ready_sync --corner $$corner > build/records/ready_sync_$$corner.log 2>&1; \
 	    status=$$?; cat build/records/ready_sync_$$corner.log; [ $$status -eq 0 ] || exit 1; \
 	done
+
+# DATASHEET CURVES
+# Outside CI; the runs and their costs are recorded in the note on the datasheet curves. Each run
+# is one `signoff sim` in its own folder under build/datasheet/, at most two full-array runs and
+# four in all at once. DATASHEET_RUNS picks some by name: make datasheet-runs DATASHEET_RUNS='access_tt_*'
+DATASHEET_RUNS ?=
+datasheet-runs: all
+	tclsh scripts/datasheet_runs.tcl build/datasheet $(DATASHEET_RUNS)
+
+# the PNGs in doc/plots/, from whatever runs build/datasheet/ holds; committed
+datasheet-plots:
+	tclsh scripts/datasheet_plots.tcl build/datasheet doc/plots
 
 clean:
 	rm -rf build
