@@ -10,7 +10,7 @@ SHELL       := /bin/bash
 CONFIGS     := $(wildcard signoff/*.toml)
 CONFIGS     := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all views layout pex stimuli test test-scripts test-seq signoff sim crossings plots clean power-seeds power-split power-toggle-cases ready-sync-records datasheet-runs datasheet-plots
+.PHONY: all views layout pex stimuli test test-scripts test-seq signoff sim crossings plots clean power-seeds power-split power-toggle-cases ready-sync-records datasheet-runs datasheet-plots seq-bench test-model model-records
 
 all: views layout pex stimuli
 
@@ -184,6 +184,39 @@ datasheet-runs: all
 # the PNGs in doc/plots/, from whatever runs build/datasheet/ holds; committed
 datasheet-plots:
 	tclsh scripts/datasheet_plots.tcl build/datasheet doc/plots
+
+# MODEL
+# The timed model runs with the sequencer's RTL and the kit's functional cells. seq-bench prints
+# only its figure and fails only when the simulation breaks. model-records runs the long records
+# outside CI and runs both even when the first fails.
+MODEL_SOURCES := model/tiadp10.sv rtl/tiadp10_seq.sv $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
+MODEL_ICARUS  := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#1
+
+seq-bench:
+	@mkdir -p build/model
+	@$(MODEL_ICARUS) -o build/model/seq_bench.vvp tests/seq/tb_model_seq.sv $(MODEL_SOURCES)
+	@vvp -n build/model/seq_bench.vvp > build/model/seq_bench.log 2>&1; status=$$?; \
+	    grep '^failures = ' build/model/seq_bench.log || { tail -n 5 build/model/seq_bench.log; exit 1; }; \
+	    exit $$status
+
+test-model:
+	mkdir -p build/model
+	$(MODEL_ICARUS) -o build/model/test_model.vvp tests/model/test_model.sv $(MODEL_SOURCES)
+	vvp -n build/model/test_model.vvp > build/model/test_model.log 2>&1; status=$$?; \
+	    grep -E '^(FAIL|failures = |[0-9]+ passed)' build/model/test_model.log; \
+	    [ $$status -eq 0 ] && grep -q '^failures = 0$$' build/model/test_model.log
+
+model-records:
+	mkdir -p build/model $(RECORDS)
+	status=0; \
+	for bench in march random; do \
+	    log=$(RECORDS)/model_$$bench.log; \
+	    $(MODEL_ICARUS) -o build/model/$$bench.vvp tests/model/$$bench.sv $(MODEL_SOURCES) > $$log 2>&1 \
+	        && vvp -n build/model/$$bench.vvp >> $$log 2>&1 || status=1; \
+	    echo "== $$bench"; grep -v -e '^WARNING' -e '^ *Time:' $$log; \
+	    grep -q '^errors = 0$$' $$log || status=1; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build
