@@ -10,7 +10,7 @@ SHELL       := /bin/bash
 CONFIGS     := $(wildcard signoff/*.toml)
 CONFIGS     := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all views layout pex stimuli test test-scripts test-seq signoff sim crossings plots clean power-seeds power-split power-toggle-cases ready-sync-records datasheet-runs datasheet-plots seq-bench test-model model-records
+.PHONY: all views layout pex stimuli test test-scripts test-seq signoff sim crossings plots clean power-seeds power-split power-toggle-cases ready-sync-records seq-flow datasheet-runs datasheet-plots seq-bench test-model model-records
 
 all: views layout pex stimuli
 
@@ -80,6 +80,10 @@ test-seq: build/seq/tiadp10_seq.v
 	    tests/seq/tb_seq.sv build/seq/tiadp10_seq.v $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
 	vvp -n build/seq/tb_seq_netlist.vvp | tee build/seq/tb_seq_netlist.log
 	grep -q '^failures = 0$$' build/seq/tb_seq_netlist.log
+
+# the sequencer through the stock OpenROAD flow at the slow and fast corners; all output under build/flow
+seq-flow:
+	tclsh scripts/seq_flow.tcl
 
 # ngspice's own times grow with the load of the machine, so each configuration also gets the
 # wall and user time of its whole run, ngspice and the tools under signoff included
