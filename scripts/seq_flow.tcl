@@ -78,6 +78,10 @@ set kit_lib $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 set rules   $::env(PDK_ROOT)/sky130A/libs.tech/openlane/rules.openrcx.sky130A
 
 # FLOW
+# The flow's make must not inherit variables given on the project's make command line
+foreach variable {MAKEFLAGS MFLAGS MAKELEVEL} {
+    unset -nocomplain ::env($variable)
+}
 foreach folder {results logs reports objects timing} {
     file delete -force $work/$folder
 }
