@@ -1,6 +1,6 @@
 # tiadp10 build and checks
 KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
-BENCHES     := pattern same_row offset disturb second_edge collision access retention power power_toggle sleep_entry
+BENCHES     := pattern same_row offset disturb second_edge collision access retention power power_toggle sleep_entry model_ref
 CORNER      ?= tt
 # A full-array run peaks at 4.1 GB, so signoff starts no more runs at once than the cores, nor
 # than the memory holds at 4.6 GB a run (five on 8 cores and 24 GB, two on 2 cores).
@@ -10,7 +10,7 @@ SHELL       := /bin/bash
 CONFIGS     := $(wildcard signoff/*.toml)
 CONFIGS     := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all views layout pex stimuli test test-scripts test-seq signoff sim crossings plots clean power-seeds power-split power-toggle-cases ready-sync-records seq-flow datasheet-runs datasheet-plots seq-bench test-model model-records
+.PHONY: all views layout pex stimuli test test-scripts test-seq signoff sim crossings plots clean power-seeds power-split power-toggle-cases ready-sync-records seq-flow datasheet-runs datasheet-plots seq-bench seq-reset test-model model-records
 
 all: views layout pex stimuli
 
@@ -61,7 +61,7 @@ build/bench/%.stim.spice: scripts/gen_bench.tcl build/spice/tiadp10_seq.spice
 	tclsh scripts/gen_bench.tcl $* build/bench
 
 # TESTS
-test: all test-scripts test-seq signoff
+test: all test-scripts test-seq test-model signoff
 
 test-scripts:
 	tclsh tests/measure/test_measure.tcl
@@ -70,6 +70,7 @@ test-scripts:
 	tclsh tests/pex/test_drop_shorted.tcl
 	tclsh tests/seq/test_verilog_to_spice.tcl
 	tclsh tests/split/test_gen_split.tcl
+	tclsh tests/model/test_model_bench.tcl
 
 test-seq: build/seq/tiadp10_seq.v
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o build/seq/tb_seq.vvp \
@@ -202,6 +203,22 @@ seq-bench:
 	@vvp -n build/model/seq_bench.vvp > build/model/seq_bench.log 2>&1; status=$$?; \
 	    grep '^failures = ' build/model/seq_bench.log || { tail -n 5 build/model/seq_bench.log; exit 1; }; \
 	    exit $$status
+
+# the reset test: ready and retain known from 2 ns after rst_n falls, on the RTL and on the
+# netlist that the transistor benches simulate; prints the sum of both runs' unknown samples
+seq-reset: build/seq/tiadp10_seq.v
+	@mkdir -p build/seq
+	@total=0; \
+	for source in rtl/tiadp10_seq.sv build/seq/tiadp10_seq.v; do \
+	    log=build/seq/reset_$$(basename $$source | tr . _).log; \
+	    iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#1 -o build/seq/tb_reset.vvp tests/seq/tb_reset.sv $$source \
+	        $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v > $$log 2>&1 || { cat $$log; exit 1; }; \
+	    vvp -n build/seq/tb_reset.vvp >> $$log 2>&1 || { cat $$log; exit 1; }; \
+	    count=$$(sed -n 's/^unknowns = \([0-9][0-9]*\)$$/\1/p' $$log); \
+	    [ -n "$$count" ] || { echo "$$log holds no count of unknowns"; exit 1; }; \
+	    total=$$((total + count)); \
+	done; \
+	echo "unknowns = $$total"
 
 test-model:
 	mkdir -p build/model

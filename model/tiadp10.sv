@@ -2,16 +2,16 @@
 `timescale 1ns / 1ps
 
 module tiadp10 #(
-  parameter real T_CLK_NS       = 0.45,  // placeholder, set from the model bench
-  parameter real T_SAE_NS       = 1.05,  // placeholder, set from the model bench
-  parameter real T_SENSE_NS     = 0.15,  // placeholder, set from the model bench
-  parameter real T_OUT_NS       = 0.45,  // placeholder, set from the model bench
-  parameter real T_WL_NS        = 0.65,  // placeholder, set from the model bench
-  parameter real T_WL_OFF_NS    = 1.30,  // placeholder, set from the model bench
-  parameter real T_IDLE_NS      = 2.20,  // placeholder, set from the model bench
-  parameter real T_FLIP_NS      = 0.25,  // placeholder, set from the model bench
-  parameter real C_BL_FF        = 25.0,  // placeholder, set from the model bench
-  parameter real I_CELL_UA      = 30.0,  // placeholder, set from the model bench
+  parameter real T_CLK_NS       = 0.514, // tt, from the model bench
+  parameter real T_SAE_NS       = 1.194, // tt, from the model bench
+  parameter real T_SENSE_NS     = 0.210, // tt, from the model bench
+  parameter real T_OUT_NS       = 0.410, // tt, from the model bench
+  parameter real T_WL_NS        = 0.855, // tt, from the model bench
+  parameter real T_WL_OFF_NS    = 1.609, // tt, from the model bench
+  parameter real T_IDLE_NS      = 2.769, // tt, from the model bench
+  parameter real T_FLIP_NS      = 0.341, // tt, from the model bench
+  parameter real C_BL_FF        = 57.5,  // tt, from the model bench
+  parameter real I_CELL_UA      = 91.8,  // tt, from the model bench
   parameter real V_SPLIT_MIN_MV = 104.0,
   parameter real T_RAIL_NS      = 3.0    // placeholder, set from the model bench
 ) (

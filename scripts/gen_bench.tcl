@@ -691,6 +691,30 @@ proc bench_access {netlist} {
     return $t
 }
 
+# The model bench's transistor reference: the read of the access bench alone. Word 31 is read
+# first, as in the access bench, so the read of word 30 finds the internal nodes and bit-lines
+# that a read of the other word leaves, and the output latch moves on every bit.
+proc bench_model_ref {netlist} {
+    global top plan
+    set top tiadp10_crit
+    set cycle 10.0
+    preset 30 0xa5
+    preset 31 0x5a
+    set t [active_start $netlist]
+    access a $t read 31
+    expect_read a [expr {$t + $cycle - 0.3}] 31
+    set t [expr {$t + $cycle}]
+    access a $t read 30
+    expect_read a [expr {$t + $cycle - 0.3}] 30
+    set pairs {}
+    for {set bit 0} {$bit < 8} {incr bit} { lappend pairs [list v(douta$bit) [expr {(0xa5 >> $bit) & 1}]] }
+    save v(clka)
+    lappend plan "delay tcq_ns v(clka) rise [seconds [expr {$t - 1.0}]] [seconds [expr {$t + $cycle - 0.5}]] $pairs"
+    set t [expr {$t + $cycle}]
+    sequencer_clock 0 $t
+    return $t
+}
+
 # Writes at sleep entry. Both port clocks run throughout, as a master's would, at 10.2 and 9.8 ns
 # against the sequencer's 10 ns, so their phase drifts by 0.4 ns from one trial to the next. A
 # port takes a write only if ready was high at its clock edge before, so in each trial that
@@ -976,6 +1000,7 @@ switch -- $bench {
     second_edge { set end [bench_second_edge $sequencer_netlist] }
     collision   { set end [bench_collision $sequencer_netlist] }
     access      { set end [bench_access $sequencer_netlist] }
+    model_ref   { set end [bench_model_ref $sequencer_netlist] }
     retention   { set end [bench_retention $folder $sequencer_netlist] }
     power       { set end [bench_power $sequencer_netlist [dict get $options seed] [dict get $options cycles]] }
     power_toggle {

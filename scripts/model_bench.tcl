@@ -1,0 +1,251 @@
+#!/usr/bin/env tclsh
+# The model bench. At the corner that signoff names (SIGNOFF_* in the environment) it measures
+# each term of the timed model in block runs, runs the model in Icarus with those terms, and
+# prints the model's read clock-to-Q error against a read of the extracted array at the same
+# corner. Run from the project's root; every file it writes goes to SIGNOFF_DIR.
+#
+# Block runs (benches/model/*.sp, each under the corner's header and signoff's netlist):
+#   cell       I_cell, the read current of one pair, bit-line halfway down the needed split
+#   bitline    C_bl, a bit-line with the extracted wiring of ablb7 and its column's devices
+#   read_path  one port's path with lumped extracted loads: T_CLK, T_SAE, T_SENSE, T_OUT,
+#              T_WL, T_WL_OFF, T_IDLE and, from a write before the read, T_FLIP
+# Reference: the macro with the extracted array_crit reads word 30 (build/bench/model_ref.*),
+# measured by scripts/measure.tcl as the access bench measures read_cq.
+
+set split_min_mv 104.0   ;# 2 x 27 mV (3-sigma sense offset) + 50 mV of coupled aggressor edges
+set kit_cells_file $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+proc fail {message} {
+    puts stderr "model_bench: $message"
+    exit 1
+}
+
+# PARSING
+# Capacitance of a net in an extracted netlist, in fF: every capacitor with the net on either
+# side, coupling counted to vss. Values are plain numbers in farads or carry a SPICE suffix.
+proc net_capacitance {path net} {
+    if {[catch {open $path} channel]} { fail "cannot read $path" }
+    set total 0.0
+    set count 0
+    while {[gets $channel line] >= 0} {
+        if {![regexp -nocase {^c\S*\s+(\S+)\s+(\S+)\s+(\S+)} $line -> a b value]} { continue }
+        if {$a ne $net && $b ne $net} { continue }
+        if {$a eq $b} { continue }
+        set total [expr {$total + [spice_number $value]}]
+        incr count
+    }
+    close $channel
+    if {$count == 0} { fail "no capacitor on net $net in $path" }
+    return [expr {$total * 1e15}]
+}
+
+proc spice_number {text} {
+    set scale {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
+    if {![regexp -nocase {^([-+]?[0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpfa])?$} $text -> number suffix]} {
+        fail "'$text' is not a number"
+    }
+    if {$suffix eq ""} { return [expr {double($number)}] }
+    return [expr {$number * [dict get $scale [string tolower $suffix]]}]
+}
+
+# The measures that an ngspice log prints as "name = value ...". A measure that ngspice could
+# not take is printed as failed, or not at all; either fails the bench when it is asked for.
+proc measures {log} {
+    set found [dict create]
+    foreach line [split $log \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s+=\s+([-+0-9.eE]+)(\s|$)} $line -> name value]} {
+            if {![string is double -strict $value]} { continue }
+            dict set found [string tolower $name] $value
+        }
+    }
+    return $found
+}
+
+proc measure {found name run} {
+    if {![dict exists $found $name]} { fail "run $run gave no value for $name" }
+    return [dict get $found $name]
+}
+
+# The figures that scripts/measure.tcl or the Icarus bench print, one "name = value" a line
+proc figure {text name where} {
+    if {![regexp -line "^$name = (\\S+)\$" $text -> value] || ![string is double -strict $value]} {
+        fail "$where printed no $name"
+    }
+    return $value
+}
+
+# MODEL ARITHMETIC
+# split at sae in mV: uA x ns / fF = V
+proc split_mv {i_cell_ua t_dev_ns c_bl_ff} {
+    if {$c_bl_ff <= 0} { fail "C_bl of $c_bl_ff fF" }
+    return [expr {1000.0 * $i_cell_ua * $t_dev_ns / $c_bl_ff}]
+}
+
+proc error_pct {model reference} {
+    if {$reference <= 0} { fail "reference clock-to-Q of $reference ns" }
+    return [expr {100.0 * abs($model - $reference) / $reference}]
+}
+
+# KIT CELLS
+# signoff's netlist holds the kit cells that the listed blocks use. The levels above them, the
+# sequencer's netlist and the bench drivers use others, which come from the kit's library.
+proc kit_cells {texts netlist library} {
+    set defined {}
+    foreach match [regexp -all -inline -nocase {\.subckt\s+(sky130_fd_sc_hd__\S+)} [read_file $netlist]] {
+        lappend defined [string tolower $match]
+    }
+    set wanted {}
+    foreach text $texts {
+        foreach name [regexp -all -inline -nocase {sky130_fd_sc_hd__[a-z0-9_]+} $text] {
+            set name [string tolower $name]
+            if {$name ni $wanted && ".subckt $name" ni $defined} { lappend wanted $name }
+        }
+    }
+    set out {}
+    set copying 0
+    foreach line [split [read_file $library] \n] {
+        if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> name]} {
+            set copying [expr {[string tolower $name] in $wanted}]
+            if {$copying} { set wanted [lsearch -all -inline -not -exact $wanted [string tolower $name]] }
+        }
+        if {$copying} { append out $line \n }
+        if {$copying && [regexp -nocase {^\.ends} $line]} { set copying 0 }
+    }
+    if {[llength $wanted] > 0} { fail "kit cells not in $library: [join $wanted {, }]" }
+    return $out
+}
+
+proc read_file {path} {
+    if {[catch {open $path} channel]} { fail "cannot read $path" }
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# RUNS
+# One ngspice run in SIGNOFF_DIR. A run fails on a non-zero exit, on any error that ngspice
+# prints, or when it never reaches the end of its transient.
+proc run_deck {name body params} {
+    global dir header netlist levels
+    set deck "* model block run $name, written by scripts/model_bench.tcl\n"
+    append deck ".include $header\n.include $netlist\n.include [file join $dir kit_cells.spice]\n"
+    foreach level $levels { append deck ".include [file normalize $level]\n" }
+    dict for {param value} $params { append deck ".param $param=$value\n" }
+    append deck [read_file $body]
+    write_file [file join $dir $name.sp] $deck
+    set status [catch {exec ngspice -b [file join $dir $name.sp] >& [file join $dir $name.log]}]
+    set log [read_file [file join $dir $name.log]]
+    if {$status} { fail "ngspice stopped on run $name (see $name.log)" }
+    foreach line [split $log \n] {
+        if {[regexp -nocase {^\s*error|simulation\(s\) aborted|timestep too small|measure.*failed} $line]} {
+            fail "run $name: [string trim $line]"
+        }
+    }
+    return $log
+}
+
+# MAIN
+if {[info exists ::model_bench_test]} { return }
+foreach key {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
+    if {![info exists ::env($key)] || $::env($key) eq ""} { fail "$key is not set; signoff runs this bench" }
+}
+set dir $::env(SIGNOFF_DIR)
+set header $::env(SIGNOFF_HEADER)
+set netlist $::env(SIGNOFF_NETLIST)
+set levels {spice/dp10_cell.spice spice/dp10_pair.spice spice/periphery.spice
+    build/spice/tiadp10_seq.spice build/spice/tiadp10_crit.spice}
+foreach path [list {*}$levels build/bench/model_ref.stim.spice build/bench/model_ref.plan] {
+    if {![file readable $path]} { fail "$path is missing; run make all" }
+}
+
+# LOADS FROM THE EXTRACTED ARRAY
+set loads [dict create]
+foreach {param net} {c_bl_t_ff abl7 c_bl_c_ff ablb7 c_wl_ff awl15 c_y0_ff ay0 c_y1_ff ay1} {
+    dict set loads $param [format %.3f [net_capacitance $netlist $net]]
+}
+
+set texts {}
+foreach path [list {*}[glob benches/model/*.sp] {*}$levels build/bench/model_ref.stim.spice] {
+    lappend texts [read_file $path]
+}
+write_file [file join $dir kit_cells.spice] [kit_cells $texts $netlist $kit_cells_file]
+
+# BLOCK RUNS
+set cell [measures [run_deck cell benches/model/cell.sp [dict create split_min_mv $split_min_mv]]]
+set i_cell_ua [measure $cell i_cell_ua cell]
+
+set bitline [measures [run_deck bitline benches/model/bitline.sp [dict create c_bl_wire_ff [dict get $loads c_bl_c_ff]]]]
+set c_bl_ff [measure $bitline c_bl_ff bitline]
+
+set path [measures [run_deck read_path benches/model/read_path.sp $loads]]
+set terms [dict create]
+foreach name {t_clk_ns t_sae_ns t_sense_ns t_out_ns t_wl_ns t_wl_off_ns t_idle_ns t_flip_ns split_mv} {
+    dict set terms $name [measure $path $name read_path]
+}
+
+# REFERENCE: THE EXTRACTED ARRAY
+set reference_body [file join $dir reference_body.sp]
+write_file $reference_body "[read_file build/bench/model_ref.stim.spice]
+.options klu
+.control
+set num_threads=1
+run
+linearize \$checked
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata [file join $dir samples.txt] \$checked
+rusage all
+.endc
+.end
+"
+run_deck reference $reference_body {}
+if {[catch {exec tclsh scripts/measure.tcl build/bench/model_ref.plan [file join $dir samples.txt]} measured]} {
+    fail "the reference read could not be measured: $measured"
+}
+if {[figure $measured errors "the reference read"] != 0} { fail "the reference read returned wrong data:\n$measured" }
+set tcq_extracted [figure $measured tcq_ns "the reference read"]
+
+# THE MODEL IN ICARUS
+set parameters [dict create \
+    T_CLK_NS [dict get $terms t_clk_ns] T_SAE_NS [dict get $terms t_sae_ns] \
+    T_SENSE_NS [dict get $terms t_sense_ns] T_OUT_NS [dict get $terms t_out_ns] \
+    T_WL_NS [dict get $terms t_wl_ns] T_WL_OFF_NS [dict get $terms t_wl_off_ns] \
+    T_IDLE_NS [dict get $terms t_idle_ns] T_FLIP_NS [dict get $terms t_flip_ns] \
+    C_BL_FF $c_bl_ff I_CELL_UA $i_cell_ua V_SPLIT_MIN_MV $split_min_mv]
+set command [list iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o [file join $dir model_tcq.vvp]]
+dict for {name value} $parameters { lappend command -Ptb_model_tcq.$name=$value }
+lappend command benches/model/tb_model_tcq.sv model/tiadp10.sv rtl/tiadp10_seq.sv \
+    $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog/primitives.v \
+    $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v
+if {[catch {exec {*}$command} message]} { fail "iverilog: $message" }
+if {[catch {exec vvp -n [file join $dir model_tcq.vvp]} simulated]} { fail "vvp: $simulated" }
+write_file [file join $dir model_tcq.log] $simulated
+set tcq_model [figure $simulated tcq_ns "the model"]
+
+# FIGURES
+set t_dev [expr {[dict get $terms t_sae_ns] - [dict get $terms t_wl_ns]}]
+set split_model [split_mv $i_cell_ua $t_dev $c_bl_ff]
+set c_wire [dict get $loads c_bl_c_ff]
+puts "terms of the model at corner $::env(SIGNOFF_CORNER), each with the block run that gave it"
+puts "  read_path: clock pin to go, go to sae, sae to sense output, sense output to dout at 90 percent, go to word line at 50 percent, write flip"
+puts "  cell: read current with the bit-line halfway down the needed split"
+puts "  bitline: extracted wiring of ablb7 ($c_wire fF) with 16 X devices and the column's devices"
+foreach name {t_clk_ns t_sae_ns t_sense_ns t_out_ns t_wl_ns t_wl_off_ns t_idle_ns t_flip_ns} {
+    puts [format "%s = %.4f" $name [dict get $terms $name]]
+}
+puts [format "i_cell_ua = %.3f" $i_cell_ua]
+puts [format "c_bl_ff = %.2f" $c_bl_ff]
+puts "split at sae, model (C_bl dV = I_cell t_dev) and read_path run, against the needed $split_min_mv mV"
+puts [format "split_model_mv = %.1f" $split_model]
+puts [format "split_read_path_mv = %.1f" [expr {abs([dict get $terms split_mv])}]]
+puts "read clock-to-Q: the model in Icarus, and the reference read of the extracted array"
+puts [format "tcq_model_ns = %.4f" $tcq_model]
+puts [format "tcq_extracted_ns = %.4f" $tcq_extracted]
+puts [format "tcq_error_pct = %.3f" [error_pct $tcq_model $tcq_extracted]]
