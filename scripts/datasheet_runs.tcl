@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # Runs behind the datasheet's curves, each a `signoff sim` into its own folder, and a table of
 # their figures, times and peak memory (FOLDER/runs.tsv).
-# usage: datasheet_runs.tcl FOLDER ?PATTERN ...?
+# usage: datasheet_runs.tcl FOLDER ?-table? ?PATTERN ...?
 
 proc fail {message} {
     puts stderr "datasheet_runs: $message"
@@ -31,7 +31,7 @@ proc retention_runs {corner vdd} {
     }
 }
 retention_runs ff 1.98
-lappend runs [list wake_ss_1v62_n40c full $record_config wake_wave ss -40 1.62 {}]
+lappend runs [list wake_ss_[vdd_word 1.62]_[temp_word -40] full $record_config wake_wave ss -40 1.62 {}]
 retention_runs tt 1.8
 foreach corner {ss tt} {
     foreach vdd {1.62 1.8 1.98} {
@@ -40,7 +40,7 @@ foreach corner {ss tt} {
         }
     }
 }
-lappend runs [list snm_sf_1v62_125c cell $config snm sf 125 1.62 {--samples 0}]
+lappend runs [list snm_sf_[vdd_word 1.62]_[temp_word 125] cell $config snm sf 125 1.62 {--samples 0}]
 
 proc run_field {run field} {
     set index [lsearch -exact {name size config bench corner temp vdd extra} $field]
@@ -119,7 +119,9 @@ proc result_of {run} {
     lassign $run name size config bench corner temp vdd
     set log [read_text [file join $folder $name.log]]
     set commit ""
+    set started ""
     regexp -line {^commit = (\S+)} $log -> commit
+    regexp -line {^started = (.+)$} $log -> started
     set times [dict create wall_s "" user_s "" max_rss_kb "" exit ""]
     foreach word [read_text [file join $folder $name.time]] {
         if {[regexp {^(\w+)=(.*)$} $word -> key value]} { dict set times $key $value }
@@ -139,6 +141,8 @@ proc result_of {run} {
 
     if {$log eq ""} {
         set status "not run"
+    } elseif {![regexp -line {^finished = } $log]} {
+        set status running
     } elseif {[llength $figures] > 0 && $elapsed ne ""} {
         set status ok
     } else {
@@ -150,13 +154,13 @@ proc result_of {run} {
     }
     set max_rss_mb [expr {[string is double -strict [dict get $times max_rss_kb]] ? [format %.0f [expr {[dict get $times max_rss_kb] / 1024.0}]] : ""}]
     return [list $name $bench $corner $temp $vdd $status [dict get $times wall_s] [dict get $times user_s] \
-        $max_rss_mb $elapsed $peak $commit [join $figures " "]]
+        $max_rss_mb $elapsed $peak $started $commit [join $figures " "]]
 }
 
 proc write_table {} {
     global folder runs
     set out [open [file join $folder runs.tsv.partial] w]
-    puts $out [join {run bench corner temp vdd status wall_s user_s max_rss_mb ngspice_s ngspice_mb commit figures} \t]
+    puts $out [join {run bench corner temp vdd status wall_s user_s max_rss_mb ngspice_s ngspice_mb started commit figures} \t]
     foreach run $runs {
         if {![file exists [file join $folder [run_field $run name].log]]} { continue }
         puts $out [join [result_of $run] \t]
@@ -167,10 +171,16 @@ proc write_table {} {
 
 # MAIN
 if {$argc < 1} {
-    puts stderr "usage: datasheet_runs.tcl FOLDER ?PATTERN ...?"
+    puts stderr "usage: datasheet_runs.tcl FOLDER ?-table? ?PATTERN ...?"
     exit 2
 }
 set patterns [lassign $argv folder]
+
+# the table alone, from the runs that have logs
+if {[lindex $patterns 0] eq "-table"} {
+    write_table
+    exit 0
+}
 if {[llength $patterns] == 0} { set patterns * }
 file mkdir $folder
 set queue {}
