@@ -230,22 +230,34 @@ write_file [file join $dir model_tcq.log] $simulated
 set tcq_model [figure $simulated tcq_ns "the model"]
 
 # FIGURES
+# each term is printed under a line that names the block run that gave it
 set t_dev [expr {[dict get $terms t_sae_ns] - [dict get $terms t_wl_ns]}]
 set split_model [split_mv $i_cell_ua $t_dev $c_bl_ff]
 set c_wire [dict get $loads c_bl_c_ff]
-puts "terms of the model at corner $::env(SIGNOFF_CORNER), each with the block run that gave it"
-puts "  read_path: clock pin to go, go to sae, sae to sense output, sense output to dout at 90 percent, go to word line at 50 percent, write flip"
-puts "  cell: read current with the bit-line halfway down the needed split"
-puts "  bitline: extracted wiring of ablb7 ($c_wire fF) with 16 X devices and the column's devices"
-foreach name {t_clk_ns t_sae_ns t_sense_ns t_out_ns t_wl_ns t_wl_off_ns t_idle_ns t_flip_ns} {
+puts "terms of the model at corner $::env(SIGNOFF_CORNER)"
+foreach {name source} {
+    t_clk_ns    "run read_path: clock pin to go"
+    t_sae_ns    "run read_path: go to sae"
+    t_sense_ns  "run read_path: sae to the sense output at 50 percent"
+    t_out_ns    "run read_path: sense output to dout at 90 percent"
+    t_wl_ns     "run read_path: go to word line 15 at 50 percent"
+    t_wl_off_ns "run read_path: go to the word line's fall"
+    t_idle_ns   "run read_path: go to the fall of t3"
+    t_flip_ns   "run read_path, write: word line at 50 percent to the cell flipped"
+} {
+    puts $source
     puts [format "%s = %.4f" $name [dict get $terms $name]]
 }
+puts "run cell: read current with the bit-line halfway down the needed split"
 puts [format "i_cell_ua = %.3f" $i_cell_ua]
+puts "run bitline: extracted wiring of ablb7 ($c_wire fF), 16 X devices and the column's devices"
 puts [format "c_bl_ff = %.2f" $c_bl_ff]
-puts "split at sae, model (C_bl dV = I_cell t_dev) and read_path run, against the needed $split_min_mv mV"
+puts "model: split at sae, I_cell (T_SAE - T_WL) / C_bl, against the needed $split_min_mv mV"
 puts [format "split_model_mv = %.1f" $split_model]
+puts "run read_path: split read at sae"
 puts [format "split_read_path_mv = %.1f" [expr {abs([dict get $terms split_mv])}]]
-puts "read clock-to-Q: the model in Icarus, and the reference read of the extracted array"
+puts "model in Icarus: read clock-to-Q with these terms"
 puts [format "tcq_model_ns = %.4f" $tcq_model]
+puts "run reference: read clock-to-Q of the macro with the extracted array_crit"
 puts [format "tcq_extracted_ns = %.4f" $tcq_extracted]
 puts [format "tcq_error_pct = %.3f" [error_pct $tcq_model $tcq_extracted]]

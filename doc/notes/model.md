@@ -1,0 +1,107 @@
+# Timed model and its bench
+
+model/tiadp10.sv is the macro's timed SystemVerilog model. It carries both ports, the collision
+table of the architecture (Collisions), the sequencer's own RTL, the port clocks blocked in
+RETAIN, each port's ready copy taken at its own edge, the edge lockout, and X wherever data are
+undefined. An access that a port takes while its ready copy is low is ignored and counted in
+protocol_errors, with a warning.
+
+## Timing equations
+
+| Figure | Equation |
+|---|---|
+| Read clock-to-Q | T_CQ = T_CLK + T_SAE + T_SENSE + T_OUT |
+| Write time | T_WRITE = T_CLK + T_WL + T_FLIP |
+| Split at sae | V_SPLIT = I_CELL (T_SAE - T_WL) / C_BL, against V_SPLIT_MIN = 104 mV |
+| Word-line window | [edge + T_CLK + T_WL, edge + T_CLK + T_WL_OFF], for collisions |
+| Lockout | an edge before edge + T_CLK + T_IDLE is ignored |
+| Wake-up | the sequencer's cycles, vdda back T_RAIL after the header turns on, two port edges, then T_CQ |
+
+T_CLK runs from the clock pin to go, T_SAE from go to sae (the chain to t1, the dummy word line,
+the development chain, the sae gate and buffer), T_SENSE from sae to the sense amplifier's
+output at 50%, and T_OUT from there to dout at 90% of vdd, which is where the access bench
+counts a rising bit as settled. T_WL runs from go to the accessed word line at 50%. A split
+below 104 mV (twice the 27 mV 3-sigma offset of the sense amplifier plus 50 mV of coupled
+aggressor edges) is reported once, and every read then returns X.
+
+The defaults in the model are the terms of the model bench's tt run below. T_RAIL is not
+measured by the model bench: its 3.0 ns is read from the wake record at ss, -40 C (note on the
+datasheet curves), where vdda comes within 10 mV of vdd 3.0 ns after the clk edge that turns the
+header on.
+
+## Model bench
+
+`signoff run` runs the model bench (scripts/model_bench.tcl, a command bench whose cell list
+holds every leaf block and the extracted array_crit) at each of the five corners. At the corner
+being judged it:
+
+1. reads the extracted capacitance of abl7, ablb7, awl15, ay0 and ay1 from signoff's netlist
+   (every capacitor on the net, coupling counted to vss);
+2. runs three block decks (benches/model/) under the corner's header:
+   - cell: one schematic pair of row 15 reads a 0 through port A, its bit-line held 52 mV below
+     vdd, half the split needed; the mean current is I_CELL;
+   - bitline: a bit-line with the extracted wiring of ablb7, 16 X devices with their word lines
+     low, and the column's precharge, write driver and sense amplifier off, moved 200 mV by a
+     source; the charge over the step is C_BL;
+   - read_path: port_ctrl, the delay chain, the dummy row, the row and Y decoders and eight
+     columns, with the array as lumped loads (the extracted wiring, the gates that each line
+     drives, and one real pair on row 15 of column 7). A write of a 1 into that pair and a read
+     of it give T_FLIP, T_CLK, T_SAE, T_SENSE, T_OUT, T_WL, T_WL_OFF and T_IDLE, each measured
+     from the end of the one before;
+3. runs the macro with the extracted array_crit through the read of the access bench alone
+   (word 31, then word 30 with every bit moving; build/bench/model_ref.*), measured by
+   scripts/measure.tcl as read_cq is;
+4. runs the model in Icarus with those terms (benches/model/tb_model_tcq.sv, the same read), and
+   prints model.tcq_error_pct = |T_CQ,model - T_CQ,extracted| / T_CQ,extracted.
+
+Every term that it prints stands under a line that names the block run that gave it.
+tests/model/test_model_bench.tcl tests the bench's own arithmetic and parsing: capacitance from
+a netlist with known values in either order and with a garbled value, measures from an ngspice
+log with a failed and a missing one, the split equation against a known answer, and the error
+with model and reference in both orders.
+
+## Runs
+
+`signoff sim signoff/tiadp10.toml model --corner C` on the circuits of 0a5d22c (the tt run on the
+same circuits before that commit, with the bench as committed). Times in ns, the split in mV.
+The extracted figure is the transistor read; the model's is the Icarus run of the model.
+
+| Corner | T_CLK | T_SAE | T_SENSE | T_OUT | T_WL | T_FLIP | I_CELL (uA) | C_BL (fF) | Split, model | Split, read_path | T_CQ model | T_CQ extracted | Error |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.514 | 1.194 | 0.210 | 0.410 | 0.855 | 0.341 | 91.8 | 57.5 | 541 | 511 | 2.328 | 2.384 | 2.36% |
+| ss | 0.823 | 1.829 | 0.322 | 0.691 | 1.315 | 0.527 | 59.2 | 58.2 | 522 | 492 | 3.664 | 3.746 | 2.18% |
+| ff | 0.412 | 0.989 | 0.177 | 0.334 | 0.719 | 0.287 | 121.8 | 57.4 | 572 | 529 | 1.911 | 1.957 | 2.34% |
+| sf | 0.614 | 1.481 | 0.263 | 0.496 | 1.095 | 0.389 | 74.4 | 57.5 | 501 | 474 | 2.854 | 2.956 | 3.46% |
+| fs | 0.630 | 1.465 | 0.253 | 0.482 | 1.049 | 0.453 | 60.9 | 57.9 | 437 | 409 | 2.830 | 2.981 | 5.05% |
+
+The model is 2 to 5% fast at every corner. The lumped loads leave out the resistance of the
+lines, which the extraction does not hold either, and the other port, which is idle in the
+reference read. The model's split agrees with the one read in the read_path run at sae within 6
+to 7%: the equation takes the current at half the needed split for the whole development, while
+the cell's current falls a little as its bit-line drops further.
+
+Cost per corner, one run alone (`/usr/bin/time`): user 104 to 152 s, of which the reference
+read on array_crit takes about two thirds and the read_path run about 30 s; peak memory 3.52 GB
+(the reference read).
+
+## Long records
+
+`make model-records` runs two records on the model with its tt defaults, outside CI, and keeps
+their logs in build/records:
+
+| Record | Reads checked | Errors | Collisions |
+|---|---|---|---|
+| March C- on both ports over all 32 words, four backgrounds (tests/model/march.sv) | 2560 | 0 | 0 |
+| 10,000 cycles of seeded random traffic (seed 1213) with same-row and same-word collisions, against a reference memory that knows which words the table leaves X (tests/model/random.sv) | 8993 | 0 | 1601 seen, 1601 predicted (392 write and write, 827 write and read, 382 read and read) |
+
+Both ran on the model of 0a5d22c. The random record also had 1600 overlapping accesses to the
+other word of the same row, all read correctly.
+
+## Limits of the model
+
+- The header turning off during an access in flight, and writes on a rail that has not
+  recovered, are not modelled (reads are).
+- A partly unknown write address makes every word X, which is pessimistic.
+- Icarus loses the arguments of a task forked with join_none, so each port's accesses run in
+  four fixed slots; a read still driving dout after four more edges would be lost. At the
+  shortest cycle a read ends within one.
