@@ -71,6 +71,7 @@ test-scripts:
 	tclsh tests/seq/test_verilog_to_spice.tcl
 	tclsh tests/split/test_gen_split.tcl
 	tclsh tests/model/test_model_bench.tcl
+	tclsh tests/plots/test_datasheet_plots.tcl
 
 test-seq: build/seq/tiadp10_seq.v
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o build/seq/tb_seq.vvp \

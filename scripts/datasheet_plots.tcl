@@ -331,6 +331,8 @@ proc plot_wake {runs work plots} {
 }
 
 # MAIN
+# sourced by its test without arguments, which then calls the procedures itself
+if {[info exists ::datasheet_plots_test]} { return }
 if {$argc != 2} {
     puts stderr "usage: datasheet_plots.tcl RUNS PLOTS"
     exit 2
