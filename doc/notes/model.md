@@ -62,9 +62,10 @@ with model and reference in both orders.
 
 ## Runs
 
-`signoff sim signoff/tiadp10.toml model --corner C` on the circuits of 0a5d22c (the tt run on the
-same circuits before that commit, with the bench as committed). Times in ns, the split in mV.
-The extracted figure is the transistor read; the model's is the Icarus run of the model.
+`signoff sim signoff/tiadp10.toml model --corner C`, one corner at a time, on the circuits and
+bench of 0a5d22c; the tt run was repeated on 859174c, which changed only how the terms are
+printed, and gave the same figures. Times in ns, the split in mV. The extracted figure is the
+transistor read; the model's is the Icarus run of the model.
 
 | Corner | T_CLK | T_SAE | T_SENSE | T_OUT | T_WL | T_FLIP | I_CELL (uA) | C_BL (fF) | Split, model | Split, read_path | T_CQ model | T_CQ extracted | Error |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
