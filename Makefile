@@ -10,7 +10,7 @@ SHELL       := /bin/bash
 CONFIGS     := $(wildcard signoff/*.toml)
 CONFIGS     := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all views layout pex stimuli test test-scripts test-seq signoff sim crossings plots clean power-seeds power-split power-toggle-cases ready-sync-records seq-flow datasheet-runs datasheet-plots seq-bench seq-reset test-model model-records
+.PHONY: all views layout pex stimuli test test-scripts test-seq signoff sim crossings plots clean power-seeds power-split power-toggle-cases ready-sync-records seq-flow datasheet-runs datasheet-plots seq-bench seq-reset test-model model-records leakage-record
 
 all: views layout pex stimuli
 
@@ -190,6 +190,15 @@ datasheet-runs: all
 # the PNGs in doc/plots/, from whatever runs build/datasheet/ holds; committed
 datasheet-plots:
 	tclsh scripts/datasheet_plots.tcl build/datasheet doc/plots
+
+# STANDBY CURRENT
+# the whole macro in ACTIVE with every clock stopped, at tt, 1.8 V and 25 C, outside CI; the
+# datasheet quotes it. One full-array run of about 4 GB.
+leakage-record: all
+	mkdir -p $(RECORDS)
+	tclsh scripts/gen_bench.tcl leakage $(RECORDS)
+	signoff sim benches/records/datasheet.toml leakage --corner tt > $(RECORDS)/leakage.log 2>&1; \
+	    status=$$?; cat $(RECORDS)/leakage.log; exit $$status
 
 # MODEL
 # The timed model runs with the sequencer's RTL and the kit's functional cells. seq-bench prints

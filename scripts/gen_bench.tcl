@@ -715,6 +715,20 @@ proc bench_model_ref {netlist} {
     return $t
 }
 
+# Standby supply current of the whole macro in ACTIVE with every clock stopped: random data
+# preset, sequencer and ports as an edge in ACTIVE leaves them, inputs held. The mean is taken
+# from 10 to 30 ns, once the preset nodes have settled; every cell is checked at the end.
+proc bench_leakage {netlist} {
+    global top plan
+    set top tiadp10
+    expr {srand(31)}
+    for {set address 0} {$address < 32} {incr address} { preset $address [random_byte] }
+    active_start $netlist
+    lappend plan "current iddq_ua i(vdd) [seconds 10.0] [seconds 30.0]"
+    expect_cells 29.5
+    return 30.0
+}
+
 # Writes at sleep entry. Both port clocks run throughout, as a master's would, at 10.2 and 9.8 ns
 # against the sequencer's 10 ns, so their phase drifts by 0.4 ns from one trial to the next. A
 # port takes a write only if ready was high at its clock edge before, so in each trial that
@@ -1001,6 +1015,7 @@ switch -- $bench {
     collision   { set end [bench_collision $sequencer_netlist] }
     access      { set end [bench_access $sequencer_netlist] }
     model_ref   { set end [bench_model_ref $sequencer_netlist] }
+    leakage     { set end [bench_leakage $sequencer_netlist] }
     retention   { set end [bench_retention $folder $sequencer_netlist] }
     power       { set end [bench_power $sequencer_netlist [dict get $options seed] [dict get $options cycles]] }
     power_toggle {
