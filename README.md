@@ -46,17 +46,22 @@ sequencer handles power-down and a defined wake-up.
 | retention_switch | spice/retention_switch.spice | Header and clamp of the array rail |
 | tiadp10_seq | rtl/tiadp10_seq.sv | Sequencer, synthesised by Yosys and simulated as kit cells |
 | tiadp10 | spice/tiadp10.spice | Top level |
+| tiadp10 model | model/tiadp10.sv | Timed SystemVerilog model with the sequencer's RTL, the collision table and the protocol checks |
+| sequencer layout | flow/seq/, scripts/seq_flow.tcl | The sequencer through the kit's stock OpenROAD flow (routed, not joined to the macro) |
 
 ## Results
 
-Every figure below is from the clean-clone `.ci/run` of commit 5df718a, with an empty HOME, which
-ran the whole `signoff run` of each configuration in signoff/ and ended with exit status 0.
-The transistor rows of tiadp10.toml run on Magic's extraction of the drawn arrays (capacitance
-only, less the dummy ring's transistors whose terminals are all on vss), with the other blocks
-from their schematics; signoff's table calls every row "met on the schematic" because the
-extraction is named as the cells' own netlist. The sense bench and the mismatch slices carry the
-extracted wiring of one column as capacitors (spice/dp10_column_wires.spice). There is no model
-yet. The margin is the distance to the limit as a share of the limit.
+Every figure below is from the clean-clone `.ci/run` of commit 80b4c56, with an empty HOME, which
+ran the whole `signoff run` of each configuration in signoff/ and ended with exit status 0: all
+three configurations SIGNOFF PASS, every row of tiadp10.toml met and its three planted faults
+caught. The transistor rows run on Magic's extraction of the drawn arrays (capacitance only,
+less the dummy ring's transistors whose terminals are all on vss), with the other blocks from
+their schematics; signoff's table calls every row "met on the schematic" because the extraction
+is named as the cells' own netlist. The sense bench and the mismatch slices carry the extracted
+wiring of one column as capacitors (spice/dp10_column_wires.spice). model_tcq compares the timed
+model, run in Icarus with terms from block runs, against a read of the extracted array_crit.
+The margin is the distance to the limit as a share of the limit. doc/datasheet.md gives the same
+rows with their sources and the macro's other figures.
 
 | Row | Limit | Figure | Margin | Corners |
 |---|---|---|---|---|
@@ -70,7 +75,12 @@ yet. The margin is the distance to the limit as a share of the limit.
 | retention_data | 0 bits | 0 of 272 at each corner | | tt, ss, ff, sf, fs |
 | wake_up | at most 50 ns | 43.57 ns | 13% | ss, 1.62 V, -40 C |
 | power | at most 1.5 mW | 1.3269 mW, 40 cycles of random traffic | 11.5% | tt |
-| model_tcq, seq_bench, seq_reset, flow_violations, flow_slack_slow, flow_slack_fast | | not built, open in signoff/pending | | |
+| model_tcq | at most 15% | 5.05% at fs; 2.36, 2.18, 2.34 and 3.46% at tt, ss, ff and sf | 66% | every corner |
+| seq_bench | 0 failures | 0 of 153 checks | | logic, around the model |
+| seq_reset | 0 unknowns | 0, RTL and synthesised netlist | | logic |
+| flow_violations | 0 | 0 (routing and antenna) | | stock OpenROAD flow, sky130hd |
+| flow_slack_slow | at least 0 ns | 0.174 ns (hold, ss_n40C_1v60) | | 5% derate |
+| flow_slack_fast | at least 0 ns | 0.124 ns (hold, ff_n40C_1v95) | | 5% derate |
 
 The project's own rows, from the same run:
 
@@ -96,10 +106,11 @@ The project's own rows, from the same run:
 | disturb_mismatch | 0 bits in every sample | 0 in each of 30 samples | sf |
 
 The sense bench also prints the tail margin, the least of which is 23.7 ps at ff. The verdict of
-tiadp10.toml is SIGNOFF OPEN: 29 of its 35 rows pass, and the six that do not are the model,
-sequencer-bench and flow rows of signoff/pending, which are not built yet. The planted row
-decoder fault is caught (faults passes). The mismatch rows run on slices of the array,
-described in the note on mismatch slices.
+tiadp10.toml is SIGNOFF PASS: its 35 rows pass and its three planted faults are caught, the row
+decoder fault by row_decode, the DRAIN fault by seq_bench (5 failures) and the t1-stage fault
+by read_cq (5.28 ns at 125 C; note on the planted faults). The mismatch rows run on slices of
+the array, described in the note on mismatch slices. The only open item is the CPU time of CI
+(ci_cpu in signoff/pending).
 
 The drawn arrays (doc/layout.md) have their own configurations, both SIGNOFF PASS in the same run:
 
@@ -118,6 +129,14 @@ The layout fault, a bit-line via moved onto the neighbouring track, is caught by
 Each on the extracted arrays where the bench uses one, with the other blocks from their
 schematics, `signoff sim` one corner at a time:
 
+- The datasheet's curves (note on the datasheet curves), circuits as in CI: read clock-to-Q and
+  write time at ss and tt at 1.62, 1.8 and 1.98 V and -40, 25 and 125 C (ss read 2.27 to 3.73 ns,
+  tt 1.97 to 3.02 ns), retention current at ff, 1.98 V and tt, 1.8 V from -40 to 125 C, the wake
+  waveform, and the butterfly at sf (592.6 mV nominal).
+- The model bench at every corner (note on the timed model), with the same figures as CI, and
+  the long records on the model: March C- on both ports (2560 reads) and 10,000 random cycles with
+  1601 collisions (8993 reads), 0 errors each.
+- Slips tried for the planted circuit fault (note on the planted faults).
 - Power (note on power), circuits of commit f5182e6 as in CI: two seeds of random traffic agree
   within 0.13% (1.3278 and 1.3261 mW on the split copy), a sweep of clock offsets and writers of
   the row's pattern (1.4438 to 1.4660 mW), and the split by block.
@@ -134,48 +153,54 @@ schematics, `signoff sim` one corner at a time:
 Each run is one ngspice thread. The time is the elapsed time that ngspice reports for the whole
 run (parsing, operating point and transient), and the memory is its peak program size, as
 scripts/run_costs.tcl prints them after each `signoff run`. The run had eight cores, with five
-simulations at once, so these times are close to CPU time.
+simulations at once, and ngspice's elapsed time grows with the load: the same 212 runs summed
+151.1 minutes in the CI run of 5df718a and 178.6 minutes in this one. The model bench's
+figures are the sums of its four ngspice runs, from their logs.
 
 | Bench | Netlist | Time per run (s) | Peak memory (MB) |
 |---|---|---|---|
-| pattern | extracted full array | 712 (tt) | 4118 |
-| power | extracted full array, 40 cycles | 1129 (tt) | 4118 |
-| power_toggle | extracted full array, 14 cycles | 746 (tt) | 4118 |
-| retention | extracted full array | 176 (ff), 550 (fs), 367 (sf), 236 (ss), 271 (tt) | 4136 |
-| wake | extracted full array | 235 (ss) | 4136 |
-| same_row | extracted array_crit | 129 (ff), 157 (fs), 119 (sf), 132 (ss), 116 (tt) | 3448 |
-| offset | extracted array_crit | 139 (fs), 160 (ss) | 3448 |
-| disturb | extracted array_crit | 133 (fs), 134 (sf) | 3448 |
-| second_edge | extracted array_crit | 76 (ff), 111 (ss) | 3448 |
-| collision | extracted array_crit | 247 (fs), 274 (ss) | 3451 |
-| access | extracted array_crit | 115 (ss -40), 115 (ss 125) | 3448 |
-| sleep_entry | extracted array_crit | 189 (tt) | 3450 |
-| sense | one column of each port, extracted wiring | 162 (ff), 134 (fs), 119 (sf), 151 (ss), 121 (tt) | 1855 |
-| ready_sync | port_ctrl, 33 transients | 637 (ss) | 882 |
-| unit_y_decoder | one port's timing, row and Y decoders, extracted loads | 89 (ff), 161 (ff -40), 110 (fs), 86 (sf), 89 (ss), 70 (tt) | 1555 |
-| unit_row_decoder | row decoder | 9 to 11 at each corner | 370 |
+| pattern | extracted full array | 851 (tt) | 4118 |
+| power | extracted full array, 40 cycles | 1357 (tt) | 4118 |
+| power_toggle | extracted full array, 14 cycles | 950 (tt) | 4118 |
+| retention | extracted full array | 234 (ff), 556 (fs), 327 (sf), 278 (ss), 283 (tt) | 4136 |
+| wake | extracted full array | 342 (ss) | 4136 |
+| same_row | extracted array_crit | 161 (ff), 230 (fs), 164 (sf), 171 (ss), 138 (tt) | 3448 |
+| offset | extracted array_crit | 181 (fs), 180 (ss) | 3448 |
+| disturb | extracted array_crit | 130 (fs), 167 (sf) | 3448 |
+| second_edge | extracted array_crit | 74 (ff), 101 (ss) | 3448 |
+| collision | extracted array_crit | 309 (fs), 292 (ss) | 3451 |
+| access | extracted array_crit | 122 (ss -40), 114 (ss 125) | 3448 |
+| sleep_entry | extracted array_crit | 230 (tt) | 3450 |
+| model | block runs and a read of the extracted array_crit | 123 (tt), 159 (ss), 125 (ff), 130 (sf), 130 (fs) | 3521 |
+| sense | one column of each port, extracted wiring | 174 (ff), 170 (fs), 137 (sf), 179 (ss), 168 (tt) | 1855 |
+| ready_sync | port_ctrl, 33 transients | 861 (ss) | 882 |
+| unit_y_decoder | one port's timing, row and Y decoders, extracted loads | 112 (ff), 153 (ff -40), 103 (fs), 88 (sf), 95 (ss), 101 (tt) | 1555 |
+| unit_row_decoder | row decoder | 10 to 15 at each corner | 370 |
 | snm | one cell, 80 samples | 1 to 2 a sample | 37 |
-| sense_mismatch | column slice, 30 samples | 1.5 to 2.8 a sample | 233 |
-| collision_mismatch | column slice, 30 samples | 2.1 to 3.5 a sample | 437 |
-| disturb_mismatch | row slice, 30 samples | 2.2 to 3.2 a sample | 302 |
+| sense_mismatch | column slice, 30 samples | 1.6 to 2.8 a sample | 233 |
+| collision_mismatch | column slice, 30 samples | 2.3 to 5.2 a sample | 437 |
+| disturb_mismatch | row slice, 30 samples | 2.5 to 4.3 a sample | 302 |
+| seq_flow | stock OpenROAD flow and four OpenSTA sessions | 91 (wall) | 590 (note on the flow) |
+| seq_bench, seq_reset | Icarus | a few seconds each | |
 | read (array) | extracted full array | 70 (ss) | 2867 |
 | read (array_crit) | extracted array_crit | 34 (fs), 39 (ss) | 2201 |
 
-The 212 runs of tiadp10.toml took 151.1 minutes of ngspice time, and the two array
-configurations 2.4 minutes. CI printed for the whole of `make test` a wall time of 2359 s
-(39.3 minutes) and a user time of 9215 s (153.6 minutes), over the 120 CPU-minutes that CI may
-spend, so ci_cpu stays open in signoff/pending (note on CI cost). Per configuration:
-tiadp10.toml 2220 s wall and 9029 s user, array.toml 81 s and 89 s, array_crit.toml 44 s and
-83 s. The runs that this release added or lengthened, power at 40 cycles, power_toggle,
-ready_sync and unit_y_decoder, take 3117 s of it. A second clean-clone run, of commit 034a525
-after measure_snm.tcl took the shared sample reader, ended with exit status 0, the same verdicts
-and the same hold SNM figures, in 2431 s of wall time and 9115 s (151.9 minutes) of user time.
+The faults took 292 s of wall time, most of it the two access runs of the t1-stage fault. CI
+printed for the whole of `make test` a wall time of 3322 s (55.4 minutes) and a user time of
+11905 s (198.4 minutes), over the 120 CPU-minutes that CI may spend, so ci_cpu stays open in
+signoff/pending (note on CI cost). Per configuration: tiadp10.toml 3155 s wall and 11678 s
+user, array.toml 101 s and 108 s, array_crit.toml 52 s and 105 s. Against the run of 034a525,
+the user time grew by 2790 s: the model bench, the flow, the logic benches and the two new
+faults add about 1000 s by their own run times (667 s of it the model bench), and the rest is
+the same 212 runs taking longer (their ngspice sum grew by 27.5 minutes).
 
 ## Use
 
-The tools needed are ngspice, Magic, Yosys (with read_slang), Icarus Verilog, Tcl and
-`signoff`, the project's sign-off command, which also runs Netgen and KLayout for the drawn
-arrays, with the sky130A kit under `$PDK_ROOT`.
+The tools needed are ngspice, Magic, Yosys (with read_slang), Icarus Verilog, Tcl, OpenROAD with
+its stock flow under `$FLOW_HOME` (platform sky130hd), and `signoff`, the project's sign-off
+command, which also runs Netgen and KLayout for the drawn arrays, with the sky130A kit under
+`$PDK_ROOT`. `make datasheet-plots` also needs gnuplot (Debian's gnuplot-nox); CI does not draw
+the plots.
 
 ```
 make            # build every view: arrays, their extraction, sequencer netlist, bench stimuli
@@ -187,6 +212,13 @@ make power-seeds         # random power: 60 cycles of the row's seed, 40 of anot
 make power-split         # the row patterns on a copy of the top level with a supply branch per block
 make power-toggle-cases  # the toggle pattern with port B writing, other clock offsets, other patterns
 make ready-sync-records  # ready_sync at ff and tt, the corners that CI leaves out
+make seq-bench           # the sequencer's self-checking bench around the timed model
+make seq-reset           # the reset test in Icarus, RTL and synthesised netlist
+make seq-flow            # the sequencer through the stock OpenROAD flow, slow and fast corners
+make test-model          # short tests of the model's timing arithmetic
+make model-records       # March C- and 10,000 random cycles on the model, against a reference memory
+make datasheet-runs      # the runs behind the datasheet's curves (about 90 CPU-minutes)
+make datasheet-plots     # the PNGs in doc/plots/ from those runs
 ```
 
 `make signoff` starts as many runs at once as the cores and the memory allow at 4.6 GB a run
@@ -201,6 +233,8 @@ signoff/pending.
 
 ## Documents
 
+- doc/datasheet.md: pins, timing, collisions, sleep and wake-up, every row with its run, area,
+  retention current and energy, and the plots
 - doc/design_review.rst: the review of the plan, with the run that covers each finding
 - doc/notes/: a short note on each design failure met, with its cause and fix
 - doc/read_path.md: the read path, its timing rules and the benches that check them

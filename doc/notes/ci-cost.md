@@ -132,3 +132,24 @@ circuit equation in every operating-point iteration, and the full-array benches 
 of every cell. A second clean-clone run, of commit 034a525 (a change to a measuring script only),
 took 2431 s of wall time and 9115 s of user time, so ci_cpu stays open with 151.9 minutes as its
 best figure.
+
+## CI with the model, the logic rows and the flow
+
+The clean-clone `.ci/run` of commit 80b4c56, with an empty HOME on the same machine (five runs
+at once), ended with exit status 0, every configuration SIGNOFF PASS, and printed:
+
+| Part | Wall (s) | User (s) |
+|---|---|---|
+| signoff/array.toml | 101 | 108 |
+| signoff/array_crit.toml | 52 | 105 |
+| signoff/tiadp10.toml | 3155 | 11678 |
+| the whole of make test | 3322 | 11905 |
+
+The user time grew by 2790 s over the run of 034a525. By their own times the additions come to
+about 1000 s: the model bench at five corners (667 s of ngspice time, two thirds of it the
+reference read of the extracted array_crit), the flow (91 s of wall time), the two logic
+benches (seconds) and the fault on the t1 stages (two access runs, about 240 s). The other
+1800 s or so are the same 212 ngspice runs taking longer: their sum of ngspice's elapsed times
+grew from 151.1 to 178.6 minutes, with the same deck and stimulus for each. We take that for
+the new jobs sharing the machine with them, but did not probe it. The 198.4 minutes are the figure of ci_cpu now; 151.9
+minutes (034a525, without these rows) stays the best on record.

@@ -1,0 +1,192 @@
+# tiadp10 datasheet
+
+32-word by 8-bit dual-port SRAM hard macro, SKY130 (sky130A), 1.8 V (1.62 to 1.98 V, -40 to
+125 C). Two independent synchronous ports, A and B, each read or write one word per rising edge
+of their own clock, and both may work in the same row at once. The cell is a 10T dual-port cell
+whose Y access devices run in the column direction, so the unaddressed word of a row stays in
+hold: no dummy read, no write half-select, no read disturb. A PMOS header with a diode clamp keeps
+the array on a lowered rail in retention, and a small sequencer on its own clock runs power-down
+and a defined wake-up.
+
+Every figure below names the run that made it and whether it comes from the model, the schematic
+or the extracted layout. "Extracted" rows simulate Magic's extraction of the drawn array
+(capacitance only) with every other block from its schematic; the periphery is not drawn.
+CI is the clean-clone `.ci/run` of commit 80b4c56, which ran `signoff run` whole on each
+configuration in signoff/.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| clka, clkb | in | Port clock. A rising edge starts an access. |
+| ena, enb | in | Access enable, registered at the edge together with the port's copy of ready |
+| wea, web | in | 1 writes, 0 reads |
+| addra[4:0], addrb[4:0] | in | [4:1] selects the row, [0] the word of the row |
+| dina[7:0], dinb[7:0] | in | Write data |
+| douta[7:0], doutb[7:0] | out | Read data, held until the port's next read, also through its own writes |
+| clk | in | Sequencer clock, 100 MHz |
+| rst_n | in | Sequencer reset, low while the supply ramps |
+| sleep_req | in | 1 requests retention, 0 wake-up; synchronous to clk |
+| ready | out | 1 while accesses are accepted |
+| vdd, vss | supply | 1.8 V supply and ground |
+
+## Read and write
+
+A rising edge registers en, we, the address and the data, and starts a self-timed access: the
+decoders settle, the precharge lets go and the word line rises at tap t1 of the port's delay
+chain; a dummy word line started from t1 fires the sense amplifier (sae); the word line falls
+at t3 and the bit-lines are restored. The access does not depend on the clock's duty cycle. An
+edge that comes while an access is in flight is ignored and the registers hold.
+
+| Figure | tt, 1.8 V, 25 C | ss, 1.62 V, -40 C | ss, 1.62 V, 125 C | Source, run |
+|---|---|---|---|---|
+| Read clock-to-Q, clka at 50% to the last dout bit at 90% (rising) or 10% (falling) | 2.385 ns | 3.733 ns | 3.669 ns | extracted; tt: datasheet runs, ss: CI (read_cq) |
+| Write time, clka at 50% to the last cell flipped | 2.035 ns | 3.135 ns | 3.220 ns | extracted; tt: datasheet runs, ss: CI (write_time) |
+| Shortest cycle tested | 10 ns | 10 ns | 10 ns | every transistor bench runs 10 ns cycles |
+
+Read clock-to-Q at the other corners, from the model bench's reference read in CI (extracted):
+ff 1.98 V 125 C 1.957 ns, sf 1.62 V 125 C 2.956 ns, fs 1.62 V -40 C 2.981 ns.
+
+Inputs are driven in every bench from 2 ns before the edge until 2 ns before the next one, through
+a kit inverter. Setup and hold times were not characterised, and no Liberty view is shipped.
+
+![Read clock-to-Q against temperature, ss](plots/access_tcq_ss.png)
+![Read clock-to-Q against temperature, tt](plots/access_tcq_tt.png)
+
+The two plots are from `make datasheet-runs` (access bench, extracted array_crit, one
+`signoff sim` a point; note on the datasheet curves).
+
+## Collisions
+
+Two accesses overlap when both ports' word-line pulses can be high at once. The word line of an
+access is high from T_CLK + T_WL to T_CLK + T_WL_OFF after its edge: 1.37 to 2.12 ns at tt and
+2.14 to 3.30 ns at ss (model bench, read_path runs), so edges closer than about 0.75 ns at tt
+and 1.16 ns at ss overlap.
+
+| Case | Behaviour |
+|---|---|
+| Both ports read the same word | Both read correct data. |
+| One port writes a word that the other reads in an overlapping access | The write completes. The read data are undefined. |
+| Both ports write the same word in overlapping accesses | The stored word is undefined. The system must avoid it. |
+| The two ports access different words of one row, at any offset | Both correct. |
+
+The timed model (model/tiadp10.sv) warns on each collision and returns X wherever data are
+undefined. The transistor benches hold the table: same_row (every corner), clock_offset (ss,
+fs), collision (fs, ss) and collision_mismatch (fs, 30 samples), all with 0 wrong bits in CI.
+
+## Sleep and wake-up
+
+| State | ready | Header | Next |
+|---|---|---|---|
+| RESET | 0 | on | WAKE when rst_n is high |
+| WAKE | 0 | on | ACTIVE after one cycle |
+| ACTIVE | 1 | on | DRAIN when sleep_req is 1 |
+| DRAIN | 0 | on | RETAIN after two cycles; ACTIVE at the next edge if sleep_req falls |
+| RETAIN | 0 | off | WAKE when sleep_req is 0 |
+
+- The system quiesces both ports before it raises sleep_req. Each port copies ready at its own
+  clock edge and takes an access only if that copy was high, so an access is either complete or
+  not started. An access while ready is low is ignored, leaving the array and dout as they were.
+- The header turns off two sequencer cycles after ready falls. In RETAIN the clamp holds vdda
+  about a threshold below vdd, the port clocks are blocked at the macro's input and only the
+  sequencer's clock gate toggles.
+- Wake-up: sleep_req falls, the next clk edge enters WAKE and turns the header on, vdda is back
+  within 3.0 ns (ss, -40 C), ready rises at the following edge, a port's copy of ready is taken at
+  its next edge and the first read at the one after. From the request to the first correct
+  read: 43.57 ns at ss, 1.62 V, -40 C (CI, wake_up; extracted full array).
+
+![Wake-up waveform](plots/wake_ss.png)
+
+The waveform is from the record copy of the wake bench (`make datasheet-runs`, extracted full
+array, ss, 1.62 V, -40 C).
+
+## Rows of the specification
+
+Limits are the specification's. The margin is the distance to the limit as a share of it.
+
+| Row | Limit | Figure | Margin | Corner | Source | Run |
+|---|---|---|---|---|---|---|
+| pattern_tt: every word written and read back on both ports | 0 bits | 0 of 256 | | tt | extracted full array | CI |
+| same_row: A writes one word while B reads the other word of the row, then the roles swap | 0 bits | 0 at each corner | | tt, ss, ff, sf, fs | extracted array_crit | CI |
+| read_cq: read clock-to-Q | at most 5 ns | 3.733 ns (-40 C), 3.669 ns (125 C) | 25% | ss, 1.62 V | extracted array_crit | CI |
+| read_cq_stretch (gates nothing) | at most 4 ns | 3.733 ns | 7% | ss, 1.62 V | extracted array_crit | CI |
+| write_time | at most 4 ns | 3.135 ns (-40 C), 3.220 ns (125 C) | 20% | ss, 1.62 V | extracted array_crit | CI |
+| hold_snm: unselected-column cell of an active row, mean - 3 sigma | at least 200 mV | 612.8 mV, 50 samples | 206% | tt, 1.62 V | schematic cell | CI |
+| retention_current | at most 20 uA | 2.87 uA | 86% | ff, 1.98 V, 125 C | extracted full array | CI |
+| retention_data | 0 bits | 0 of 272 at each corner | | tt, ss, ff, sf, fs | extracted full array | CI |
+| wake_up: request to the first correct read | at most 50 ns | 43.57 ns | 13% | ss, 1.62 V, -40 C | extracted full array | CI |
+| power: A writes, B reads random data at 100 MHz | at most 1.5 mW | 1.3269 mW | 11.5% | tt | extracted full array | CI |
+| model_tcq: model against the extracted read | at most 15% | 5.05% (fs); 2.36, 2.18, 2.34, 3.46% at tt, ss, ff, sf | 66% | every corner | model against extracted array_crit | CI |
+| seq_bench: sequencer bench around the model | 0 failures | 0 | | logic | model with the sequencer's RTL | CI |
+| seq_reset: unknown outputs after reset | 0 | 0 | | logic | RTL and synthesised netlist, Icarus | CI |
+| flow_violations | 0 | 0 | | sky130hd | stock OpenROAD flow | CI |
+| flow_slack_slow, 5% derate | at least 0 ns | 0.174 ns | | ss_n40C_1v60 (worse of it and ss_100C_1v60) | routed sequencer | CI |
+| flow_slack_fast, 5% derate | at least 0 ns | 0.124 ns | | ff_n40C_1v95 (worse of it and ff_100C_1v95) | routed sequencer | CI |
+
+The project's own rows, which hold the circuits to their design rules:
+
+OWN_| Row | Limit | Figure | Margin | Corner | Source | Run |
+|---|---|---|---|---|---|---|
+| pattern_tt: every word written and read back on both ports | 0 bits | 0 of 256 | | tt | extracted full array | CI |
+| same_row: A writes one word while B reads the other word of the row, then the roles swap | 0 bits | 0 at each corner | | tt, ss, ff, sf, fs | extracted array_crit | CI |
+| read_cq: read clock-to-Q | at most 5 ns | 3.733 ns (-40 C), 3.669 ns (125 C) | 25% | ss, 1.62 V | extracted array_crit | CI |
+| read_cq_stretch (gates nothing) | at most 4 ns | 3.733 ns | 7% | ss, 1.62 V | extracted array_crit | CI |
+| write_time | at most 4 ns | 3.135 ns (-40 C), 3.220 ns (125 C) | 20% | ss, 1.62 V | extracted array_crit | CI |
+| hold_snm: unselected-column cell of an active row, mean - 3 sigma | at least 200 mV | 612.8 mV, 50 samples | 206% | tt, 1.62 V | schematic cell | CI |
+| retention_current | at most 20 uA | 2.87 uA | 86% | ff, 1.98 V, 125 C | extracted full array | CI |
+| retention_data | 0 bits | 0 of 272 at each corner | | tt, ss, ff, sf, fs | extracted full array | CI |
+| wake_up: request to the first correct read | at most 50 ns | 43.57 ns | 13% | ss, 1.62 V, -40 C | extracted full array | CI |
+| power: A writes, B reads random data at 100 MHz | at most 1.5 mW | 1.3269 mW | 11.5% | tt | extracted full array | CI |
+| model_tcq: model against the extracted read | at most 15% | 5.05% (fs); 2.36, 2.18, 2.34, 3.46% at tt, ss, ff, sf | 66% | every corner | model against extracted array_crit | CI |
+| seq_bench: sequencer bench around the model | 0 failures | 0 | | logic | model with the sequencer's RTL | CI |
+| seq_reset: unknown outputs after reset | 0 | 0 | | logic | RTL and synthesised netlist, Icarus | CI |
+| flow_violations | 0 | 0 | | sky130hd | stock OpenROAD flow | CI |
+| flow_slack_slow, 5% derate | at least 0 ns | 0.174 ns | | ss_n40C_1v60 (worse of it and ss_100C_1v60) | routed sequencer | CI |
+| flow_slack_fast, 5% derate | at least 0 ns | 0.124 ns | | ff_n40C_1v95 (worse of it and ff_100C_1v95) | routed sequencer | CI |
+
+## Beyond the rows
+
+| Figure | Value | Source, run |
+|---|---|---|
+| Area, drawn array with its dummy ring, buses and straps | 6828.6 um2 (4515.8 um2 of tiles, 35.28 um2 a pair) | layout; CI (array.toml) |
+| Area, sequencer | 60 by 60 um die, 41 cells besides fill and taps | stock OpenROAD flow; CI (seq_flow) |
+| Area of the macro | not known: the periphery is not drawn | |
+| Supply current in retention, tt, 1.8 V, 25 C, every clock running | 0.985 uA | extracted full array; datasheet runs |
+| Supply current in retention, tt, 1.8 V, -40 / 85 / 125 C | 0.517 / 1.004 / 1.302 uA | extracted full array; datasheet runs |
+| Leakage, tt, 1.8 V, 25 C: the whole macro in ACTIVE with every clock stopped, inputs held | 0.0106 uA (10.6 nA), mean from 10 to 30 ns after the operating point, every cell kept | extracted full array; record run `make leakage-record` on commit 5131e47 (148 s of user time, 4.2 GB) |
+| Energy per write, tt, every data bit toggling and the word flipping, with its clock and registers | 7.33 pJ | port A's branches of the split copy, record run power_toggle_split on commit f5182e6 (note on power); schematic periphery, extracted array |
+| Energy per read, tt, every dout bit toggling | 6.73 pJ | port B's branches of the same run |
+| Energy per access, tt, random data, A writing and B reading at 100 MHz | 6.63 pJ (1.3269 mW over two accesses each 10 ns) | CI (power); schematic periphery, extracted array |
+
+The retention current is the mean supply current over two clock periods with every clock
+running, so it holds the charge of the clock gate and input edges as well as leakage; with the
+clocks stopped in ACTIVE the macro draws about a hundredth of it. The leakage window is 20 ns
+long and was not extended to check that no preset node was still settling.
+
+![Retention current against temperature](plots/retention_iddq.png)
+
+## Cell
+
+The hold SNM of an unselected-column cell in an active row is 592.6 mV nominal at sf, 1.62 V,
+125 C, the corner of the lowest nominal figure; the spec row at tt, 1.62 V with 50 mismatch
+samples and the own row at sf with 30 samples are in the tables above.
+
+![Butterfly curves at sf](plots/snm_butterfly_sf.png)
+
+The butterfly is from the snm bench (one schematic cell, `make datasheet-runs`).
+
+![Drawn array](layout_array.png)
+
+## Model
+
+model/tiadp10.sv is the timed SystemVerilog model. Its read clock-to-Q is
+T_CLK + T_SAE + T_SENSE + T_OUT, its write time T_CLK + T_WL + T_FLIP, and it checks the split at
+sae, I_CELL (T_SAE - T_WL) / C_BL, against the 104 mV the sense amplifier needs. Its defaults are
+the tt terms; the model bench measures them at each corner (note on the timed model). Give it
+the terms of the corner at hand as parameters.
+
+## Generated files
+
+The plots in doc/plots/ are written by scripts/datasheet_plots.tcl (`make datasheet-plots`) from
+the runs of `make datasheet-runs`; doc/layout_array.png by scripts/render_layout.py
+(`make plots`).
