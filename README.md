@@ -219,6 +219,7 @@ make test-model          # short tests of the model's timing arithmetic
 make model-records       # March C- and 10,000 random cycles on the model, against a reference memory
 make datasheet-runs      # the runs behind the datasheet's curves (about 90 CPU-minutes)
 make datasheet-plots     # the PNGs in doc/plots/ from those runs
+make leakage-record      # standby current in ACTIVE with every clock stopped, tt
 ```
 
 `make signoff` starts as many runs at once as the cores and the memory allow at 4.6 GB a run
