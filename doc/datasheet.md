@@ -12,7 +12,8 @@ Every figure below names the run that made it and whether it comes from the mode
 or the extracted layout. "Extracted" rows simulate Magic's extraction of the drawn array
 (capacitance only) with every other block from its schematic; the periphery is not drawn.
 CI is the clean-clone `.ci/run` of commit 80b4c56, which ran `signoff run` whole on each
-configuration in signoff/.
+configuration in signoff/. The datasheet runs are `make datasheet-runs`, started on commits
+083d892 to 0a5d22c, whose circuits are those of CI (note on the datasheet curves).
 
 ## Pins
 
@@ -60,15 +61,15 @@ The two plots are from `make datasheet-runs` (access bench, extracted array_crit
 
 Two accesses overlap when both ports' word-line pulses can be high at once. The word line of an
 access is high from T_CLK + T_WL to T_CLK + T_WL_OFF after its edge: 1.37 to 2.12 ns at tt and
-2.14 to 3.30 ns at ss (model bench, read_path runs), so edges closer than about 0.75 ns at tt
-and 1.16 ns at ss overlap.
+2.14 to 3.30 ns at ss (model bench in CI, read_path runs: schematic periphery with the extracted
+loads lumped), so edges closer than about 0.75 ns at tt and 1.16 ns at ss overlap.
 
 | Case | Behaviour |
 |---|---|
 | Both ports read the same word | Both read correct data. |
 | One port writes a word that the other reads in an overlapping access | The write completes. The read data are undefined. |
 | Both ports write the same word in overlapping accesses | The stored word is undefined. The system must avoid it. |
-| The two ports access different words of one row, at any offset | Both correct. |
+| The two ports access different words of one row | Both correct, at every clock offset tested (-2 to +2 ns) |
 
 The timed model (model/tiadp10.sv) warns on each collision and returns X wherever data are
 undefined. The transistor benches hold the table: same_row (every corner), clock_offset (ss,
@@ -125,24 +126,24 @@ Limits are the specification's. The margin is the distance to the limit as a sha
 
 The project's own rows, which hold the circuits to their design rules:
 
-OWN_| Row | Limit | Figure | Margin | Corner | Source | Run |
-|---|---|---|---|---|---|---|
-| pattern_tt: every word written and read back on both ports | 0 bits | 0 of 256 | | tt | extracted full array | CI |
-| same_row: A writes one word while B reads the other word of the row, then the roles swap | 0 bits | 0 at each corner | | tt, ss, ff, sf, fs | extracted array_crit | CI |
-| read_cq: read clock-to-Q | at most 5 ns | 3.733 ns (-40 C), 3.669 ns (125 C) | 25% | ss, 1.62 V | extracted array_crit | CI |
-| read_cq_stretch (gates nothing) | at most 4 ns | 3.733 ns | 7% | ss, 1.62 V | extracted array_crit | CI |
-| write_time | at most 4 ns | 3.135 ns (-40 C), 3.220 ns (125 C) | 20% | ss, 1.62 V | extracted array_crit | CI |
-| hold_snm: unselected-column cell of an active row, mean - 3 sigma | at least 200 mV | 612.8 mV, 50 samples | 206% | tt, 1.62 V | schematic cell | CI |
-| retention_current | at most 20 uA | 2.87 uA | 86% | ff, 1.98 V, 125 C | extracted full array | CI |
-| retention_data | 0 bits | 0 of 272 at each corner | | tt, ss, ff, sf, fs | extracted full array | CI |
-| wake_up: request to the first correct read | at most 50 ns | 43.57 ns | 13% | ss, 1.62 V, -40 C | extracted full array | CI |
-| power: A writes, B reads random data at 100 MHz | at most 1.5 mW | 1.3269 mW | 11.5% | tt | extracted full array | CI |
-| model_tcq: model against the extracted read | at most 15% | 5.05% (fs); 2.36, 2.18, 2.34, 3.46% at tt, ss, ff, sf | 66% | every corner | model against extracted array_crit | CI |
-| seq_bench: sequencer bench around the model | 0 failures | 0 | | logic | model with the sequencer's RTL | CI |
-| seq_reset: unknown outputs after reset | 0 | 0 | | logic | RTL and synthesised netlist, Icarus | CI |
-| flow_violations | 0 | 0 | | sky130hd | stock OpenROAD flow | CI |
-| flow_slack_slow, 5% derate | at least 0 ns | 0.174 ns | | ss_n40C_1v60 (worse of it and ss_100C_1v60) | routed sequencer | CI |
-| flow_slack_fast, 5% derate | at least 0 ns | 0.124 ns | | ff_n40C_1v95 (worse of it and ff_100C_1v95) | routed sequencer | CI |
+| Row | Limit | Figure | Corner | Source | Run |
+|---|---|---|---|---|---|
+| power_toggle: the costliest pattern found | at most 1.5 mW | 1.4660 mW (margin 2.3%) | tt | extracted full array | CI |
+| power_toggle_reads | 0 bits | 0 of 128 | tt | extracted full array | CI |
+| sense_split: split at sae | at least 104 mV | 372 mV (fs); 487, 429, 496, 456 mV at tt, ss, ff, sf | every corner | one column with extracted wiring | CI |
+| sense_resolve | 0 | 0 | every corner | one column with extracted wiring | CI |
+| clock_offset | 0 bits | 0 | ss, fs | extracted array_crit | CI |
+| disturb | 0 bits | 0 | sf, fs | extracted array_crit | CI |
+| second_edge | 0 bits | 0 | ss, ff | extracted array_crit | CI |
+| collision | 0 bits | 0 | fs, ss | extracted array_crit | CI |
+| sleep_entry_tt | 0 bits | 0 of 196 | tt | extracted array_crit | CI |
+| ready_sync, ready_sync_late | 0 runs, at most 20 ps | 0 of 33, 3.79 ps | ss | port_ctrl schematic | CI |
+| row_decode, row_decode_margin | 0, at least 0.3 ns | 0, 0.531 ns (ss) | every corner | row decoder schematic | CI |
+| y_line_margin | at least 0.1 ns | 0.206 ns (ff) | every corner | one port's timing, extracted loads | CI |
+| y_line_margin_ff_cold | at least 0.1 ns | 0.132 ns | ff, -40 C | one port's timing, extracted loads | CI |
+| y_line_hold | 0 accesses | 0 | every corner | one port's timing, extracted loads | CI |
+| hold_snm_sf | at least 200 mV, mean - 3 sigma | 533.3 mV, 30 samples | sf, 1.62 V, 125 C | schematic cell | CI |
+| sense_mismatch, collision_mismatch, disturb_mismatch | 0 bits in every sample | 0 in each of 30 samples | ss, fs, sf | slices with extracted wiring | CI |
 
 ## Beyond the rows
 
