@@ -61,8 +61,9 @@ A run named here is in CI unless the table says otherwise.
    * - R7
      - The model sums delays that do not set read clock-to-Q.
      - serious
-     - Clock-to-Q is modelled from the measured delay to tap t2 plus sense and output times.
-     - the model bench, not built yet and listed as open
+     - Clock-to-Q is modelled from the measured delay to sae (through t1 and the dummy word
+       line, R13) plus sense and output times, each from a block run at the corner.
+     - model_tcq at every corner: the model within 5.1% of a read of the extracted array_crit
    * - R8
      - Accesses issued while ready falls at sleep entry are lost or half done.
      - serious
