@@ -192,7 +192,10 @@ signoff/pending (note on CI cost). Per configuration: tiadp10.toml 3155 s wall a
 user, array.toml 101 s and 108 s, array_crit.toml 52 s and 105 s. Against the run of 034a525,
 the user time grew by 2790 s: the model bench, the flow, the logic benches and the two new
 faults add about 1000 s by their own run times (667 s of it the model bench), and the rest is
-the same 212 runs taking longer (their ngspice sum grew by 27.5 minutes).
+the same 212 runs taking longer (their ngspice sum grew by 27.5 minutes). A second clean-clone run, of
+commit a70ba9a (a make target for a record run, tests of the plot generator and documents),
+ended with exit status 0, the same verdicts and the same figures, in 3256 s of wall time and
+12012 s (200.2 minutes) of user time.
 
 ## Use
 

@@ -153,3 +153,8 @@ benches (seconds) and the fault on the t1 stages (two access runs, about 240 s).
 grew from 151.1 to 178.6 minutes, with the same deck and stimulus for each. We take that for
 the new jobs sharing the machine with them, but did not probe it. The 198.4 minutes are the figure of ci_cpu now; 151.9
 minutes (034a525, without these rows) stays the best on record.
+
+A second clean-clone run, of commit a70ba9a (a make target for a record run, tests of the plot
+generator and documents since 80b4c56), ended with exit status 0, all three configurations
+SIGNOFF PASS with the same figures, in 3256 s of wall time and 12012 s (200.2 minutes) of user
+time; the 212 ngspice runs summed 180.7 minutes.
