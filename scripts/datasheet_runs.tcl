@@ -139,10 +139,17 @@ proc result_of {run} {
         regexp -line {^Maximum ngspice program size = +([0-9.]+) MB} $run_log -> peak
     }
 
+    # a run whose checks found wrong bits gives no curve point
+    set wrong {}
+    foreach figure $figures {
+        if {[regexp {^errors=(\S+)$} $figure -> count] && $count != 0} { lappend wrong $figure }
+    }
     if {$log eq ""} {
         set status "not run"
     } elseif {![regexp -line {^finished = } $log]} {
         set status running
+    } elseif {[llength $wrong] > 0} {
+        set status "failed: [join $wrong {, }]"
     } elseif {[llength $figures] > 0 && $elapsed ne ""} {
         set status ok
     } else {

@@ -693,7 +693,8 @@ proc bench_access {netlist} {
 
 # The model bench's transistor reference: the read of the access bench alone. Word 31 is read
 # first, as in the access bench, so the read of word 30 finds the internal nodes and bit-lines
-# that a read of the other word leaves, and the output latch moves on every bit.
+# that a read of the other word leaves, and the output latch moves on every bit. Port B's dout
+# must hold and both words' cells must keep their data.
 proc bench_model_ref {netlist} {
     global top plan
     set top tiadp10_crit
@@ -701,6 +702,8 @@ proc bench_model_ref {netlist} {
     preset 30 0xa5
     preset 31 0x5a
     set t [active_start $netlist]
+    preset_dout b 0x00
+    set start $t
     access a $t read 31
     expect_read a [expr {$t + $cycle - 0.3}] 31
     set t [expr {$t + $cycle}]
@@ -711,20 +714,27 @@ proc bench_model_ref {netlist} {
     save v(clka)
     lappend plan "delay tcq_ns v(clka) rise [seconds [expr {$t - 1.0}]] [seconds [expr {$t + $cycle - 0.5}]] $pairs"
     set t [expr {$t + $cycle}]
+    expect_hold b $start [expr {$t - 0.3}]
+    expect_cells [expr {$t - 0.3}]
     sequencer_clock 0 $t
     return $t
 }
 
 # Standby supply current of the whole macro in ACTIVE with every clock stopped: random data
 # preset, sequencer and ports as an edge in ACTIVE leaves them, inputs held. The mean is taken
-# from 10 to 30 ns, once the preset nodes have settled; every cell is checked at the end.
+# from 10 to 30 ns, once the preset nodes have settled; both douts are held as levels and every
+# cell is checked at the end.
 proc bench_leakage {netlist} {
     global top plan
     set top tiadp10
     expr {srand(31)}
     for {set address 0} {$address < 32} {incr address} { preset $address [random_byte] }
     active_start $netlist
+    preset_dout a 0x96
+    preset_dout b 0x69
     lappend plan "current iddq_ua i(vdd) [seconds 10.0] [seconds 30.0]"
+    expect_hold a 1.0 29.5
+    expect_hold b 1.0 29.5
     expect_cells 29.5
     return 30.0
 }

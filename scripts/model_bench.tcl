@@ -81,6 +81,20 @@ proc split_mv {i_cell_ua t_dev_ns c_bl_ff} {
     return [expr {1000.0 * $i_cell_ua * $t_dev_ns / $c_bl_ff}]
 }
 
+# The read's edges come in order within its own access. A later edge measured before an
+# earlier one means that the run's measures caught another access, as when the write before
+# the read is still in flight after 10 ns.
+proc check_terms {terms} {
+    foreach name {t_clk_ns t_sae_ns t_sense_ns t_out_ns t_wl_ns t_flip_ns} {
+        if {[dict get $terms $name] <= 0} { fail "run read_path: $name = [dict get $terms $name] is not positive" }
+    }
+    foreach {earlier later} {t_wl_ns t_wl_off_ns t_wl_ns t_sae_ns t_wl_off_ns t_idle_ns} {
+        if {[dict get $terms $later] <= [dict get $terms $earlier]} {
+            fail "run read_path: $later = [dict get $terms $later] is not after $earlier = [dict get $terms $earlier]"
+        }
+    }
+}
+
 proc error_pct {model reference} {
     if {$reference <= 0} { fail "reference clock-to-Q of $reference ns" }
     return [expr {100.0 * abs($model - $reference) / $reference}]
@@ -188,6 +202,7 @@ set terms [dict create]
 foreach name {t_clk_ns t_sae_ns t_sense_ns t_out_ns t_wl_ns t_wl_off_ns t_idle_ns t_flip_ns split_mv} {
     dict set terms $name [measure $path $name read_path]
 }
+check_terms $terms
 
 # REFERENCE: THE EXTRACTED ARRAY
 set reference_body [file join $dir reference_body.sp]
@@ -210,6 +225,7 @@ if {[catch {exec tclsh scripts/measure.tcl build/bench/model_ref.plan [file join
     fail "the reference read could not be measured: $measured"
 }
 if {[figure $measured errors "the reference read"] != 0} { fail "the reference read returned wrong data:\n$measured" }
+if {[figure $measured compared "the reference read"] == 0} { fail "the reference read compared nothing" }
 set tcq_extracted [figure $measured tcq_ns "the reference read"]
 
 # THE MODEL IN ICARUS

@@ -63,7 +63,9 @@ cpin_q7 q7 vss 10f
 
 * BIT-LINES
 * column 7 carries the real pair and the X devices of the other 15 rows; the other columns
-* carry only the wiring, since they set no timing of column 7
+* carry only the wiring, since they set no timing of column 7. The real pair brings its tile's
+* estimated wiring too (dp10_wires: 0.8 fF a bit-line, 1.1 fF of word line, 0.8 fF a Y line),
+* counted on top of the extracted lines, which errs slow by about 3% of a bit-line.
 .subckt bit_line_rows bl vss
 xx0  bl vss cell vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.061 ad=0.061 ps=0.71 pd=0.71
 xx1  bl vss cell vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.061 ad=0.061 ps=0.71 pd=0.71

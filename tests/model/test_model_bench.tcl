@@ -64,6 +64,14 @@ report [near [error_pct 1.7 2.0] 15.0] "a model below the reference counts as mu
 report [fails {error_pct 2.0 0}] "a reference of zero is refused"
 report [fails {error_pct 2.0 -1.0}] "a negative reference is refused"
 
+# TERMS IN ORDER
+set good [dict create t_clk_ns 0.5 t_sae_ns 1.2 t_sense_ns 0.2 t_out_ns 0.4 t_wl_ns 0.85 t_wl_off_ns 1.6 t_idle_ns 2.8 t_flip_ns 0.34]
+report [expr {![fails {check_terms $good}]}] "terms of a whole read are taken"
+report [fails {check_terms [dict replace $good t_idle_ns -1.96]}] "a lockout measured on the access before is refused"
+report [fails {check_terms [dict replace $good t_sae_ns 0.8]}] "sae ahead of the word line is refused"
+report [fails {check_terms [dict replace $good t_wl_off_ns 0.85]}] "a word line that falls as it rises is refused"
+report [fails {check_terms [dict replace $good t_sense_ns 0]}] "a sense time of zero is refused"
+
 # KIT CELLS
 set text "xdrive a vss vss vb vb b sky130_fd_sc_hd__inv_1\nxd2 a vss vss vb vb c sky130_fd_sc_hd__inv_2\n"
 set copied [kit_cells [list $text] [file join $cases cells.spice] [file join $cases kit.spice]]

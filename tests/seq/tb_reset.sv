@@ -64,6 +64,11 @@ module tb_reset;
       $display("ready is %b after the second release", ready);
       unknowns++;
     end
+    // a run that sampled nothing has checked nothing
+    if (samples == 0) begin
+      $display("no output sample was taken");
+      unknowns++;
+    end
     $display("%0d samples", samples);
     $display("unknowns = %0d", unknowns);
     $finish(0);
