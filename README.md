@@ -181,7 +181,7 @@ figures are the sums of its four ngspice runs, from their logs.
 | collision_mismatch | column slice, 30 samples | 2.3 to 5.2 a sample | 437 |
 | disturb_mismatch | row slice, 30 samples | 2.5 to 4.3 a sample | 302 |
 | seq_flow | stock OpenROAD flow and four OpenSTA sessions | 91 (wall) | 590 (note on the flow) |
-| seq_bench, seq_reset | Icarus | a few seconds each | |
+| seq_bench, seq_reset | Icarus | 0.2 and 0.5 (wall, make target alone) | 15 and 14 |
 | read (array) | extracted full array | 70 (ss) | 2867 |
 | read (array_crit) | extracted array_crit | 34 (fs), 39 (ss) | 2201 |
 

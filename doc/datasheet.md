@@ -92,7 +92,8 @@ fs), collision (fs, ss) and collision_mismatch (fs, 30 samples), all with 0 wron
   about a threshold below vdd, the port clocks are blocked at the macro's input and only the
   sequencer's clock gate toggles.
 - Wake-up: sleep_req falls, the next clk edge enters WAKE and turns the header on, vdda is back
-  within 3.0 ns (ss, -40 C), ready rises at the following edge, a port's copy of ready is taken at
+  within 10 mV of vdd 3.0 ns later (ss, -40 C, read from the waveform of the wake record below,
+  extracted full array), ready rises at the following edge, a port's copy of ready is taken at
   its next edge and the first read at the one after. From the request to the first correct
   read: 43.57 ns at ss, 1.62 V, -40 C (CI, wake_up; extracted full array).
 
@@ -154,7 +155,7 @@ The project's own rows, which hold the circuits to their design rules:
 | Area of the macro | not known: the periphery is not drawn | |
 | Supply current in retention, tt, 1.8 V, 25 C, every clock running | 0.985 uA | extracted full array; datasheet runs |
 | Supply current in retention, tt, 1.8 V, -40 / 85 / 125 C | 0.517 / 1.004 / 1.302 uA | extracted full array; datasheet runs |
-| Leakage, tt, 1.8 V, 25 C: the whole macro in ACTIVE with every clock stopped, inputs held | 0.0106 uA (10.6 nA), mean from 10 to 30 ns after the operating point, every cell kept | extracted full array; record run `make leakage-record` on commit 5131e47 (148 s of user time, 4.2 GB) |
+| Leakage, tt, 1.8 V, 25 C: the whole macro in ACTIVE with every clock stopped, inputs held | 0.0106 uA (10.6 nA), mean from 10 to 30 ns after the operating point, every cell kept and both douts held | extracted full array; record run `make leakage-record` on the bench as committed after 5db428c (143 s of user time, 4.2 GB) |
 | Energy per write, tt, every data bit toggling and the word flipping, with its clock and registers | 7.33 pJ | port A's branches of the split copy, record run power_toggle_split on commit f5182e6 (note on power); schematic periphery, extracted array |
 | Energy per read, tt, every dout bit toggling | 6.73 pJ | port B's branches of the same run |
 | Energy per access, tt, random data, A writing and B reading at 100 MHz | 6.63 pJ (1.3269 mW over two accesses each 10 ns) | CI (power); schematic periphery, extracted array |
