@@ -195,7 +195,10 @@ faults add about 1000 s by their own run times (667 s of it the model bench), an
 the same 212 runs taking longer (their ngspice sum grew by 27.5 minutes). A second clean-clone run, of
 commit a70ba9a (a make target for a record run, tests of the plot generator and documents),
 ended with exit status 0, the same verdicts and the same figures, in 3256 s of wall time and
-12012 s (200.2 minutes) of user time.
+12012 s (200.2 minutes) of user time. A third, of commit 6bf8acc after the review's mends to
+the benches, ended the same way in 2715 s of wall time and 9606 s (160.1 minutes) of user time,
+with the same 212 runs summing 144.9 minutes: the same decks vary by a fifth from one CI run to
+the next on this machine, and the cause was not probed.
 
 ## Use
 

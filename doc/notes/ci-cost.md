@@ -150,11 +150,20 @@ about 1000 s: the model bench at five corners (667 s of ngspice time, two thirds
 reference read of the extracted array_crit), the flow (91 s of wall time), the two logic
 benches (seconds) and the fault on the t1 stages (two access runs, about 240 s). The other
 1800 s or so are the same 212 ngspice runs taking longer: their sum of ngspice's elapsed times
-grew from 151.1 to 178.6 minutes, with the same deck and stimulus for each. We take that for
-the new jobs sharing the machine with them, but did not probe it. The 198.4 minutes are the figure of ci_cpu now; 151.9
+grew from 151.1 to 178.6 minutes, with the same deck and stimulus for each. We took that for
+the new jobs sharing the machine with them, but did not probe it, and the third run below
+does not bear it out. The 198.4 minutes are the figure of ci_cpu now; 151.9
 minutes (034a525, without these rows) stays the best on record.
 
 A second clean-clone run, of commit a70ba9a (a make target for a record run, tests of the plot
 generator and documents since 80b4c56), ended with exit status 0, all three configurations
 SIGNOFF PASS with the same figures, in 3256 s of wall time and 12012 s (200.2 minutes) of user
 time; the 212 ngspice runs summed 180.7 minutes.
+
+A third clean-clone run, of commit 6bf8acc (the review's mends: more levels checked by the
+model reference and the leakage record, order checks on the model's terms, and documents),
+ended with exit status 0, all three configurations SIGNOFF PASS with the same figures, in
+2715 s of wall time and 9606 s (160.1 minutes) of user time; the 212 ngspice runs summed 144.9
+minutes, against 178.6 and 180.7 in the two runs before with the same decks. The jobs were the
+same in all three, so the difference is not the new rows; what else loaded the machine was not
+probed. 160.1 minutes, still over the 120, is the best figure with these rows.
