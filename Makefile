@@ -2,15 +2,16 @@
 KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 BENCHES     := pattern same_row offset disturb second_edge collision access retention power power_toggle sleep_entry model_ref
 CORNER      ?= tt
-# A full-array run peaks at 4.1 GB, so signoff starts no more runs at once than the cores, nor
-# than the memory holds at 4.6 GB a run (five on 8 cores and 24 GB, two on 2 cores).
-JOBS        ?= $(shell cores=$$(nproc); runs=$$(awk '/^MemTotal:/ {print int($$2 / 4600000)}' /proc/meminfo); \
+# A full-array run peaks at 4.2 GB of resident memory, so signoff starts no more runs at once than
+# the cores, nor than leave 3 GB free with 1 GB for the system and signoff (four on 8 cores and
+# 24 GB, two on 2 cores).
+JOBS        ?= $(shell cores=$$(nproc); runs=$$(awk '/^MemTotal:/ {print int(($$2 - 4000000) / 4200000)}' /proc/meminfo); \
                  [ "$$runs" -lt "$$cores" ] || runs=$$cores; [ "$$runs" -ge 1 ] || runs=1; echo $$runs)
 SHELL       := /bin/bash
 CONFIGS     := $(wildcard signoff/*.toml)
 CONFIGS     := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all views layout pex stimuli test test-scripts test-seq signoff sim crossings plots clean power-seeds power-split power-toggle-cases ready-sync-records seq-flow datasheet-runs datasheet-plots seq-bench seq-reset test-model model-records leakage-record
+.PHONY: all views layout pex stimuli test test-scripts test-seq signoff sim crossings plots clean power-seeds power-split power-toggle-cases ready-sync-records y-decoder-records seq-flow datasheet-runs datasheet-plots seq-bench seq-reset test-model model-records leakage-record
 
 all: views layout pex stimuli
 
@@ -67,6 +68,7 @@ test-scripts:
 	tclsh tests/measure/test_measure.tcl
 	tclsh tests/bench/test_gen_bench.tcl
 	tclsh tests/costs/test_run_costs.tcl
+	tclsh tests/costs/test_memory_report.tcl
 	tclsh tests/pex/test_drop_shorted.tcl
 	tclsh tests/seq/test_verilog_to_spice.tcl
 	tclsh tests/split/test_gen_split.tcl
@@ -92,11 +94,16 @@ seq-flow:
 signoff: all
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@echo "signoff runs $(JOBS) simulations at once"
+	mkdir -p build
+	( while grep '^MemAvailable:' /proc/meminfo; do sleep 1; done ) > build/memory.log & \
+	sampler=$$!; \
 	for config in $(CONFIGS); do \
 	    TIMEFORMAT="$$config: wall %R s, user %U s, system %S s"; \
-	    time signoff run -j $(JOBS) $$config || exit 1; \
-	    tclsh scripts/run_costs.tcl build/signoff/$$(basename $$config .toml)/spec || exit 1; \
-	done
+	    time signoff run -j $(JOBS) $$config || { kill $$sampler; exit 1; }; \
+	    tclsh scripts/run_costs.tcl build/signoff/$$(basename $$config .toml)/spec || { kill $$sampler; exit 1; }; \
+	done; \
+	kill $$sampler; \
+	tclsh scripts/memory_report.tcl build/memory.log
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
@@ -123,7 +130,7 @@ crossings: all
 
 # POWER RECORDS
 # Outside CI; the results are recorded in the note on power. power-seeds runs 60 cycles of the
-# random row's own seed with each cycle printed, and the row's 40 cycles with another seed.
+# random row's own seed with each cycle printed, and the row's 16 cycles with another seed.
 # power-split runs both patterns on a copy of the top level that feeds each block class from
 # its own branch of vdd. Each run is one full-array simulation of about 4 GB.
 RECORDS       := build/records
@@ -177,6 +184,15 @@ ready-sync-records: all
 	for corner in ff tt; do \
 	    signoff sim signoff/tiadp10.toml ready_sync --corner $$corner > build/records/ready_sync_$$corner.log 2>&1; \
 	    status=$$?; cat build/records/ready_sync_$$corner.log; [ $$status -eq 0 ] || exit 1; \
+	done
+
+# Y DECODER RECORDS
+# the Y decoder's unit deck at the corners that CI leaves out, outside CI; results in the note on Y-line load
+y-decoder-records: all
+	mkdir -p build/records
+	for corner in tt ss sf fs; do \
+	    signoff sim signoff/tiadp10.toml unit_y_decoder --corner $$corner > build/records/unit_y_decoder_$$corner.log 2>&1; \
+	    status=$$?; cat build/records/unit_y_decoder_$$corner.log; [ $$status -eq 0 ] || exit 1; \
 	done
 
 # DATASHEET CURVES
