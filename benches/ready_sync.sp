@@ -132,8 +132,9 @@ wrdata ready_late v(vdd) v(clk) v(ready) v(xport.xctrl.gclk) v(xport.xctrl.ready
 
 * SEARCH
 * Successive approximation from the early end: each step tries half the step before, which
-* stays if the edge under test is still blocked, so 30 steps of 2 ns close to 2 as.
-foreach index 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30
+* stays if the edge under test is still blocked, so 22 steps of 2 ns close to 0.5 fs. Finer
+* steps land below the time grid, which moves the measured edge by up to 0.4 ps at ff.
+foreach index 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22
   setplot const
   let size = size/2
   let fall = fall + size
