@@ -30,13 +30,13 @@ set dout_preset {}
 set sequencer_state {}
 array set memory {}    ;# address -> list of values the word may hold
 array set dout {}      ;# port -> dict of bit and the level its output latch holds
-# The random row measures 40 cycles: one cycle's power scatters by 3% around the mean, so the
-# mean of 40 lies within 1% of it at two sigma. The toggle row runs the costliest pattern
+# The random row measures 16 cycles: one cycle's power scatters by 3% around the mean, so the
+# mean of 16 lies within 1.5% of it at two sigma, well inside the row's margin. The toggle row runs the costliest pattern
 # found: the flip pattern of seven words over its whole period of 14 cycles, with clkb 1.8 ns
 # behind clka (the worst of the offsets that make power-toggle-cases runs). -flip 0 gives the
 # pattern of two words, whose period is two cycles, and -offset 0 the clocks in phase.
 set options [dict create name {} seed 47 cycles {} writer a offset {} flip {} per_cycle 0 split {}]
-set default_cycles [dict create power 40 power_toggle 14]
+set default_cycles [dict create power 16 power_toggle 14]
 set default_flip [dict create power_toggle 7]
 set default_offset [dict create power_toggle 1.8]
 
@@ -919,6 +919,23 @@ proc stack_guesses {subckts name path patterns} {
     return $guesses
 }
 
+# One resistor a preset node, to vss for 0 and to vdd for {vdd}, which opens at 1 ps
+proc preset_resistors {presets} {
+    set lines ""
+    set index 0
+    foreach preset $presets {
+        if {![regexp {^v\(([^()]+)\)=(.+)$} $preset -> node level]} { fail "unreadable preset $preset" }
+        switch -- $level {
+            0 { set rail vss }
+            "{vdd}" { set rail vdd }
+            default { fail "preset $preset is neither 0 nor {vdd}" }
+        }
+        incr index
+        append lines "rpreset$index $node $rail r='time < 1e-12 ? 10 : 1e15'\n"
+    }
+    return $lines
+}
+
 proc write_stimulus {path bench end} {
     global input_pins output_pins macro_pins top initial guesses saved supply_ramp dout_preset
 
@@ -965,7 +982,9 @@ proc write_stimulus {path bench end} {
     if {[llength $initial] > 0} {
         puts $out ""
         puts $out "* PRESET"
-        foreach node $initial { puts $out ".ic $node" }
+        puts $out "* Each preset node is held through 10 ohm to its level until 1 ps, where .ic would cost"
+        puts $out "* about 30 ns per circuit equation for every held node in each operating-point iteration."
+        puts -nonewline $out [preset_resistors $initial]
     }
     if {[llength $guesses] > 0} {
         puts $out ""

@@ -74,6 +74,14 @@ expect_hold a 40.0 50.0
 report [expr {[lindex $plan 8] eq "hold 4.000000e-08 5.000000e-08 v(douta0) 1" && [lindex $plan 15] eq "hold 4.000000e-08 5.000000e-08 v(douta7) 0"}] \
     "holds after a read of 0x0f are [lrange $plan 8 end]"
 
+# PRESETS
+# 0 holds a node to vss and {vdd} to vdd, each through its own resistor that opens at 1 ps
+set lines [split [string trim [preset_resistors {v(xdut.xarray.xr0b0_xcell0_qn)=0 v(xdut.xarray.xr3b7_ta)={vdd}}]] "\n"]
+report [expr {[lindex $lines 0] eq "rpreset1 xdut.xarray.xr0b0_xcell0_qn vss r='time < 1e-12 ? 10 : 1e15'"
+    && [lindex $lines 1] eq "rpreset2 xdut.xarray.xr3b7_ta vdd r='time < 1e-12 ? 10 : 1e15'" && [llength $lines] == 2}] "presets give $lines"
+report [catch {preset_resistors {v(xdut.q)=0.9}}] "a preset level other than 0 or {vdd} must fail"
+report [catch {preset_resistors {xdut.q=0}}] "a preset without v() must fail"
+
 # INPUT CHECKS
 report [catch {drive nopin 1.0 1}] "an unknown pin must fail"
 
