@@ -279,6 +279,7 @@ c_ayby ay1 by0 87f
 .control
 set num_threads=1
 save v(vdd) v(bbl) v(bblb) v(sae_b) v(q0_b) v(t1_b) v(t3_b) v(wlen_b) v(bwl15) v(abl) v(ablb) v(ay0) v(xpair.xcell0.q) v(xpair.xcell1.q) v(xsa_b0.sense_t) v(xsa_b0.sense_c) v(xsa_b0.fire) v(detect_b) v(t2_b) v(pch_n_b) v(by0) v(by1) v(awl15) v(t3_a) v(clk_b) v(clk_a)
+save @m.xsa_b0.xiso_blb.msky130_fd_pr__pfet_01v8[vth] @m.xsa_b0.xtail.msky130_fd_pr__nfet_01v8[vth]
 run
 let vsup = v(vdd)[0]
 let half = vsup/2
@@ -462,16 +463,84 @@ let extra = abs(wlen_rises - t1_rises) + abs(t3_rises - t1_rises)
 let errors = wrong + extra
 
 * ISOLATION AHEAD OF THE TAIL
-* from sae at vdd - 0.45 V (isolation devices off) to the tail gate at 0.45 V, last read
-let iso_off = vsup - 0.45
-meas tran iso_time when v(sae_b)=$&iso_off rise=1 td=105.000n
-meas tran tail_time when v(xsa_b0.fire)=0.45 rise=1 td=105.000n
-let tail_margin_ps = (tail_time - iso_time)*1e12
+* Each crossing is taken at the device's own threshold: the isolation PMOS is off once sae is
+* |vth| below the higher bit-line, and the tail conducts once fire passes its vth. Both values
+* are the devices' vth at the transient's operating point, so they follow the corner and
+* temperature of the run. The window of each read ends at the next access, so a tail that does
+* not fire in its own access fails the measure instead of reaching the next one.
+let vtp_iso = abs(@m.xsa_b0.xiso_blb.msky130_fd_pr__pfet_01v8[vth][0])
+let vtn_tail = @m.xsa_b0.xtail.msky130_fd_pr__nfet_01v8[vth][0]
+let bit_high = (v(bbl) + v(bblb) + abs(v(bbl) - v(bblb)))/2
+let iso_over = v(sae_b) - bit_high + vtp_iso
+let tail_over = v(xsa_b0.fire) - vtn_tail
+meas tran iso_off0 when iso_over=0 rise=1 from=5.000n to=15.000n
+meas tran tail_on0 when tail_over=0 rise=1 from=5.000n to=15.000n
+let tail_margin0 = tail_on0 - iso_off0
+meas tran iso_off1 when iso_over=0 rise=1 from=15.000n to=25.000n
+meas tran tail_on1 when tail_over=0 rise=1 from=15.000n to=25.000n
+let tail_margin1 = tail_on1 - iso_off1
+meas tran iso_off2 when iso_over=0 rise=1 from=25.000n to=35.000n
+meas tran tail_on2 when tail_over=0 rise=1 from=25.000n to=35.000n
+let tail_margin2 = tail_on2 - iso_off2
+meas tran iso_off3 when iso_over=0 rise=1 from=45.000n to=55.000n
+meas tran tail_on3 when tail_over=0 rise=1 from=45.000n to=55.000n
+let tail_margin3 = tail_on3 - iso_off3
+meas tran iso_off4 when iso_over=0 rise=1 from=55.000n to=65.000n
+meas tran tail_on4 when tail_over=0 rise=1 from=55.000n to=65.000n
+let tail_margin4 = tail_on4 - iso_off4
+meas tran iso_off5 when iso_over=0 rise=1 from=65.000n to=75.000n
+meas tran tail_on5 when tail_over=0 rise=1 from=65.000n to=75.000n
+let tail_margin5 = tail_on5 - iso_off5
+meas tran iso_off6 when iso_over=0 rise=1 from=75.000n to=85.000n
+meas tran tail_on6 when tail_over=0 rise=1 from=75.000n to=85.000n
+let tail_margin6 = tail_on6 - iso_off6
+meas tran iso_off7 when iso_over=0 rise=1 from=85.000n to=95.000n
+meas tran tail_on7 when tail_over=0 rise=1 from=85.000n to=95.000n
+let tail_margin7 = tail_on7 - iso_off7
+meas tran iso_off8 when iso_over=0 rise=1 from=95.000n to=105.000n
+meas tran tail_on8 when tail_over=0 rise=1 from=95.000n to=105.000n
+let tail_margin8 = tail_on8 - iso_off8
+meas tran iso_off9 when iso_over=0 rise=1 from=105.000n to=115.000n
+meas tran tail_on9 when tail_over=0 rise=1 from=105.000n to=115.000n
+let tail_margin9 = tail_on9 - iso_off9
+let tail_margin_min = tail_margin0
+if tail_margin1 lt tail_margin_min
+  let tail_margin_min = tail_margin1
+end
+if tail_margin2 lt tail_margin_min
+  let tail_margin_min = tail_margin2
+end
+if tail_margin3 lt tail_margin_min
+  let tail_margin_min = tail_margin3
+end
+if tail_margin4 lt tail_margin_min
+  let tail_margin_min = tail_margin4
+end
+if tail_margin5 lt tail_margin_min
+  let tail_margin_min = tail_margin5
+end
+if tail_margin6 lt tail_margin_min
+  let tail_margin_min = tail_margin6
+end
+if tail_margin7 lt tail_margin_min
+  let tail_margin_min = tail_margin7
+end
+if tail_margin8 lt tail_margin_min
+  let tail_margin_min = tail_margin8
+end
+if tail_margin9 lt tail_margin_min
+  let tail_margin_min = tail_margin9
+end
+let tail_margin_ps = tail_margin_min*1e12
+let vtp_iso_mv = vtp_iso*1e3
+let vtn_tail_mv = vtn_tail*1e3
 let split_mv = split_min*1e3
 echo "accesses = $&t1_rises"
 echo "split_mv = $&split_mv"
 echo "errors = $&errors"
 echo "tail_margin_ps = $&tail_margin_ps"
+echo "vtp_iso_mv = $&vtp_iso_mv"
+echo "vtn_tail_mv = $&vtn_tail_mv"
 let hold_mv = hold_peak*1e3
 echo "hold_mv = $&hold_mv"
 rusage all
