@@ -24,11 +24,12 @@ xdrive_rst rst_source vss vss vbench vbench rst_n sky130_fd_sc_hd__inv_2
 xgorst_a t3_a rst_n vss vss vdd vdd go_reset_n_a sky130_fd_sc_hd__and2b_1
 xgo_a gclk_a vdd go_reset_n_a vss vss vdd vdd go_a sky130_fd_sc_hd__dfrtp_2
 xchain_a go_a t1_a detect_a t2_a t3_a vdd vss delay_chain
-xwlen_a t3_a t1_a vss vss vdd vdd wlen_int_a sky130_fd_sc_hd__and2b_1
+xt1n_a t1_a vss vss vdd vdd t1_n_a sky130_fd_sc_hd__inv_1
+xwlen_a t2_a vss t3_a t1_n_a vss vss vdd vdd wlen_int_a sky130_fd_sc_hd__a211oi_1
 xwlenb_a wlen_int_a vss vss vdd vdd wlen_a sky130_fd_sc_hd__buf_4
 xpch_a t3_a t1_a vss vss vdd vdd pch_int_a sky130_fd_sc_hd__and2b_1
 xpchb_a pch_int_a vss vss vdd vdd pch_n_a sky130_fd_sc_hd__buf_4
-xdummy_a vss t1_a vss vss vdd vdd dummy_int_a sky130_fd_sc_hd__and2b_1
+xdummy_a vss vss vss t1_n_a vss vss vdd vdd dummy_int_a sky130_fd_sc_hd__a211oi_1
 xdummyb_a dummy_int_a vss vss vdd vdd dummy_start_a sky130_fd_sc_hd__buf_4
 xwen_a t3_a t1_a vdd vss vss vdd vdd wen_int_a sky130_fd_sc_hd__and3b_1
 xwenb_a wen_int_a vss vss vdd vdd wen_a sky130_fd_sc_hd__buf_4
@@ -43,11 +44,12 @@ xy_a vss yen_a ay0 ay1 vdd vss y_decoder
 xgorst_b t3_b rst_n vss vss vdd vdd go_reset_n_b sky130_fd_sc_hd__and2b_1
 xgo_b gclk_b vdd go_reset_n_b vss vss vdd vdd go_b sky130_fd_sc_hd__dfrtp_2
 xchain_b go_b t1_b detect_b t2_b t3_b vdd vss delay_chain
-xwlen_b t3_b t1_b vss vss vdd vdd wlen_int_b sky130_fd_sc_hd__and2b_1
+xt1n_b t1_b vss vss vdd vdd t1_n_b sky130_fd_sc_hd__inv_1
+xwlen_b t2_b vdd t3_b t1_n_b vss vss vdd vdd wlen_int_b sky130_fd_sc_hd__a211oi_1
 xwlenb_b wlen_int_b vss vss vdd vdd wlen_b sky130_fd_sc_hd__buf_4
 xpch_b t3_b t1_b vss vss vdd vdd pch_int_b sky130_fd_sc_hd__and2b_1
 xpchb_b pch_int_b vss vss vdd vdd pch_n_b sky130_fd_sc_hd__buf_4
-xdummy_b vss t1_b vss vss vdd vdd dummy_int_b sky130_fd_sc_hd__and2b_1
+xdummy_b vss vss vss t1_n_b vss vss vdd vdd dummy_int_b sky130_fd_sc_hd__a211oi_1
 xdummyb_b dummy_int_b vss vss vdd vdd dummy_start_b sky130_fd_sc_hd__buf_4
 xwen_b t3_b t1_b vss vss vss vdd vdd wen_int_b sky130_fd_sc_hd__and3b_1
 xwenb_b wen_int_b vss vss vdd vdd wen_b sky130_fd_sc_hd__buf_4

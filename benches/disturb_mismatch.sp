@@ -27,11 +27,12 @@ xdrive_rst rst_source vss vss vbench vbench rst_n sky130_fd_sc_hd__inv_2
 xgorst_a t3_a rst_n vss vss vdd vdd go_reset_n_a sky130_fd_sc_hd__and2b_1
 xgo_a gclk_a vdd go_reset_n_a vss vss vdd vdd go_a sky130_fd_sc_hd__dfrtp_2
 xchain_a go_a t1_a detect_a t2_a t3_a vdd vss delay_chain
-xwlen_a t3_a t1_a vss vss vdd vdd wlen_int_a sky130_fd_sc_hd__and2b_1
+xt1n_a t1_a vss vss vdd vdd t1_n_a sky130_fd_sc_hd__inv_1
+xwlen_a t2_a vdd t3_a t1_n_a vss vss vdd vdd wlen_int_a sky130_fd_sc_hd__a211oi_1
 xwlenb_a wlen_int_a vss vss vdd vdd wlen_a sky130_fd_sc_hd__buf_4
 xpch_a t3_a t1_a vss vss vdd vdd pch_int_a sky130_fd_sc_hd__and2b_1
 xpchb_a pch_int_a vss vss vdd vdd pch_n_a sky130_fd_sc_hd__buf_4
-xdummy_a vss t1_a vss vss vdd vdd dummy_int_a sky130_fd_sc_hd__and2b_1
+xdummy_a vss vss vss t1_n_a vss vss vdd vdd dummy_int_a sky130_fd_sc_hd__a211oi_1
 xdummyb_a dummy_int_a vss vss vdd vdd dummy_start_a sky130_fd_sc_hd__buf_4
 xwen_a t3_a t1_a vss vss vss vdd vdd wen_int_a sky130_fd_sc_hd__and3b_1
 xwenb_a wen_int_a vss vss vdd vdd wen_a sky130_fd_sc_hd__buf_4

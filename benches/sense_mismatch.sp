@@ -20,11 +20,12 @@ xdrive_rst rst_source vss vss vbench vbench rst_n sky130_fd_sc_hd__inv_2
 xgorst t3 rst_n vss vss vdd vdd go_reset_n sky130_fd_sc_hd__and2b_1
 xgo gclk vdd go_reset_n vss vss vdd vdd go sky130_fd_sc_hd__dfrtp_2
 xchain go t1 detect t2 t3 vdd vss delay_chain
-xwlen t3 t1 vss vss vdd vdd wlen_int sky130_fd_sc_hd__and2b_1
+xt1n t1 vss vss vdd vdd t1_n sky130_fd_sc_hd__inv_1
+xwlen t2 vdd t3 t1_n vss vss vdd vdd wlen_int sky130_fd_sc_hd__a211oi_1
 xwlenb wlen_int vss vss vdd vdd wlen sky130_fd_sc_hd__buf_4
 xpch t3 t1 vss vss vdd vdd pch_int sky130_fd_sc_hd__and2b_1
 xpchb pch_int vss vss vdd vdd pch_n sky130_fd_sc_hd__buf_4
-xdummy vss t1 vss vss vdd vdd dummy_int sky130_fd_sc_hd__and2b_1
+xdummy vss vss vss t1_n vss vss vdd vdd dummy_int sky130_fd_sc_hd__a211oi_1
 xdummyb dummy_int vss vss vdd vdd dummy_start sky130_fd_sc_hd__buf_4
 xwen t3 t1 vss vss vss vdd vdd wen_int sky130_fd_sc_hd__and3b_1
 xwenb wen_int vss vss vdd vdd wen sky130_fd_sc_hd__buf_4

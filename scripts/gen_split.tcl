@@ -41,6 +41,8 @@ set copies {
         xwe registers
         xdq* registers
         xwlen* wlen
+        xt1n wlen
+        xrd wlen
         xpch* pch
         xwen* wen
         xdummy* dummy_start

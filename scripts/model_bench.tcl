@@ -257,7 +257,7 @@ foreach {name source} {
     t_sense_ns  "run read_path: sae to the sense output at 50 percent"
     t_out_ns    "run read_path: sense output to dout at 90 percent"
     t_wl_ns     "run read_path: go to word line 15 at 50 percent"
-    t_wl_off_ns "run read_path: go to the word line's fall"
+    t_wl_off_ns "run read_path: go to the word line's fall, write"
     t_idle_ns   "run read_path: go to the fall of t3"
     t_flip_ns   "run read_path, write: word line at 50 percent to the cell flipped"
 } {

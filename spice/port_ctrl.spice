@@ -47,7 +47,12 @@ xdq7 gclk d7 vss vss vdd vdd dq7 sky130_fd_sc_hd__dfxtp_1
 * PULSE TIMING
 * Precharge, write driver and word line all switch at t1, so the bit-lines float only
 * from the release of the precharge to the word line.
-xwlen  t3 t1 vss vss vdd vdd wlen_int sky130_fd_sc_hd__and2b_1
+* A read's word line ends at t2, because the cell current after sae only deepens the bit-line
+* swing that the precharge restores. The line takes as long to fall as the sae gate and buffer
+* take to rise, so it is down just after sae. A write keeps its word line until t3.
+xt1n   t1 vss vss vdd vdd t1_n sky130_fd_sc_hd__inv_1 $ also starts the dummy, so both see one edge
+xrd    weq vss vss vdd vdd rd sky130_fd_sc_hd__inv_1
+xwlen  t2 rd t3 t1_n vss vss vdd vdd wlen_int sky130_fd_sc_hd__a211oi_1
 xwlenb wlen_int vss vss vdd vdd wlen sky130_fd_sc_hd__buf_4 $ 16 word-line NAND inputs
 xpch  t3 t1 vss vss vdd vdd pch_int sky130_fd_sc_hd__and2b_1
 xpchb pch_int vss vss vdd vdd pch_n sky130_fd_sc_hd__buf_4 $ 24 precharge gates
@@ -55,9 +60,9 @@ xwen  t3 t1 weq vss vss vdd vdd wen_int sky130_fd_sc_hd__and3b_1
 xwenb wen_int vss vss vdd vdd wen sky130_fd_sc_hd__buf_4 $ 16 write-driver gates
 
 * DUMMY ROW START
-* The dummy follows t1 alone and not wlen. Gated by t3 it would fall as soon as t3 rose,
-* drop t2 and t3 while t1 is still high, and turn the word line on again.
-xdummy  vss t1 vss vss vdd vdd dummy_int sky130_fd_sc_hd__and2b_1 $ as xwlen, for equal delay
+* The dummy follows t1 alone and not wlen. Gated by t2 or t3 it would fall as soon as either
+* rose, drop t2 and t3 while t1 is still high, and turn the word line on again.
+xdummy  vss vss vss t1_n vss vss vdd vdd dummy_int sky130_fd_sc_hd__a211oi_1 $ as xwlen, for equal delay
 xdummyb dummy_int vss vss vdd vdd dummy_start sky130_fd_sc_hd__buf_4 $ as xwlenb
 
 * sae stays up until the chain drains, because the fired latch is cut from the bit-lines and holds its outputs

@@ -6,9 +6,10 @@ xiso_blb sense_c sae blb vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0
 
 * TAIL ENABLE
 * The tail waits two stages behind sae, so the isolation devices are off before the latch
-* evaluates. The first stage has a high trip point, because the margin is thinnest at 125 C.
+* evaluates. The first stage has a high trip point, because the margin is thinnest at ff, 125 C,
+* where the isolation PMOS has its lowest threshold.
 xfire1_p fire_n sae vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 as=0.365 ad=0.365 ps=3.1 pd=3.1 $ strong pull-up, trips late on the sae rise
-xfire1_n fire_n sae vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ weak long pull-down, same reason
+xfire1_n fire_n sae vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ weak long pull-down, L=0.5 for 20 ps behind the isolation at ff, 125 C, where |vth| of the isolation PMOS is lowest
 xfire2_p fire fire_n vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1.89 l=0.15 as=0.548 ad=0.548 ps=4.36 pd=4.36 $ drives the 2 um tail gate, high Vt because it holds off the supply in retention
 xfire2_n fire fire_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ minimum
 

@@ -169,7 +169,10 @@ meas tran wl_rise when v(wl15)=$&half rise=1 td=10n
 meas tran sae_edge when v(sae)=$&half rise=1 td=10n
 meas tran so_edge when v(so7)=$&half rise=1 td=10n
 meas tran dout_edge when v(q7)=$&settled rise=1 td=10n
-meas tran wl_fall when v(wl15)=$&half fall=1 td=10n
+* A read's word line ends at the latch enable, earlier than a write's at t3, so the window that
+* collisions use is taken from the write's line.
+meas tran go_write when v(go)=$&half rise=1
+meas tran wl_fall when v(wl15)=$&half fall=1
 meas tran t3_fall when v(t3)=$&half fall=1 td=10n
 let split = v(bl7) - v(blb7)
 meas tran split_v find split at=$&sae_edge
@@ -179,7 +182,7 @@ let t_sae_ns = (sae_edge - go_edge) * 1e9
 let t_sense_ns = (so_edge - sae_edge) * 1e9
 let t_out_ns = (dout_edge - so_edge) * 1e9
 let t_wl_ns = (wl_rise - go_edge) * 1e9
-let t_wl_off_ns = (wl_fall - go_edge) * 1e9
+let t_wl_off_ns = (wl_fall - go_write) * 1e9
 let t_idle_ns = (t3_fall - go_edge) * 1e9
 let split_mv = split_v * 1e3
 print t_flip_ns t_clk_ns t_sae_ns t_sense_ns t_out_ns t_wl_ns t_wl_off_ns t_idle_ns split_mv
