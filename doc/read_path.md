@@ -13,16 +13,19 @@ clock.
 | Precharge and equaliser off, write driver enabled, wlen on | t1 | row driver input |
 | Word line to the farthest pair | wlen | dummy word-line far end |
 | Bit-line development | far-end detector (detect) | t2 |
+| Read word line off | t2 on a read | word line down just after sae |
 | Latch cut from the bit-lines, then tail on | sae (t2 on a read) | latch resolved |
-| Word line off, precharge on | t3, after t2 | bit-lines restored |
+| Write word line off, precharge on | t3, after t2 | bit-lines restored |
 
 The precharge and equaliser stay on until t1, so the bit-lines sit equal at vdd until shortly
 before the word line rises. The write driver is enabled at the same point, because it must not
 fight the precharge.
 
-wlen, pch_n and wen are each t1 AND NOT t3. go is cleared while t3 is high, t1 falls after go,
-and the dummy row falls after t1. t2 and t3 therefore fall only after t1 has fallen, and no
-enable can turn on a second time within one access. The lockout (idle = NOR(go, t3)) reopens
+pch_n and wen are each t1 AND NOT t3. wlen is t1 AND NOT t3 AND NOT (t2 AND a read), one
+a211oi behind an inverter on t1, so a read's word line falls at t2 and a write's at t3. go is
+cleared while t3 is high, t1 falls after go, and the dummy row falls after t1. t2 and t3
+therefore fall only after t1 has fallen, and no enable can turn on a second time within one
+access. The lockout (idle = NOR(go, t3)) reopens
 when t3 falls, which is after the bit-lines have been restored.
 
 ## Y-line settling
@@ -67,28 +70,32 @@ an inverter at its far end (detect) starts the development chain. The X-device l
 their source and drain on vss, so they invert earlier than the X devices of a row being read
 and the dummy runs slightly slow, which only adds development time.
 
-The dummy is started from t1 through its own and2b gate and buf_4 buffer, the same cells as
-the wlen path. Its input line carries only the dummy row gate and a short wire, so it runs
+The dummy is started from t1 through its own a211oi gate, with the other inputs tied low, and
+buf_4 buffer, the same cells as the wlen path, behind the same inverter on t1. Its input line carries only the dummy row gate and a short wire, so it runs
 ahead of wlen by the delay that the 16 row-gate inputs and 50 um of wire add to the real buffer
 (0.11 ns at tt). The development still leaves more than three times the split that the sense
 amplifier needs at every corner (note on power). It is not gated by t3. If it were, t3 would pull the dummy down as soon as it rose,
 t2 and t3 would fall while t1 was still high, and wlen, the precharge release and wen would
 turn on again.
 
-The development chain is three minimum inverters from detect to t2. With the sae gate and its
-buffer behind them, sae rises about 0.6 ns after the far-end detector at ss, which is already
-far more development than the sense amplifier needs, so the chain has no added delay. t3 is
-two more inverters of 0.3 um length behind t2, so the word line of a write stays high until the
-cell has flipped through the X and Y stack.
+The development chain is one minimum inverter from detect to t2. The sae gate and its buffer
+behind it take about 0.27 ns at tt, and the word line of a read, ended at t2, takes about as
+long to fall, so the line is down just after sae. Every stage added to the chain would lengthen
+the read's bit-line swing, which the precharge restores on every read (note on power). t3 is
+two more inverters of 0.38 um length behind t2, which puts it where three development stages
+and 0.3 um had it at ss, so the word line of a write stays high until the cell has flipped
+through the X and Y stack.
 
 ## Sense amplifier
 
 The isolation devices are gated by sae directly. The latch tail is gated by sae through two
 inverters inside each sense amplifier, so each amplifier's tail delay matches its own load and
 the latch is cut from the bit-lines before it evaluates. The first inverter has a strong
-pull-up and a long, weak pull-down, so it trips late on the sae rise. The margin between the
-isolation turning off and the tail turning on is smallest at 125 C, about 14 ps at ff and sf
-in the sense bench.
+pull-up and a weak pull-down of 0.5 um length, so it trips late on the sae rise. The isolation
+PMOS is off once sae is one threshold below the higher bit-line, and the tail conducts once
+fire passes the tail NMOS's threshold. The time between the two must be at least 20 ps. It is
+least at ff, 125 C, where the isolation PMOS has its lowest threshold (note on the sense tail
+margin).
 
 The latch NMOS pair is 2 um by 0.3 um for an offset of about 9 mV sigma, 27 mV at 3 sigma.
 
@@ -124,10 +131,13 @@ so the start of port A's write works against a read of 1 and its restore against
 
 It prints split_mv, the smallest split at the sae 50% crossing over all reads taken in the
 direction of the stored value, and errors, the wrong read values plus any wlen or t3 pulse
-beyond one per t1 pulse. It also prints tail_margin_ps, the time from sae reaching vdd - 0.45 V
-(isolation off) to the tail gate reaching 0.45 V on the last read. Each measure has its own
-name, so a failed one voids the run. The rows
-sense_split (at least 104 mV) and sense_resolve (0) hold at every corner.
+beyond one per t1 pulse. It also prints tail_margin_ps, the least time over all reads from the
+isolation PMOS turning off to the tail NMOS turning on, each at its own threshold. The
+thresholds are the devices' vth at the run's operating point, printed as vtp_iso_mv and
+vtn_tail_mv, and each crossing must fall inside its own access. Each measure has its own name,
+so a failed one voids the run. The rows sense_split (at least 104 mV), sense_resolve (0) and
+sense_tail_margin (at least 20 ps) hold at every corner, and sense_tail_margin_ff_cold at ff
+with -40 C.
 
 The Y decoder's unit deck (unit_y_decoder) checks the settling rule at every corner. It runs
 port_ctrl, the delay chain, the dummy row, the row decoder and the Y decoder of one port, with
