@@ -11,7 +11,7 @@ SHELL       := /bin/bash
 CONFIGS     := $(wildcard signoff/*.toml)
 CONFIGS     := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all views layout pex stimuli test test-scripts test-seq signoff sim crossings plots clean power-seeds power-split power-toggle-cases ready-sync-records y-decoder-records seq-flow datasheet-runs datasheet-plots seq-bench seq-reset test-model model-records leakage-record
+.PHONY: all views layout pex stimuli test test-scripts test-seq signoff sim crossings plots clean power-seeds power-split power-toggle-cases ready-sync-records y-decoder-records sense-records seq-flow datasheet-runs datasheet-plots seq-bench seq-reset test-model model-records leakage-record
 
 all: views layout pex stimuli
 
@@ -193,6 +193,15 @@ y-decoder-records: all
 	for corner in tt ss sf fs; do \
 	    signoff sim signoff/tiadp10.toml unit_y_decoder --corner $$corner > build/records/unit_y_decoder_$$corner.log 2>&1; \
 	    status=$$?; cat build/records/unit_y_decoder_$$corner.log; [ $$status -eq 0 ] || exit 1; \
+	done
+
+# SENSE RECORDS
+# the sense bench at the corners that CI leaves out, outside CI; results in the note on the sense tail margin
+sense-records: all
+	mkdir -p build/records
+	for corner in tt ss; do \
+	    signoff sim signoff/tiadp10.toml sense --corner $$corner > build/records/sense_$$corner.log 2>&1; \
+	    status=$$?; cat build/records/sense_$$corner.log; [ $$status -eq 0 ] || exit 1; \
 	done
 
 # DATASHEET CURVES

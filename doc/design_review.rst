@@ -210,3 +210,15 @@ A run named here is in CI unless the table says otherwise.
        run), the macro's runs use noopiter, and CI prints the wall and user time of each
        configuration and of the whole of make test beside the sum.
      - the times printed by every CI run (note on CI cost)
+   * - R24
+     - The sense bench at ff, 1.98 V, -40 C printed a tail margin of 6.7 ps, the time from sae
+       at vdd - 0.45 V to the tail gate at 0.45 V. Reads were right, but the isolation devices
+       were barely off when the tail fired, and no row watched that crossing.
+     - moderate
+     - The margin is taken at the devices' own thresholds, from the isolation PMOS turning off
+       (sae one |vth| below the higher bit-line) to the tail NMOS turning on (fire at its vth),
+       least over every read of the bench, with each vth printed from the run's operating
+       point. The tail's first pull-down is 0.5 um long, so fire trips later on the sae rise
+       (note on the read path, Sense amplifier).
+     - sense_tail_margin at every corner and sense_tail_margin_ff_cold at ff with -40 C
+       (sense bench)

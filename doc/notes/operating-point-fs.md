@@ -84,3 +84,25 @@ nodes sit a threshold below an upper device that is on. The generator therefore 
 NAND nodes of the write drivers alone. A guess only starts Newton's iterations and leaves the
 solution where the circuit puts it. The cause at fs, and on the full array in retention, stays
 open.
+
+## Presets through resistors
+
+The full-array benches held one node of every preset cell by `.ic`, and ngspice adds each held
+node to every operating-point iteration at a cost of about 30 ns per circuit equation. The
+generator now ties each preset node to its rail through a resistor of 10 ohm that opens to
+1e15 ohm at 1 ps (`r='time < 1e-12 ? 10 : 1e15'`), so the operating point solves an ordinary
+circuit and the transient releases the node before the first clock edge. A node can be preset
+only to vss or to vdd this way, and the generator refuses any other level.
+
+We compared the two on copies of the retention deck at fs, 1.62 V, -40 C, the slowest operating
+point of CI, run with `signoff sim` on the same main:
+
+| Preset | Operating point (s) | User time (s) | errors | iddq_ua | twake_ns |
+|---|---|---|---|---|---|
+| `.ic` | 313 | 452 | 0 | 0.91591 | 42.7068 |
+| `.nodeset` only | | 218 | 137 | | |
+| resistors to 1 ps | 85 | 227 | 0 | 0.915914 | 42.7068 |
+
+The nodeset alone loses the preset, as it did on disturb (above). With the resistors every
+saved sample agreed with the `.ic` run within 0.3 uV. same_row at tt took 122.1 s of user time
+against 141.5 s with `.ic`, with 0 wrong bits.
