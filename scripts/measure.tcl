@@ -206,6 +206,15 @@ foreach line $plan {
                 puts "miss: $name at $t s reads $got, expected $expected"
             }
         }
+        require {
+            # require TIME NODE BIT: the stimulus landed as planned, or the bench gives no figure
+            if {[llength $fields] != 3} { fail "$where: require takes a time, a node and a bit" }
+            lassign $fields t name expected
+            set got [level_of $samples $name [number $t "$where time"] $supply]
+            if {$got ne [bit $expected "$where bit"]} {
+                fail "$where: $name at $t s reads $got, not $expected, so the stimulus did not land as planned"
+            }
+        }
         cell {
             # cell TIME Q QN BIT
             if {[llength $fields] != 4} { fail "$where: cell takes a time, two nodes and a bit" }

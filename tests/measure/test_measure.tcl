@@ -66,6 +66,14 @@ expect_figure word_wrong.plan ramps.txt errors 8 0
 expect_figure word_either_old_new.plan ramps.txt errors 0 0
 expect_figure word_either_new_old.plan ramps.txt errors 0 0
 
+# REQUIRED LEVELS
+# q is low at 1 ns and high from 3.25 ns, r low at 4 ns and high from 5.25 ns; a figure is given
+# only when every required level holds
+expect_figure require_met.plan ramps.txt d_ns 2.125 0.005
+expect_failure "a required level that does not hold" $measure $cases/require_missed.plan $cases/ramps.txt
+expect_failure "a required level between the thresholds" $measure $cases/require_between.plan $cases/ramps.txt
+expect_failure "a required level without its bit" $measure $cases/require_short.plan $cases/ramps.txt
+
 # HOLD
 # v(lo) peaks at 0.3 V (1 ns) and 0.6 V (3 ns) on a 1.8 V supply, v(lo_rev) in the other order,
 # and v(hi) dips to 1.2 V; a quarter of the supply is 0.45 V
