@@ -10,7 +10,7 @@ SHELL       := /bin/bash
 CONFIGS     := $(wildcard signoff/*.toml)
 CONFIGS     := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all views layout pex stimuli test test-scripts test-seq signoff sim crossings plots clean power-seeds power-split power-toggle-cases ready-sync-records seq-flow datasheet-runs datasheet-plots seq-bench seq-reset test-model model-records leakage-record
+.PHONY: all views layout pex stimuli test test-scripts test-seq signoff sim crossings plots clean power-seeds power-split power-toggle-cases ready-sync-records wake-phases seq-flow datasheet-runs datasheet-plots seq-bench seq-reset test-model model-records leakage-record
 
 all: views layout pex stimuli
 
@@ -177,6 +177,18 @@ ready-sync-records: all
 	for corner in ff tt; do \
 	    signoff sim signoff/tiadp10.toml ready_sync --corner $$corner > build/records/ready_sync_$$corner.log 2>&1; \
 	    status=$$?; cat build/records/ready_sync_$$corner.log; [ $$status -eq 0 ] || exit 1; \
+	done
+
+# WAKE PHASES
+# The worst phases of sleep_req against clk and of the port clocks against ready, each searched
+# at the wake row's corner in 20 steps outside CI; the wake bench carries the phases found, and
+# the runs are recorded in the note on the synchroniser. A search that finds no crossing, does
+# not close or whose runs break a check fails.
+wake-phases: all
+	mkdir -p $(RECORDS)
+	for bench in wake_request wake_port; do \
+	    signoff sim benches/records/wake_phase.toml $$bench --corner ss --out $(RECORDS)/$$bench > $(RECORDS)/$$bench.log 2>&1; \
+	    status=$$?; cat $(RECORDS)/$$bench.log; cat $(RECORDS)/$$bench/spec/$$bench/ss/post.log; [ $$status -eq 0 ] || exit 1; \
 	done
 
 # DATASHEET CURVES

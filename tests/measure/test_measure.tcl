@@ -225,5 +225,47 @@ expect_failure "ready_sync on a garbled number" $measure_ready $ready_cases/garb
 expect_failure "ready_sync with more steps than runs" $measure_ready $ready_cases/worst_last 4
 expect_failure "ready_sync without a count of steps" $measure_ready $ready_cases/worst_last
 
+# WAKE PHASES
+# The request's balance lies between -200.5 ps (taken) and -200 ps (missed) and its guard run
+# 10 ps later, 200 ps ahead of clk at the pins, with a gated clock 400 ps late. The port's lies
+# between 899.5 ps (blocked) and 900 ps (taken) and its guard 10 ps earlier, 70.5 ps ahead of
+# ready at the pins, with gclk 30 ps late and a synchroniser settling 2 ns after its edge. The
+# worst of each comes first in one case and last in the other.
+set measure_wake [file normalize [file join $here .. .. scripts measure_wake_phase.tcl]]
+set wake_cases [file normalize [file join $here .. cases wake_phase]]
+foreach {search expected} {
+    request {errors 0 runts 0 runs 6 balance_ps -200.25 gap_ps 0.5 phase_ps -190 guard_ps 10 pin_ps -200 late_ps 400}
+    port {errors 0 runts 0 runs 6 balance_ps 899.75 gap_ps 0.5 phase_ps 889.5 guard_ps -10 pin_ps 70.5 late_ps 30 settle_ps 2000 guard_peak_mv 50}
+} {
+    foreach order {worst_last worst_first} {
+        lassign [run $measure_wake $wake_cases/${search}_$order $search 3] code output
+        foreach {name value} $expected {
+            set got [figure $output $name]
+            report [expr {$code == 0 && [near $got $value 0.01]}] "wake $search $order: $name = '$got', expected $value"
+        }
+    }
+}
+# a runt of the sequencer's gated clock that leaves retain on a rail is counted and passes
+lassign [run $measure_wake $wake_cases/request_runt request 3] code output
+report [expr {$code == 0 && [figure $output runts] eq "1" && [figure $output errors] eq "0"}] "wake request with a runt: runts = '[figure $output runts]', exit $code"
+foreach {case search what} {
+    request_runt_half request "a runt that leaves retain between the rails"
+    request_stuck request "a request that no edge takes"
+    request_open request "a bracket whose early end misses the request"
+    request_open_gap request "steps that stay 100 ps apart"
+    request_guard_taken request "a guard run that the edge takes"
+    port_runt port "a runt gclk"
+    port_copy_high port "ready_sync high at a blocked edge"
+    port_open port "a bracket whose late end is blocked"
+    port_missing port "a step missing"
+    port_garbled port "a garbled number"
+} {
+    expect_failure "wake $search with $what" $measure_wake $wake_cases/$case $search 3
+}
+expect_failure "wake port with more steps than runs" $measure_wake $wake_cases/port_worst_last port 4
+expect_failure "wake port without a count of steps" $measure_wake $wake_cases/port_worst_last port
+expect_failure "wake with an unknown search" $measure_wake $wake_cases/port_worst_last both 3
+expect_failure "wake request on the port's runs" $measure_wake $wake_cases/port_worst_last request 3
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
