@@ -1,6 +1,6 @@
 # tiadp10 build and checks
 KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
-BENCHES     := pattern same_row offset disturb second_edge collision access retention power power_toggle sleep_entry model_ref
+BENCHES     := pattern same_row offset disturb second_edge collision access retention wake power power_toggle sleep_entry model_ref
 CORNER      ?= tt
 # A full-array run peaks at 4.1 GB, so signoff starts no more runs at once than the cores, nor
 # than the memory holds at 4.6 GB a run (five on 8 cores and 24 GB, two on 2 cores).

@@ -5,7 +5,7 @@
 .include $ROOT/spice/periphery.spice
 .include $ROOT/build/spice/tiadp10_seq.spice
 .include $ROOT/spice/tiadp10.spice
-.include $ROOT/build/bench/retention.stim.spice
+.include $ROOT/build/bench/wake.stim.spice
 .options klu
 
 .control

@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # Writes the stimulus of a transistor bench (FOLDER/BENCH.stim.spice) and the plan that
-# scripts/measure.tcl holds its samples to (FOLDER/BENCH.plan, FOLDER/wake.plan for retention).
+# scripts/measure.tcl holds its samples to (FOLDER/BENCH.plan).
 # usage: gen_bench.tcl BENCH FOLDER
 
 set input_pins {clka ena wea addra0 addra1 addra2 addra3 addra4 dina0 dina1 dina2 dina3 dina4 dina5 dina6 dina7
@@ -297,13 +297,12 @@ proc bench_pattern {} {
     return $end
 }
 
-# Retention and wake share one run: the macro starts in RETAIN on the settled rail, every
-# clock runs at 100 MHz with both ports enabled, and sleep_req falls just after the edge
-# at 25 ns. WAKE follows at 35 ns and ACTIVE at 45 ns. The port edge at 45 ns comes just
-# before ready rises, which is the worst phase, so the edge at 55 ns samples ready and the
-# first read is taken at 65 ns.
-proc bench_retention {folder netlist} {
-    global top plan
+# RETENTION AND WAKE
+# Both runs start in RETAIN on the settled rail, with every clock at 100 MHz and both ports
+# reading at each edge, port A word 31 and port B word 0. Port A's output latch holds the
+# complement of word 31, so the first read moves every bit.
+proc retention_start {netlist} {
+    global top
     set top tiadp10
     expr {srand(31)}
     for {set address 0} {$address < 32} {incr address} { preset $address [random_byte] }
@@ -312,14 +311,24 @@ proc bench_retention {folder netlist} {
     preset_dout a [expr {$first_a ^ 0xff}]
     drive rst_n 0 1
     drive sleep_req 0 1
-    set request 25.2
-    drive sleep_req $request 0
+    return $first_a
+}
 
-    set end 75.0
-    for {set t 5.0} {$t < $end} {set t [expr {$t + 10.0}]} {
+proc retention_reads {phase end} {
+    for {set t [expr {5.0 + $phase}]} {$t < $end} {set t [expr {$t + 10.0}]} {
         access a $t read 31
         access b $t read 0
     }
+}
+
+# sleep_req falls just after the edge at 25 ns, WAKE follows at 35 ns and ACTIVE at 45 ns, and
+# every cell and both ports' first reads are checked at the end
+proc bench_retention {netlist} {
+    global plan
+    retention_start $netlist
+    drive sleep_req 25.2 0
+    set end 75.0
+    retention_reads 0.0 $end
     expect_read a 74.5 31
     expect_read b 74.5 0
     expect_cells 74.7
@@ -328,19 +337,53 @@ proc bench_retention {folder netlist} {
     save v(xdut.vdda)
     lappend plan "value vdda_retain_v v(xdut.vdda) [seconds 1.0]"
     lappend plan "current iddq_ua i(vdd) [seconds 5.0] [seconds 25.0]"
-
-    set pairs {}
-    for {set bit 0} {$bit < 8} {incr bit} { lappend pairs [list v(douta$bit) [expr {($first_a >> $bit) & 1}]] }
+    # the wake that the data go through, for probing
     save v(sleep_req)
     save v(ready)
-    set wake [open [file join $folder wake.plan] w]
-    puts $wake "# written by scripts/gen_bench.tcl retention"
-    puts $wake "value vdda_retain_v v(xdut.vdda) [seconds 1.0]"
-    puts $wake "delay twake_ns v(sleep_req) fall [seconds [expr {$request - 1.0}]] [seconds 74.5] $pairs"
-    foreach line $plan {
-        if {[string match level* $line]} { puts $wake $line }
+    return $end
+}
+
+# Wake-up at its worst phases, found at ss, 1.62 V, -40 C by make wake-phases (note on ready
+# sampled into each port clock), as source times against the source of a sequencer clk edge.
+# sleep_req falls 10 ps after the balance point of the sequencer's gate latch, the earliest fall
+# that the edge at 25 ns still misses, so WAKE follows at 35 ns and ACTIVE at 45 ns. Both port
+# clocks rise 10 ps ahead of the synchronisers' balance point against ready's rise after 45 ns,
+# the latest edge that still reads ready low, so the next edge samples it and the first read is
+# taken two port cycles after the rise. Each 10 ps guard keeps its latch from hanging at the
+# balance point, where the sequencer's gated clock came up to 4.6 ns late.
+set wake_request_ns -0.224909
+set wake_port_ns 0.841799
+
+proc bench_wake {netlist} {
+    global plan wake_request_ns wake_port_ns
+    set first_a [retention_start $netlist]
+    set request [expr {25.0 + $wake_request_ns}]
+    drive sleep_req $request 0
+    set end [expr {75.0 + $wake_port_ns}]
+    retention_reads $wake_port_ns $end
+
+    # phases landed: the edge at 25 ns missed the request, and each port read ready low at its
+    # edge after 45 ns and high at the edge after that
+    set sampling [expr {45.0 + $wake_port_ns}]
+    foreach {t node value} [list 34.5 v(xdut.retain) 1 \
+        [expr {$sampling + 9.5}] v(xdut.xporta.xctrl.ready_sync) 0 [expr {$sampling + 9.5}] v(xdut.xportb.xctrl.ready_sync) 0 \
+        [expr {$sampling + 19.5}] v(xdut.xporta.xctrl.ready_sync) 1 [expr {$sampling + 19.5}] v(xdut.xportb.xctrl.ready_sync) 1] {
+        save $node
+        lappend plan "require [seconds $t] $node $value"
     }
-    close $wake
+
+    set check [expr {$end - 0.5}]
+    expect_read a $check 31
+    expect_read b $check 0
+    sequencer_clock 0 $end
+
+    save v(xdut.vdda)
+    save v(sleep_req)
+    save v(ready)
+    set pairs {}
+    for {set bit 0} {$bit < 8} {incr bit} { lappend pairs [list v(douta$bit) [expr {($first_a >> $bit) & 1}]] }
+    lappend plan "value vdda_retain_v v(xdut.vdda) [seconds 1.0]"
+    lappend plan "delay twake_ns v(sleep_req) fall [seconds [expr {$request - 1.0}]] [seconds $check] $pairs"
     return $end
 }
 
@@ -1026,7 +1069,8 @@ switch -- $bench {
     access      { set end [bench_access $sequencer_netlist] }
     model_ref   { set end [bench_model_ref $sequencer_netlist] }
     leakage     { set end [bench_leakage $sequencer_netlist] }
-    retention   { set end [bench_retention $folder $sequencer_netlist] }
+    retention   { set end [bench_retention $sequencer_netlist] }
+    wake        { set end [bench_wake $sequencer_netlist] }
     power       { set end [bench_power $sequencer_netlist [dict get $options seed] [dict get $options cycles]] }
     power_toggle {
         set end [bench_power_toggle $sequencer_netlist [dict get $options writer] [dict get $options offset] [dict get $options cycles] [dict get $options flip]]

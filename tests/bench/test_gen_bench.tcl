@@ -219,6 +219,57 @@ if {[file exists $netlist]} {
         dict set options split [file join $cases_power $name]
         report [catch {bench_power_toggle $netlist a 0.0 2}] "branch list $name must fail"
     }
+    # RETENTION AND WAKE
+    # the time of a pin's first change to a value after from
+    proc change_at {pin value from} {
+        global transitions
+        foreach change [lsort -real -index 0 [dict get $transitions $pin]] {
+            lassign $change time level
+            if {$time > $from && $level == $value} { return $time }
+        }
+        return {}
+    }
+    # stimulus times go out to the femtosecond, plan times to seven digits
+    proc near {a b {tolerance 1e-9}} { return [expr {$a ne "" && abs($a - $b) < $tolerance}] }
+
+    # retention keeps its own phases: sleep_req 0.2 ns after the clk edge at 25 ns, port edges with the sequencer's
+    clear_bench
+    bench_retention $netlist
+    report [expr {[near [change_at sleep_req 0 1.0] 25.2] && [near [change_at clka 1 40.0] 45.0]}] \
+        "retention: sleep_req falls at [change_at sleep_req 0 1.0], clka rises at [change_at clka 1 40.0]"
+
+    # wake: sleep_req falls the searched phase ahead of the clk edge at 25 ns, far enough ahead of
+    # it that only the gate latch's setup decides, and no edge lies between the two
+    clear_bench
+    set end [bench_wake $netlist]
+    set fall [change_at sleep_req 0 1.0]
+    set edge [change_at clk 1 24.0]
+    report [expr {[near $edge 25.0] && [near [expr {$fall - $edge}] $wake_request_ns] && $fall < $edge - 0.1 && $fall > $edge - 0.5}] \
+        "wake: sleep_req falls at $fall, [format %.6f [expr {$fall - $edge}]] ns from the clk edge at $edge"
+    report [expr {[llength [dict get $transitions sleep_req]] == 2}] "wake: sleep_req changes [dict get $transitions sleep_req]"
+
+    # both port clocks rise the searched phase after the clk edge at 45 ns, near ready's rise about
+    # 0.95 ns after that edge at ss; the first read is checked 9.5 ns after the edge that it is
+    # taken at, two port cycles later
+    set ready_edge [change_at clk 1 44.0]
+    set sampling [change_at clka 1 44.0]
+    report [expr {[near $ready_edge 45.0] && [near [expr {$sampling - $ready_edge}] $wake_port_ns] && $sampling > $ready_edge + 0.5 && $sampling < $ready_edge + 1.2}] \
+        "wake: clka rises at $sampling, [format %.6f [expr {$sampling - $ready_edge}]] ns after the clk edge at $ready_edge"
+    report [expr {[near [change_at clkb 1 44.0] $sampling] && [near [change_at clka 1 $sampling] [expr {$sampling + 10.0}]]}] \
+        "wake: clkb rises with clka, and clka again 10 ns later"
+    set first_read [expr {$sampling + 20.0}]
+    set checks [lsort -unique [lmap line [lsearch -all -inline $plan "level *"] { lindex $line 1 }]]
+    report [expr {[near $end [expr {$first_read + 10.0}]] && [llength $checks] == 1 && [near [expr {[lindex $checks 0] * 1e9}] [expr {$first_read + 9.5}] 1e-4]
+        && [change_at clka 1 $first_read] eq ""}] "wake: the first read at $first_read ns is checked at $checks s and is the last edge before the end at $end ns"
+
+    # the run must show that the phases landed, and the delay counts from the one sleep_req fall
+    set required [lsearch -all -inline $plan "require *"]
+    report [expr {[lindex $required 0] eq "require 3.450000e-08 v(xdut.retain) 1" && [llength $required] == 5}] "wake: landing checks [lindex $required 0] and [expr {[llength $required] - 1}] more"
+    set synchronisers [lmap line [lrange $required 1 end] { list [format %.3f [expr {[lindex $line 1] * 1e9 - $sampling}]] [lindex $line 3] }]
+    report [expr {$synchronisers eq {{9.500 0} {9.500 0} {19.500 1} {19.500 1}}}] "wake: each synchroniser low 9.5 ns and high 19.5 ns after the sampling edge: $synchronisers"
+    set delay [lsearch -inline $plan "delay twake_ns *"]
+    report [expr {[lindex $delay 2] eq "v(sleep_req)" && [lindex $delay 3] eq "fall" && [lindex $delay 4] < $fall * 1e-9 && [lindex $delay 4] > $fall * 1e-9 - 2e-9
+        && [near [expr {[lindex $delay 5] * 1e9}] [expr {$first_read + 9.5}] 1e-4]}] "wake: twake_ns counts from [lindex $delay 4] to [lindex $delay 5] s"
 } else {
     report 0 "$netlist is missing; run make first"
 }
