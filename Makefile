@@ -198,8 +198,8 @@ y-decoder-records: all
 # WAKE PHASES
 # The worst phases of sleep_req against clk and of the port clocks against ready, each searched
 # at the wake row's corner in 20 steps outside CI; the wake bench carries the phases found, and
-# the runs are recorded in the note on the synchroniser. A search that finds no crossing, does
-# not close or whose runs break a check fails.
+# the runs are recorded in the note on wake-up at its worst phase. A search that finds no
+# crossing, does not close or whose runs break a check fails.
 wake-phases: all
 	mkdir -p $(RECORDS)
 	for bench in wake_request wake_port; do \

@@ -311,6 +311,12 @@ proc retention_start {netlist} {
     preset_dout a [expr {$first_a ^ 0xff}]
     drive rst_n 0 1
     drive sleep_req 0 1
+
+    # the read's inputs from the start, so none moves inside the current's window
+    foreach {port address} {a 31 b 0} {
+        drive en$port 0 1
+        drive_bus addr$port 5 0 $address
+    }
     return $first_a
 }
 
@@ -321,20 +327,25 @@ proc retention_reads {phase end} {
     }
 }
 
-# sleep_req falls just after the edge at 25 ns, WAKE follows at 35 ns and ACTIVE at 45 ns, and
-# every cell and both ports' first reads are checked at the end
+# sleep_req falls just after the edge at 25 ns, so the current is taken over two whole clk cycles
+# in RETAIN. WAKE follows at 35 ns and ACTIVE at 45 ns. The port clocks run 2 ns behind clk, so
+# their edge at 47 ns samples ready high at every corner and the read at 57 ns is the first one
+# taken. Every cell and both ports' first reads are checked at the end.
 proc bench_retention {netlist} {
     global plan
     retention_start $netlist
     drive sleep_req 25.2 0
-    set end 75.0
-    retention_reads 0.0 $end
-    expect_read a 74.5 31
-    expect_read b 74.5 0
-    expect_cells 74.7
+    set end 67.0
+    retention_reads 2.0 $end
+    foreach port {a b} { lappend plan "require [seconds 56.5] v(xdut.xport$port.xctrl.ready_sync) 1" }
+    expect_read a 66.5 31
+    expect_read b 66.5 0
+    expect_cells 66.7
     sequencer_clock 0 $end
 
     save v(xdut.vdda)
+    save v(xdut.xporta.xctrl.ready_sync)
+    save v(xdut.xportb.xctrl.ready_sync)
     lappend plan "value vdda_retain_v v(xdut.vdda) [seconds 1.0]"
     lappend plan "current iddq_ua i(vdd) [seconds 5.0] [seconds 25.0]"
     # the wake that the data go through, for probing
@@ -343,14 +354,15 @@ proc bench_retention {netlist} {
     return $end
 }
 
-# Wake-up at its worst phases, found at ss, 1.62 V, -40 C by make wake-phases (note on ready
-# sampled into each port clock), as source times against the source of a sequencer clk edge.
-# sleep_req falls 10 ps after the balance point of the sequencer's gate latch, the earliest fall
-# that the edge at 25 ns still misses, so WAKE follows at 35 ns and ACTIVE at 45 ns. Both port
-# clocks rise 10 ps ahead of the synchronisers' balance point against ready's rise after 45 ns,
-# the latest edge that still reads ready low, so the next edge samples it and the first read is
-# taken two port cycles after the rise. Each 10 ps guard keeps its latch from hanging at the
-# balance point, where the sequencer's gated clock came up to 4.6 ns late.
+# Wake-up at its worst phases, found at ss, 1.62 V, -40 C by make wake-phases (note on wake-up at
+# its worst phase), as source times against the source of a sequencer clk edge. sleep_req falls
+# 10 ps after the balance point of the sequencer's gate latch, the earliest fall that the edge at
+# 25 ns still misses, so WAKE follows at 35 ns and ACTIVE at 45 ns. Both port clocks rise 10 ps
+# ahead of the synchronisers' balance point against ready's rise after 45 ns, the latest edge that
+# still reads ready low, so the next edge samples it and the first read is taken two port cycles
+# after the rise. Each 10 ps guard keeps its latch from hanging at the balance point, where the
+# sequencer's gated clock came up to 4.6 ns late. This run's 200 ps maximum step puts ready 69 ps
+# later than the searches' 10 ps step does, so its edge after 45 ns reads ready low with room to spare.
 set wake_request_ns -0.224909
 set wake_port_ns 0.841799
 

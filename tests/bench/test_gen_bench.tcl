@@ -240,11 +240,31 @@ if {[file exists $netlist]} {
     # stimulus times go out to the femtosecond, plan times to seven digits
     proc near {a b {tolerance 1e-9}} { return [expr {$a ne "" && abs($a - $b) < $tolerance}] }
 
-    # retention keeps its own phases: sleep_req 0.2 ns after the clk edge at 25 ns, port edges with the sequencer's
+    # retention: sleep_req 0.2 ns after the clk edge at 25 ns, the current over the two cycles before
+    # it, and port edges 2 ns behind clk, so the edge at 47 ns samples ready and the read at 57 ns
+    # is the first one taken and the last edge of the run
     clear_bench
-    bench_retention $netlist
-    report [expr {[near [change_at sleep_req 0 1.0] 25.2] && [near [change_at clka 1 40.0] 45.0]}] \
-        "retention: sleep_req falls at [change_at sleep_req 0 1.0], clka rises at [change_at clka 1 40.0]"
+    set end [bench_retention $netlist]
+    report [expr {[near [change_at sleep_req 0 1.0] 25.2] && [near [change_at clka 1 40.0] 47.0] && [near [change_at clkb 1 40.0] 47.0]
+        && [near [change_at clka 1 47.0] 57.0] && [change_at clka 1 57.0] eq "" && [near $end 67.0]}] \
+        "retention: sleep_req falls at [change_at sleep_req 0 1.0], clka rises at [change_at clka 1 40.0] and [change_at clka 1 47.0], the run ends at $end"
+    report [expr {[lsearch -inline $plan "current *"] eq "current iddq_ua i(vdd) 5.000000e-09 2.500000e-08"}] "retention: [lsearch -inline $plan {current *}]"
+    set moved {}
+    foreach pin [dict keys $transitions] {
+        if {[string match clk* $pin]} { continue }
+        foreach {time level} [pwl $pin $end] {
+            set time [string trimright $time n]
+            if {$time > 0.0 && $time < 25.0} { lappend moved $pin }
+        }
+    }
+    report [expr {[llength $moved] == 0}] "retention: no input but the clocks changes inside the current's window, moved: [lsort -unique $moved]"
+    set required [lsearch -all -inline $plan "require *"]
+    report [expr {$required eq {{require 5.650000e-08 v(xdut.xporta.xctrl.ready_sync) 1} {require 5.650000e-08 v(xdut.xportb.xctrl.ready_sync) 1}}}] \
+        "retention: landing checks $required"
+    set checks [lsort -unique [lmap line [lsearch -all -inline $plan "level *"] { lindex $line 1 }]]
+    set cells [lsort -unique [lmap line [lsearch -all -inline $plan "word *"] { lindex $line 1 }]]
+    report [expr {$checks eq {6.650000e-08} && $cells eq {6.670000e-08} && [llength [lsearch -all $plan "word *"]] == 32}] \
+        "retention: reads checked at $checks s and all 32 words at $cells s"
 
     # wake: sleep_req falls the searched phase ahead of the clk edge at 25 ns, far enough ahead of
     # it that only the gate latch's setup decides, and no edge lies between the two

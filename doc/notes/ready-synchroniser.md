@@ -124,6 +124,10 @@ for this one, and the flop settles within the cycle (ready_sync, above). The wor
 therefore 43.75 + 0.9, about 44.7 ns, within 50 ns. It is bounded from the bench run and was not
 simulated at that phase.
 
+The wake bench now runs with its own stimulus at the worst phase of the port clocks against ready
+and of sleep_req against clk, both searched at ss. The note on wake-up at its worst phase gives
+the searches and the figure.
+
 ### sleep_entry
 
 sleep_entry used to pulse each port clock only at its writes, so with the synchroniser the
@@ -150,9 +154,10 @@ phases from that edge:
 - The pattern bench, which starts from a supply ramp, runs idle edges every 6 ns from the end of
   reset, and its accesses start at 36 ns instead of 30 ns.
 - sense.sp gives each port clock an idle edge at 1.5 ns, after reset.
-- The retention and wake run starts in RETAIN, where the flop is held reset. The clka edge at
-  45 ns comes just before ready rises, so the edge at 55 ns samples ready and the first read is
-  taken at 65 ns. The run now ends at 75 ns and checks dout and every cell at 74.5 and 74.7 ns.
+- The retention run starts in RETAIN, where the flop is held reset. Its port clocks run 2 ns
+  behind clk, so the edge at 47 ns samples ready and the first read is taken at 57 ns. The run
+  ends at 67 ns and checks dout and every cell at 66.5 and 66.7 ns. The wake bench has its own
+  stimulus (note on wake-up at its worst phase).
 - The mismatch slices copy port_ctrl from gclk on and need no change. The Y decoder's unit deck
   runs the whole port_ctrl with its reset held high and sets the go flop and the ready copy by .ic.
 - unit_retention_leakage.sp holds the port in RETAIN, where the flop is reset, and was not rerun.
