@@ -1,6 +1,6 @@
 # tiadp10 build and checks
 KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
-BENCHES     := pattern same_row offset disturb second_edge collision access retention power power_toggle sleep_entry model_ref
+BENCHES     := pattern same_row offset disturb second_edge collision access retention wake power power_toggle sleep_entry model_ref
 CORNER      ?= tt
 # A full-array run peaks at 4.2 GB of resident memory, so signoff starts no more runs at once than
 # the cores, nor than leave 3 GB free with 1 GB for the system and signoff (four on 8 cores and
@@ -11,7 +11,7 @@ SHELL       := /bin/bash
 CONFIGS     := $(wildcard signoff/*.toml)
 CONFIGS     := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all views layout pex stimuli test test-scripts test-seq signoff sim crossings plots clean power-seeds power-split power-toggle-cases ready-sync-records y-decoder-records sense-records seq-flow datasheet-runs datasheet-plots seq-bench seq-reset test-model model-records leakage-record
+.PHONY: all views layout pex stimuli test test-scripts test-seq signoff sim crossings plots clean power-seeds power-split power-toggle-cases ready-sync-records y-decoder-records sense-records wake-phases seq-flow datasheet-runs datasheet-plots seq-bench seq-reset test-model model-records leakage-record
 
 all: views layout pex stimuli
 
@@ -202,6 +202,18 @@ sense-records: all
 	for corner in tt ss; do \
 	    signoff sim signoff/tiadp10.toml sense --corner $$corner > build/records/sense_$$corner.log 2>&1; \
 	    status=$$?; cat build/records/sense_$$corner.log; [ $$status -eq 0 ] || exit 1; \
+	done
+
+# WAKE PHASES
+# The worst phases of sleep_req against clk and of the port clocks against ready, each searched
+# at the wake row's corner in 20 steps outside CI; the wake bench carries the phases found, and
+# the runs are recorded in the note on wake-up at its worst phase. A search that finds no
+# crossing, does not close or whose runs break a check fails.
+wake-phases: all
+	mkdir -p $(RECORDS)
+	for bench in wake_request wake_port; do \
+	    signoff sim benches/records/wake_phase.toml $$bench --corner ss --out $(RECORDS)/$$bench > $(RECORDS)/$$bench.log 2>&1; \
+	    status=$$?; cat $(RECORDS)/$$bench.log; cat $(RECORDS)/$$bench/spec/$$bench/ss/post.log; [ $$status -eq 0 ] || exit 1; \
 	done
 
 # DATASHEET CURVES
