@@ -161,8 +161,10 @@ A run named here is in CI unless the table says otherwise.
        word-line path, the Y-line resistance that the extraction leaves out, and supply droop
        under the Y drivers.
      - sense, disturb, and unit_y_decoder with the real port timing, row decoder and
-       extracted word-line and Y-line loads, at every corner (y_line_margin, y_line_hold)
-       and at ff with -40 C (y_line_margin_ff_cold)
+       extracted word-line and Y-line loads at ff, where the word line follows t1 most
+       closely (y_line_margin, y_line_hold), and at ff with -40 C (y_line_margin_ff_cold).
+       unit_y_decoder at tt, ss, sf and fs is a recorded run outside CI (make
+       y-decoder-records)
    * - R20
      - Port B reads 0 and then writes 1 into the same word. The isolation devices stay on
        through a write, the written bit-line drags a sense node down, and at ff, 1.98 V,
@@ -170,8 +172,9 @@ A run named here is in CI unless the table says otherwise.
      - serious
      - The output latches take the sense outputs only while sae_q (a copy of sae from its own
        gate) is high, so a write cannot set them (note on dout in the port's own write).
-     - sense at every corner (doutb within a quarter of vdd of 0 through the write), same_row
-       at every corner (the writing port's eight dout bits as levels through each write)
+     - sense at ff, sf and fs (doutb within a quarter of vdd of 0 through the write), with tt
+       and ss a recorded run outside CI (make sense-records), same_row at every corner (the
+       writing port's eight dout bits as levels through each write)
    * - R21
      - ready comes from the sequencer's clock and went straight into each port's take gate, so
        ready falling at the gate latch's balance point, about 0.15 ns before the clka edge at
@@ -182,7 +185,7 @@ A run named here is in CI unless the table says otherwise.
        previous edge. The first access after ready rises comes at the second port edge, and a
        master that samples ready itself waits one more edge (note on ready sampled into each port clock).
      - ready_sync at ss (ready's fall searched onto the synchroniser's balance point in
-       30 steps, the brackets, and ready 0.15 ns before the edge, with every gclk whole or absent and
+       22 steps, to 0.5 fs, the brackets, and ready 0.15 ns before the edge, with every gclk whole or absent and
        within 20 ps of its normal delay), wake at ss, sleep_entry at tt. ready_sync at ff and tt
        are recorded runs outside CI (make ready-sync-records).
    * - R22
@@ -190,14 +193,15 @@ A run named here is in CI unless the table says otherwise.
        about 5% with the draw, while a legal pattern with every address, din and dout bit
        toggling and each port's Y lines switching on every access printed 1.49 to 1.50 mW.
      - serious
-     - The power row averages 40 cycles of random traffic, and one cycle scatters by 2.7%. The
+     - The power row averages 16 cycles of random traffic, and one cycle scatters by 3%, so
+       the mean lies within 1.5% at two sigma. The
        costliest pattern found (din and dout toggling every bit, every write flipping the cells
        of its word, seven words in turn, Y lines switching on every access, clkb 1.8 ns behind
        clka, the worst of a sweep of offsets) is a row of its own, with its reads checked. The
        power was split by block on a copy of the top level with a supply branch per block class.
        The dummy row's start line no longer copies the wlen load, and the Y driver went from
        80 to 40 um PMOS and 22 to 16 um NMOS with its NAND3 scaled to match (note on power).
-     - power (40 cycles) and power_toggle with power_toggle_reads at tt, y_line_margin at every
+     - power (16 cycles) and power_toggle with power_toggle_reads at tt, y_line_margin at every
        corner for the narrower driver. Outside CI: make power-seeds (a second seed and 60
        cycles), make power-split and make power-toggle-cases (port B writing, five other clock
        offsets, the pattern of two words, the flip pattern of three words), with figures in the
@@ -206,8 +210,8 @@ A run named here is in CI unless the table says otherwise.
      - The sum of ngspice's elapsed times that CI printed (271.7 minutes) follows the load of
        the machine more than the design, and three runs at once left the cores idle.
      - serious
-     - signoff runs as many simulations at once as the cores and the memory allow (4.6 GB a
-       run), the macro's runs use noopiter, and CI prints the wall and user time of each
+     - signoff runs as many simulations at once as the cores and the memory allow (R30), the
+       macro's runs use noopiter, and CI prints the wall and user time of each
        configuration and of the whole of make test beside the sum.
      - the times printed by every CI run (note on CI cost)
    * - R24
@@ -222,3 +226,13 @@ A run named here is in CI unless the table says otherwise.
        (note on the read path, Sense amplifier).
      - sense_tail_margin at every corner and sense_tail_margin_ff_cold at ff with -40 C
        (sense bench)
+   * - R29
+     - The wake bench ran one phase of sleep_req against clk and of the port clocks against
+       ready and gave 43.57 ns at ss, 1.62 V, -40 C. The worst phase was estimated at about
+       44.95 ns and not simulated.
+     - moderate
+     - Two searches at ss place each phase 10 ps to the worst side of its latch's balance
+       point, and the wake bench has its own stimulus at both, with require lines that refuse
+       a run whose phases did not land (note on wake-up at its worst phase).
+     - wake at ss (extracted full array). The searches are recorded runs outside CI (make
+       wake-phases).

@@ -22,7 +22,7 @@ on the word line than the Y-line rule needs.
 
 ## Fix
 
-- The random row measures 40 cycles (below), and two seeds are compared.
+- The random row measures 16 cycles (below), and two seeds are compared.
 - The power_toggle row runs the costliest pattern found, at 1.5 mW or less.
 - The dummy row's start line lost the copy of the wlen load, and the Y driver went from 80 to
   40 um PMOS and from 22 to 16 um NMOS, with its NAND3 scaled to 0.6 (Cuts, below).
@@ -51,8 +51,12 @@ word on either port 12 uW, and both ports on the same word of their pairs 33 uW.
 the coupling of ay1 and by0 (87 fF of extracted wiring), which is charged whenever one of the
 two lines switches without the other.
 
-The row measures 40 cycles after one that settles. With 2.7% per cycle, the mean of 40 lies
-within 0.85% of the mean of the traffic at two sigma, and 30 cycles would give 1.0%.
+The row measured 40 cycles after one that settles. With 2.7% per cycle, the mean of 40 lies
+within 0.85% of the mean of the traffic at two sigma, and 30 cycles would give 1.0%. The row
+now measures 16 cycles, because CI's time is short and the figure does not need that precision:
+with the 3% per cycle of the final circuits, the mean of 16 lies within 1.5% of the traffic's
+mean at two sigma, about 0.02 mW, against a margin of more than 0.15 mW. The running means of
+power_random_long at 10 and 20 cycles (below) lie within 0.65% of its 60-cycle mean.
 
 `make power-seeds` runs 60 cycles of seed 47 with each cycle printed, and the row's 40 cycles
 with seed 59. `signoff sim` at tt with benches/records/power.toml, user time and peak memory
@@ -255,10 +259,10 @@ bits each), and `make crossings CROSSING_BENCHES=access` ran on the circuits of 
 three-word patterns were not run again on the final Y decoder, and the mismatch samples of the
 Y decoder's unit deck were not run again after either cut.
 
-## Open
+## What the split of f5182e6 left
 
-The row's pattern prints 1.4660 mW (clkb 1.8 ns behind, circuits of f5182e6) against the limit of 1.5 mW and the 1.2 mW that we
-aimed at. The Y lines and their decoders (0.44 mW), the full-swing write bit-lines and
+The row's pattern printed 1.4660 mW (clkb 1.8 ns behind, circuits of f5182e6) against the limit of 1.5 mW and the 1.2 mW that we
+then aimed at. The Y lines and their decoders (0.44 mW), the full-swing write bit-lines and
 the output loads stay whatever the other blocks do, so 1.2 mW would need a third of every other
 block. The cuts that the split points to lie outside the blocks changed here:
 
@@ -275,3 +279,58 @@ block. The cuts that the split points to lie outside the blocks changed here:
   in place of the wlen and2b, with the dummy start gate matched to it, would end the read
   word line at sae. sae already comes 0.29 ns after t2, later than the predecode trial above,
   so it would save less than that trial's 0.017 mW on the reading port's bit-lines.
+
+## The read word line at t2, and the split after it
+
+The row's pattern left 2.3% to the limit, and the drawn periphery will add wiring to every line
+that the schematics estimate, so we aimed the costliest pattern at 1.35 mW. A read's word line
+now ends at t2 through an a211oi in place of the and2b (note on the read path), and the
+development chain is one stage from the far-end detector to t2, so the line is down just after
+sae. The write's line still ends at t3, whose two stages went to 0.38 um length to keep it where
+it was at ss. `signoff sim` at tt, circuits of commit d33fef9, the row's pattern, 14 cycles:
+
+| Run | power_mw | errors of 128 | User time (s) | Peak memory (MB) |
+|---|---|---|---|---|
+| power_toggle | 1.4118 | 0 | 671 | 4108 |
+| power_toggle_split (`make power-split`) | 1.4110 | 0 | 644 | 4107 |
+
+The split of that run, in mW, against the row's pattern on the circuits of f5182e6 (Split by
+block, above):
+
+| Branch | Port A (writes), f5182e6 | Port A, d33fef9 | Port B (reads), f5182e6 | Port B, d33fef9 |
+|---|---|---|---|---|
+| Y lines | 0.179 | 0.179 | 0.181 | 0.182 |
+| Y decoder and yen buffer | 0.041 | 0.041 | 0.042 | 0.042 |
+| Row decoder, word lines and wlen buffer | 0.062 | 0.063 | 0.062 | 0.063 |
+| Bit-line restore (precharge) and pch buffer | 0.153 | 0.146 | 0.148 | 0.109 |
+| Write drivers and wen buffer | 0.150 | 0.145 | 0.000 | 0.000 |
+| Sense amplifiers and sae buffer | 0.005 | 0.005 | 0.075 | 0.076 |
+| Output latches and buffers | 0.000 | 0.000 | 0.052 | 0.051 |
+| Clock: blocking gate, synchroniser, lockout, clock gate, go | 0.036 | 0.036 | 0.036 | 0.036 |
+| Address, we and data registers | 0.072 | 0.070 | 0.042 | 0.042 |
+| Delay chain, dummy row and its start buffer | 0.035 | 0.033 | 0.035 | 0.033 |
+| Sequencer, array rail and wells (in the port A columns) | 0.058 | 0.058 | | |
+| Total | 1.4644 | 1.4110 | | |
+
+The reading port's bit-line restore fell by 0.039 mW and the rest of the cut is spread over the
+writer's restore and the chain. The Y lines and their decoders are now 0.44 of 1.41 mW, and
+they switch on every access of a pattern that alternates words, whatever the read path does.
+
+We then tried one more cut on a copy of these circuits: the dummy row started from t1 by its
+buffer alone, two gates ahead of wlen, with the t3 stages at 0.5 um length to hold the write's
+word line, and the Y driver PMOS at 32 um, since the wlen path's new gates had raised the Y
+lead at ff, -40 C from 0.132 to 0.177 ns (unit_y_decoder at ff, circuits of d33fef9). The
+row's pattern gave 1.4062 mW, 0.4% less, with the split at fs down from 310 to 228 mV, read_cq
+3.771 and 3.640 ns, and write_time at ss up from 3.221 to 3.340 ns. We did not keep it,
+because it spent a tenth of the write-time margin for 0.006 mW.
+
+## Open
+
+The costliest pattern found stays at 1.41 mW against the 1.35 mW aimed at, with the rows at
+1.5 mW met. The cuts on record are the Y driver (twice), the dummy row's start line, the read
+word line ended at t2, and the trials dropped above: the read word line through the predecode,
+the precharge after the word line, the data registers clocked only by writes, and the dummy
+lead with a 32 um Y driver. What every access still pays is the Y lines (0.36 mW), the
+full-swing write bit-lines (0.15 mW) and the write drivers (0.15 mW). The Y lines' 130 to 148 fF
+to the other line of their port and 87 fF to the other port's line sit on neighbouring tracks of
+the pair tile, so the next cut is in the array's drawing.
