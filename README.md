@@ -218,6 +218,9 @@ make power-seeds         # random power: 60 cycles of the row's seed, 40 of anot
 make power-split         # the row patterns on a copy of the top level with a supply branch per block
 make power-toggle-cases  # the toggle pattern with port B writing, other clock offsets, other patterns
 make ready-sync-records  # ready_sync at ff and tt, the corners that CI leaves out
+make y-decoder-records   # the Y decoder's unit deck at tt, ss, sf and fs, the corners that CI leaves out
+make sense-records       # the sense bench at tt and ss, the corners that CI leaves out
+make wake-phases         # the worst phases of sleep_req against clk and of the port clocks against ready
 make seq-bench           # the sequencer's self-checking bench around the timed model
 make seq-reset           # the reset test in Icarus, RTL and synthesised netlist
 make seq-flow            # the sequencer through the stock OpenROAD flow, slow and fast corners
@@ -228,9 +231,10 @@ make datasheet-plots     # the PNGs in doc/plots/ from those runs
 make leakage-record      # standby current in ACTIVE with every clock stopped, tt
 ```
 
-`make signoff` starts as many runs at once as the cores and the memory allow at 4.6 GB a run
-(JOBS, five on 8 cores and 24 GB, two on 2 cores), and prints each configuration's wall and user
-time. The record targets run outside CI, one full-array run of about 4 GB at a time, and their
+`make signoff` starts as many runs at once as the cores allow and as leave 3 GB free with 4.2 GB
+a run and 1 GB for the system (JOBS, four on 8 cores and 24 GB, two on 2 cores), prints each
+configuration's wall and user time, and prints the least free memory that it saw during the
+runs. The record targets run outside CI, one full-array run of about 4 GB at a time, and their
 results are in the notes named in the Makefile.
 
 `.ci/run` is what CI runs. It calls `make test`, prints the wall and user time of the whole of

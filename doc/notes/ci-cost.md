@@ -167,3 +167,53 @@ ended with exit status 0, all three configurations SIGNOFF PASS with the same fi
 minutes, against 178.6 and 180.7 in the two runs before with the same decks. The jobs were the
 same in all three, so the difference is not the new rows; what else loaded the machine was not
 probed. 160.1 minutes, still over the 120, is the best figure with these rows.
+
+## Runs fitted to memory, and the cuts for the periphery's room
+
+A clean-clone CI of 5d5657a took 39.3 minutes of wall time and 138.6 minutes of user time with
+five runs at once. Another 4 GB simulation on the machine at the same time made the kernel kill
+pattern_tt (exit -9). One full-array run peaks at 4.21 GB of resident memory (4,205,808 kB,
+`/usr/bin/time -v` of power_toggle at tt), and the machine has 24.7 GB, so five such runs leave
+less than 3.7 GB for the system, signoff and the page cache.
+
+- The Makefile sets JOBS to the smaller of the core count and (MemTotal - 4 GB) / 4.2 GB, so
+  four on this machine and two on a 2-core one, which leaves at least 3 GB free with four
+  full-array runs at once.
+- `make signoff` samples MemAvailable every second for the whole of its runs and prints the
+  least that was free (scripts/memory_report.tcl, with its tests).
+- signoff starts the runs in the order of the rows and of their corners, the locked rows first.
+  The own rows are ordered longest first, so the mismatch samples and the unit decks fill the
+  end of the run.
+
+The drawn blocks and the interface will add rows, so today's rows are held to 105 minutes of
+user time and 30 minutes of wall time. The levers tried, each on a copy of a deck in plain
+ngspice (one thread, signoff's own .spiceinit) or with `signoff sim`, circuits of 5d5657a:
+
+| Attempt | Deck | User time (s) | Result | Taken |
+|---|---|---|---|---|
+| none | same_row, tt | 122.6 | reference of the row | |
+| reltol = 2e-3 | same_row, tt | 110 | 40 of 126 bits wrong: the step grew to about 150 ps through the sense event, and port B's latch resolved against a 0.47 V split at 16.8 ns | no |
+| reltol = 1e-4 | same_row, tt | 250 | dout edges 93 to 144 ps earlier than at the default, so the default is late, on the safe side for read timing | no |
+| method = gear | same_row, tt | 174 | edges 35 to 50 ps from the reltol = 1e-4 run | no |
+| bypass = 1 | same_row, tt | 95 | one access 158 ps from the reltol = 1e-4 run against 93 ps at the default | no |
+| .ic presets turned into .nodeset | retention, fs | 218 | 137 wrong bits, the preset lost (note on operating points at fs) | no |
+| .ic presets turned into resistors to the rail that open at 1 ps | retention, fs | 227 against 452 | every sample within 0.3 uV of the .ic run | yes |
+| the same | same_row, tt | 122.1 against 141.5 | 0 wrong bits | yes |
+
+The tolerances therefore stay at the defaults, and the presets are resistors (note on operating
+points at fs). same_row at tt still takes 6.2 Newton iterations for each of its accepted time
+points. The other cuts take cycles and steps that no figure needs and own rows at corners that
+no analysis makes their worst:
+
+- power averages 16 cycles of random traffic in place of 40 (note on power, Random traffic).
+- ready_sync searches 22 steps in place of 30. The span is 2 ns, so 22 steps reach 0.5 fs,
+  ngspice's least breakpoint spacing at the deck's 10 ps step, and the 0.4 ps by which the
+  balance point scatters at ff is a thousand times coarser.
+- The Y decoder's unit deck runs at ff and at ff, -40 C, where the word line follows t1 most
+  closely. tt, ss, sf and fs are a recorded run (make y-decoder-records).
+- The sense rows run at ff, sf and fs and at ff, -40 C. tt and ss are a recorded run (make
+  sense-records).
+- retention no longer carries the wake figure, so its run ends at 67 ns instead of 75 ns, and
+  wake has its own stimulus at the worst phases (note on wake-up at its worst phase).
+
+The design review names each recorded run as the one that covers its finding.

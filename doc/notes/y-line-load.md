@@ -358,3 +358,24 @@ two runs: 178, 350, 165, 173 and 193 s of user time at ss, ff, fs, sf and tt, 21
 every run. Fast and cold still gives the least lead, which is the y_line_margin_ff_cold row's
 figure. The mismatch samples at ff (above) were not run again on the narrower driver; the 27 ps
 they gave at 3 sigma fits in the 0.132 ns.
+
+## After the read word line ends at t2
+
+wlen now comes from t1 through an inverter and an a211oi (note on the read path), so the word
+line rises about 0.05 ns later against t1 and the Y line's lead grew at every corner. The Y
+driver was left at 40 um. The deck on the circuits of commit d33fef9, `signoff sim` at ff and
+`make y-decoder-records` for the others (each call also ran its corner at -40 C):
+
+| Corner | margin_ns | errors | settle_ns | word_line_ns | idle_max_v (mV) |
+|---|---|---|---|---|---|
+| ff, 1.98 V, 125 C | 0.249 | 0 | 0.509 | 0.758 | 106 |
+| ff, 1.98 V, -40 C | 0.177 | 0 | 0.476 | 0.652 | 55 |
+| tt, 1.8 V, 25 C | 0.331 | 0 | 0.586 | 0.917 | 76 |
+| tt, 1.8 V, -40 C | 0.300 | 0 | 0.592 | 0.892 | 58 |
+| ss, 1.62 V, -40 C | 0.534 | 0 | 0.905 | 1.438 | 45 |
+| sf, 1.62 V, 125 C | 0.452 | 0 | 0.732 | 1.183 | 70 |
+| sf, 1.62 V, -40 C | 0.458 | 0 | 0.875 | 1.332 | 37 |
+| fs, 1.62 V, -40 C | 0.442 | 0 | 0.674 | 1.116 | 54 |
+
+ff stays the worst corner at both temperatures, so CI runs the deck there and the other corners
+are this recorded run. The ff call took 189 s of user time for its two runs, with 1.59 GB peak.
