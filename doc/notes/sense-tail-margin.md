@@ -45,8 +45,13 @@ circuits of commit d33fef9:
 | ff, -40 C | 80.5 | 493.9 | 0 | 243 | 1846 |
 | ff, 125 C | 56.2 | 427.1 | 0 | 344 for both temperatures | 1847 |
 | fs, -40 C | 161.5 | 309.9 | 0 | 284, two runs | 1847 |
+| tt, 25 C (make sense-records) | 120.8 | 409.5 | 0 | | 1847 |
+| tt, -40 C (the same call) | 135.3 | | 0 | | 1847 |
+| ss, -40 C (make sense-records) | 249.3 | 362.9 | 0 | | 1847 |
 
-At the devices' thresholds the cold end is no longer the thin one. ff at 125 C, where the
+The split is least at fs and the margin least at ff, 125 C, so CI runs the sense rows at ff, sf
+and fs and at ff, -40 C, and tt and ss are the recorded run. At the devices' thresholds the cold
+end is no longer the thin one. ff at 125 C, where the
 isolation PMOS has its lowest |vth|, is. The margin with the old 0.3 um pull-down was not run
 at the devices' thresholds, so the share of the fix that comes from the length is not known.
 The crossings are measured inside the ngspice deck, and the deck's measure has no test of its
