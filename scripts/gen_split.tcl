@@ -34,7 +34,9 @@ set copies {
         xready* clock
         xbusy clock
         xtake clock
+        xtakew clock
         xicg clock
+        xicgd clock
         xgorst clock
         xgo clock
         xra* registers

@@ -20,8 +20,14 @@ xready clkr ready ready_reset_n vss vss vdd vdd ready_sync sky130_fd_sc_hd__dfrt
 * through the whole low phase before it; a glitch edge during an access never reaches the registers
 xbusy go t3 vss vss vdd vdd idle sky130_fd_sc_hd__nor2_1
 xtake en ready_sync idle vss vss vdd vdd take sky130_fd_sc_hd__and3_1
-xicg clkr take vss vss vdd vdd gclk sky130_fd_sc_hd__dlclkp_4 $ 15 register clocks
+xicg clkr take vss vss vdd vdd gclk sky130_fd_sc_hd__dlclkp_4 $ go and six register clocks
 cgclk gclk vss 6f $ 30 um clock spine
+* The data registers are clocked only by a write. Clocked on reads, they passed a reader's
+* toggling din to the eight write drivers' inputs and cost 0.04 mW at 100 MHz. Their gate has the
+* same depth as take, so we needs the setup of en.
+xtakew en ready_sync idle we vss vss vdd vdd take_write sky130_fd_sc_hd__and4_1
+xicgd clkr take_write vss vss vdd vdd gclk_data sky130_fd_sc_hd__dlclkp_1 $ eight register clocks
+cgclk_data gclk_data vss 3f $ 15 um along the data registers
 
 * ACCESS START AND SELF RESET
 * go ends once t3 is up and stays cleared until the chain has drained, so pulse length never follows the clock
@@ -35,14 +41,14 @@ xra2 gclk a2 vss vss vdd vdd ra2 sky130_fd_sc_hd__dfxtp_1
 xra3 gclk a3 vss vss vdd vdd ra3 sky130_fd_sc_hd__dfxtp_1
 xra4 gclk a4 vss vss vdd vdd ra4 sky130_fd_sc_hd__dfxtp_1
 xwe  gclk we vss vss vdd vdd weq sky130_fd_sc_hd__dfxtp_1
-xdq0 gclk d0 vss vss vdd vdd dq0 sky130_fd_sc_hd__dfxtp_1
-xdq1 gclk d1 vss vss vdd vdd dq1 sky130_fd_sc_hd__dfxtp_1
-xdq2 gclk d2 vss vss vdd vdd dq2 sky130_fd_sc_hd__dfxtp_1
-xdq3 gclk d3 vss vss vdd vdd dq3 sky130_fd_sc_hd__dfxtp_1
-xdq4 gclk d4 vss vss vdd vdd dq4 sky130_fd_sc_hd__dfxtp_1
-xdq5 gclk d5 vss vss vdd vdd dq5 sky130_fd_sc_hd__dfxtp_1
-xdq6 gclk d6 vss vss vdd vdd dq6 sky130_fd_sc_hd__dfxtp_1
-xdq7 gclk d7 vss vss vdd vdd dq7 sky130_fd_sc_hd__dfxtp_1
+xdq0 gclk_data d0 vss vss vdd vdd dq0 sky130_fd_sc_hd__dfxtp_1
+xdq1 gclk_data d1 vss vss vdd vdd dq1 sky130_fd_sc_hd__dfxtp_1
+xdq2 gclk_data d2 vss vss vdd vdd dq2 sky130_fd_sc_hd__dfxtp_1
+xdq3 gclk_data d3 vss vss vdd vdd dq3 sky130_fd_sc_hd__dfxtp_1
+xdq4 gclk_data d4 vss vss vdd vdd dq4 sky130_fd_sc_hd__dfxtp_1
+xdq5 gclk_data d5 vss vss vdd vdd dq5 sky130_fd_sc_hd__dfxtp_1
+xdq6 gclk_data d6 vss vss vdd vdd dq6 sky130_fd_sc_hd__dfxtp_1
+xdq7 gclk_data d7 vss vss vdd vdd dq7 sky130_fd_sc_hd__dfxtp_1
 
 * PULSE TIMING
 * Precharge, write driver and word line all switch at t1, so the bit-lines float only
