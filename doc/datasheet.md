@@ -33,10 +33,12 @@ configuration in signoff/. The datasheet runs are `make datasheet-runs`, started
 
 ## Read and write
 
-A rising edge registers en, we, the address and the data, and starts a self-timed access: the
-decoders settle, the precharge lets go and the word line rises at tap t1 of the port's delay
-chain; a dummy word line started from t1 fires the sense amplifier (sae); the word line falls
-at t3 and the bit-lines are restored. The access does not depend on the clock's duty cycle. An
+A rising edge registers en, we and the address, and on a write the data, and starts a
+self-timed access: the decoders settle, the precharge lets go and the word line rises at tap t1
+of the port's delay chain; a dummy word line started from t1 fires the sense amplifier (sae); a
+read's word line falls at t2, with sae, and a write's at t3, and the bit-lines are restored. The
+data registers are clocked only by a write, so din may toggle freely during reads, and we
+needs the setup of en. The access does not depend on the clock's duty cycle. An
 edge that comes while an access is in flight is ignored and the registers hold.
 
 | Figure | tt, 1.8 V, 25 C | ss, 1.62 V, -40 C | ss, 1.62 V, 125 C | Source, run |
