@@ -150,25 +150,36 @@ power-split: all build/spice/split/tiadp10_split.spice
 	    status=$$?; cat $(RECORDS)/$$bench.log; [ $$status -eq 0 ] || exit 1; \
 	done
 
-# the toggle row's pattern with port B writing (clocks in phase) and at other clock offsets (in phase, clkb 0.9,
-# 1.8 and 3.0 ns ahead of clka, 5.0 ns behind it; the row runs clkb 1.8 ns behind; the bench
-# cannot start a port more than 3 ns ahead, and 5.0 ns behind is the same as ahead), the pattern
-# of two words whose writes flip no cell, and the flip pattern of three words
-TOGGLE_CASES := power_toggle_writer_b power_toggle_phase power_toggle_lead_09 power_toggle_lead \
-                power_toggle_lead_30 power_toggle_half power_toggle_all power_toggle_flip
+# Toggle cases, one full-array run at a time through the one record deck, whose stimulus and
+# plan each case writes under the name power_toggle_case. Each entry is NAME:OPTIONS, with commas
+# for the spaces between the generator's options, and the case's log, plan and the user time
+# and peak memory from /usr/bin/time go to build/records/NAME.*.
+define toggle_runs
+for entry in $(1); do \
+    name=$${entry%%:*}; \
+    tclsh scripts/gen_bench.tcl power_toggle $(RECORDS) -name power_toggle_case $$(echo $${entry#*:} | tr , ' ') || exit 1; \
+    cp $(RECORDS)/power_toggle_case.plan $(RECORDS)/$$name.plan; \
+    /usr/bin/time -v -o $(RECORDS)/$$name.time \
+        signoff sim $(RECORD_CONFIG) power_toggle_case --corner tt > $(RECORDS)/$$name.log 2>&1; \
+    status=$$?; cat $(RECORDS)/$$name.log; grep -E 'User time|Maximum resident' $(RECORDS)/$$name.time; \
+    [ $$status -eq 0 ] || exit 1; \
+done
+endef
+
+# The row's pattern with port B writing (clocks in phase) and at other clock offsets (in phase,
+# clkb 0.9, 1.8 and 3.0 ns ahead of clka, 5.0 ns behind it); the bench cannot start a port more
+# than 3 ns ahead, and 5.0 ns behind is the same as ahead. Then the pattern of two words, whose
+# writes flip no cell, and the flip pattern of three words, both with the clocks in phase.
+TOGGLE_CASES := power_toggle_writer_b:-writer,b,-offset,0 \
+                power_toggle_phase:-offset,0 \
+                power_toggle_lead_09:-offset,-0.9 \
+                power_toggle_lead:-offset,-1.8 \
+                power_toggle_lead_30:-offset,-3.0 \
+                power_toggle_half:-offset,5.0 \
+                power_toggle_all:-flip,0,-cycles,4,-offset,0 \
+                power_toggle_flip:-flip,3,-cycles,6,-offset,0
 power-toggle-cases: all
-	tclsh scripts/gen_bench.tcl power_toggle $(RECORDS) -name power_toggle_writer_b -writer b -offset 0
-	tclsh scripts/gen_bench.tcl power_toggle $(RECORDS) -name power_toggle_lead_09 -offset -0.9
-	tclsh scripts/gen_bench.tcl power_toggle $(RECORDS) -name power_toggle_lead -offset -1.8
-	tclsh scripts/gen_bench.tcl power_toggle $(RECORDS) -name power_toggle_lead_30 -offset -3.0
-	tclsh scripts/gen_bench.tcl power_toggle $(RECORDS) -name power_toggle_phase -offset 0
-	tclsh scripts/gen_bench.tcl power_toggle $(RECORDS) -name power_toggle_half -offset 5.0
-	tclsh scripts/gen_bench.tcl power_toggle $(RECORDS) -name power_toggle_all -flip 0 -cycles 4 -offset 0
-	tclsh scripts/gen_bench.tcl power_toggle $(RECORDS) -name power_toggle_flip -flip 3 -cycles 6 -offset 0
-	for bench in $(TOGGLE_CASES); do \
-	    signoff sim $(RECORD_CONFIG) $$bench --corner tt > $(RECORDS)/$$bench.log 2>&1; \
-	    status=$$?; cat $(RECORDS)/$$bench.log; [ $$status -eq 0 ] || exit 1; \
-	done
+	$(call toggle_runs,$(TOGGLE_CASES))
 
 # READY SYNCHRONISER RECORDS
 # ready_sync at the corners that CI leaves out, outside CI; results in the note on the synchroniser

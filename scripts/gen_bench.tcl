@@ -35,7 +35,7 @@ array set dout {}      ;# port -> dict of bit and the level its output latch hol
 # found: the flip pattern of seven words over its whole period of 14 cycles, with clkb 1.8 ns
 # behind clka (the worst of the offsets that make power-toggle-cases runs). -flip 0 gives the
 # pattern of two words, whose period is two cycles, and -offset 0 the clocks in phase.
-set options [dict create name {} seed 47 cycles {} writer a offset {} flip {} per_cycle 0 split {}]
+set options [dict create name {} seed 47 cycles {} writer a offset {} flip {} pairing alternate reader_din 0 reads toggle per_cycle 0 split {}]
 set default_cycles [dict create power 40 power_toggle 14]
 set default_flip [dict create power_toggle 7]
 set default_offset [dict create power_toggle 1.8]
@@ -373,28 +373,82 @@ proc bench_power {netlist seed cycles} {
 }
 
 # Every address, din and dout bit toggles each cycle on both ports, and each port's Y line
-# moves to the other word on every access. The writer alternates between words 0 and 31 and
-# the reader between words 2 and 29, so both ports always select the same word of their pair
-# in different rows: a Y line of one port then switches while the other port's line that it
-# couples to (ay1 and by0, 87 fF) stays low, which costs more than the two switching together.
-# With flip set to 3 or 7, the writer cycles through that many words instead, so din still
-# toggles every cycle and each write flips every cell of its word. The words of an odd period
-# are written with alternating data, at the cost of some address-bit toggles (10 in 3 cycles, 30
-# in 7, against 5 a cycle) and of the same word on both ports in only half the cycles.
-proc bench_power_toggle {netlist writer offset cycles {flip 0}} {
+# switches on every access. The writer alternates between words 0 and 31 and the reader
+# between words 2 and 29, so both ports always select the same word of their pair in
+# different rows. With flip set to 3 or 7, the writer cycles through that many words instead,
+# so din still toggles every cycle and each write flips every cell of its word. The words of an
+# odd period are written with alternating data, at the cost of some address-bit toggles (10 in
+# 3 cycles, 30 in 7, against 5 a cycle).
+#
+# pairing sets which word of its pair each port selects, and so which Y lines switch together.
+# ay1 and by0 are neighbouring tracks (87 fF), so the pairing and the clock offset decide how
+# often that coupling is charged.
+#   alternate  each port moves to the other word of its pair on every access
+#   same       the reader follows the writer onto the same word of its pair
+#   opposite   the reader takes the other word of the pair from the writer
+#   a_odd      port A stays on odd words and port B on even ones (ay1 and by0 every cycle)
+#   a_even     port A stays on even words and port B on odd ones
+# The reader picks from four words in rows 1 and 14 by the word of the pair and by the cycle,
+# so its address still toggles in four or five bits. With reads set to toggle, words 2 and 3
+# hold one value and words 28 and 29 its complement, so dout toggles in every bit; with hold,
+# all four hold the same value. With reader_din set, the reader's din toggles in every bit
+# as well, which its data registers take on every access.
+proc bench_power_toggle {netlist writer offset cycles {flip 0} {pairing alternate} {reader_din 0} {reads toggle}} {
     global top
     set top tiadp10
-    set writer_words {0 {0 31} 3 {0 31 6} 7 {0 31 16 15 24 7 26}}
-    if {![dict exists $writer_words $flip]} { fail "no flip pattern of period $flip" }
-    set words [dict get $writer_words $flip]
+    if {$writer ni {a b}} { fail "no port $writer" }
+    if {$reads ni {toggle hold}} { fail "reads must toggle or hold, not $reads" }
+    if {$reader_din ni {0 1}} { fail "reader_din must be 0 or 1, not $reader_din" }
+    set reader [expr {$writer eq "a" ? "b" : "a"}]
+
+    # WRITER WORDS
+    # Rows 0, 15, 8, 7, 12, 3 and 13 toggle every row bit they can around an odd cycle.
+    set writer_words {
+        any  {0 {0 31} 3 {0 31 6} 7 {0 31 16 15 24 7 26}}
+        odd  {0 {1 31} 3 {1 31 7} 7 {1 31 17 15 25 7 27}}
+        even {0 {0 30} 3 {0 30 6} 7 {0 30 16 14 24 6 26}}
+    }
+    switch -- $pairing {
+        alternate - same - opposite { set kind any }
+        a_odd  { set kind [expr {$writer eq "a" ? "odd" : "even"}] }
+        a_even { set kind [expr {$writer eq "a" ? "even" : "odd"}] }
+        default { fail "no word pairing $pairing" }
+    }
+    if {![dict exists $writer_words $kind $flip]} { fail "no flip pattern of period $flip" }
+    set words [dict get $writer_words $kind $flip]
     set period [expr {$flip ? 2 * $flip : 2}]
     if {$cycles % $period} { fail "the toggle pattern is measured over whole periods of $period cycles, not $cycles" }
-    set reader [expr {$writer eq "a" ? "b" : "a"}]
+
+    # READER WORDS
+    # keyed by the word of the pair and the cycle's parity
+    set reader_words [dict create {0 0} 2 {1 1} 29 {1 0} 3 {0 1} 28]
+    set plan_words {}
+    for {set cycle 0} {$cycle < $period} {incr cycle} {
+        set write_address [lindex $words [expr {$cycle % [llength $words]}]]
+        set word [expr {$write_address % 2}]
+        switch -- $pairing {
+            alternate { set read_word [expr {$cycle % 2}] }
+            same      { set read_word $word }
+            opposite  { set read_word [expr {1 - $word}] }
+            a_odd     { set read_word [expr {$reader eq "b" ? 0 : 1}] }
+            a_even    { set read_word [expr {$reader eq "b" ? 1 : 0}] }
+        }
+        set read_address [dict get $reader_words [list $read_word [expr {$cycle % 2}]]]
+        if {$read_address in $words} { fail "port $reader reads word $read_address, which port $writer writes" }
+        lappend plan_words [list $write_address $read_address]
+    }
+
+    # PRESETS
     expr {srand(53)}
     set data 0x55
     set read_data 0xa5
-    set fixed [dict create 0 [expr {$data ^ 0xff}] 31 $data 2 $read_data 29 [expr {$read_data ^ 0xff}]]
-    # each word of the writer starts with the complement of its first write
+    set fixed [dict create]
+    foreach address [lsort -unique [lmap pair $plan_words {lindex $pair 1}]] {
+        set complement [expr {$reads eq "toggle" && $address in {28 29}}]
+        dict set fixed $address [expr {$complement ? $read_data ^ 0xff : $read_data}]
+    }
+    # each word of the writer starts with the complement of its first write, so the two-word
+    # pattern writes what its words hold and an odd period flips every cell
     foreach address $words index [lsearch -all $words *] {
         dict set fixed $address [expr {$index % 2 ? $data : $data ^ 0xff}]
     }
@@ -419,10 +473,10 @@ proc bench_power_toggle {netlist writer offset cycles {flip 0}} {
     for {set cycle 0} {$cycle < $count} {incr cycle} {
         set t [expr {$first + 10.0 * $cycle}]
         set odd [expr {$cycle % 2}]
-        set write_address [lindex $words [expr {$cycle % [llength $words]}]]
+        lassign [lindex $plan_words [expr {$cycle % $period}]] write_address read_address
         access $writer $t write $write_address [expr {$odd ? $data ^ 0xff : $data}]
-        set read_address [expr {$odd ? 29 : 2}]
-        access $reader [expr {$t + $offset}] read $read_address
+        set din [expr {$reader_din ? ($odd ? $data ^ 0xff : $data) : 0}]
+        access $reader [expr {$t + $offset}] read $read_address $din
         # checked 0.5 ns before the reader's next edge, so that its next read cannot have
         # reached dout whatever the offset
         if {$cycle < $count - 1} { expect_read $reader [expr {$t + $offset + 9.5}] $read_address }
@@ -985,7 +1039,7 @@ proc write_stimulus {path bench end} {
 # sourced by its test without arguments, which then calls the procedures itself
 if {[info exists ::gen_bench_test]} { return }
 if {$argc < 2 || $argc % 2} {
-    puts stderr "usage: gen_bench.tcl BENCH FOLDER ?-name NAME? ?-seed N? ?-cycles N? ?-writer a|b? ?-offset NS? ?-flip 0|3|7? ?-per_cycle 0|1? ?-split PROBES?"
+    puts stderr "usage: gen_bench.tcl BENCH FOLDER ?-name NAME? ?-seed N? ?-cycles N? ?-writer a|b? ?-offset NS? ?-flip 0|3|7? ?-pairing alternate|same|opposite|a_odd|a_even? ?-reader_din 0|1? ?-reads toggle|hold? ?-per_cycle 0|1? ?-split PROBES?"
     exit 2
 }
 set argv [lassign $argv bench folder]
@@ -1029,7 +1083,8 @@ switch -- $bench {
     retention   { set end [bench_retention $folder $sequencer_netlist] }
     power       { set end [bench_power $sequencer_netlist [dict get $options seed] [dict get $options cycles]] }
     power_toggle {
-        set end [bench_power_toggle $sequencer_netlist [dict get $options writer] [dict get $options offset] [dict get $options cycles] [dict get $options flip]]
+        set end [bench_power_toggle $sequencer_netlist [dict get $options writer] [dict get $options offset] [dict get $options cycles] \
+            [dict get $options flip] [dict get $options pairing] [dict get $options reader_din] [dict get $options reads]]
     }
     sleep_entry { set end [bench_sleep_entry $sequencer_netlist] }
     default     { fail "unknown bench $bench" }

@@ -185,6 +185,103 @@ if {[file exists $netlist]} {
     clear_bench
     report [catch {bench_power_toggle $netlist a 0.0 4 3}] "the flip variant over part of its six-cycle period must fail"
 
+    # WORD PAIRINGS
+    # address and data of a port's access at a cycle, read after its inputs have changed
+    proc bus_at {prefix width t} {
+        set value 0
+        for {set bit 0} {$bit < $width} {incr bit} { incr value [expr {[level_at $prefix$bit $t] << $bit}] }
+        return $value
+    }
+    proc accesses {writer cycles offset} {
+        set reader [expr {$writer eq "a" ? "b" : "a"}]
+        set found {}
+        for {set cycle 0} {$cycle < $cycles + 3} {incr cycle} {
+            set t [expr {5.0 + 10.0 * $cycle - 1.0}]
+            lappend found [list [bus_at addr$writer 5 $t] [bus_at addr$reader 5 [expr {$t + $offset}]] \
+                [bus_at din$writer 8 $t] [bus_at din$reader 8 [expr {$t + $offset}]]]
+        }
+        return $found
+    }
+    proc parities {found column} { return [lmap access $found {expr {[lindex $access $column] % 2}}] }
+
+    foreach {writer pairing written read} {
+        a a_odd  1 0
+        a a_even 0 1
+        b a_odd  0 1
+        b a_even 1 0
+    } {
+        clear_bench
+        bench_power_toggle $netlist $writer 1.8 14 7 $pairing
+        set found [accesses $writer 14 1.8]
+        report [expr {[lsort -unique [parities $found 0]] eq $written && [lsort -unique [parities $found 1]] eq $read}] \
+            "$pairing with port $writer writing gives write words [lmap a $found {lindex $a 0}] and read words [lmap a $found {lindex $a 1}]"
+    }
+    clear_bench
+    bench_power_toggle $netlist a 0.0 14 7 same
+    set found [accesses a 14 0.0]
+    report [expr {[parities $found 0] eq [parities $found 1]}] "same pairing gives [parities $found 0] against [parities $found 1]"
+    clear_bench
+    bench_power_toggle $netlist a 0.0 14 7 opposite
+    set found [accesses a 14 0.0]
+    report [expr {[lmap w [parities $found 0] {expr {1 - $w}}] eq [parities $found 1]}] "opposite pairing gives [parities $found 0] against [parities $found 1]"
+    clear_bench
+    bench_power_toggle $netlist a 0.0 14 7 alternate
+    set found [accesses a 14 0.0]
+    report [expr {[parities $found 1] eq {0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0}}] "alternate pairing reads words of parity [parities $found 1]"
+
+    # no pairing puts both ports on one word, every read toggles dout and every write flips its word
+    foreach pairing {alternate same opposite a_odd a_even} {
+        clear_bench
+        bench_power_toggle $netlist a 0.0 14 7 $pairing
+        set found [accesses a 14 0.0]
+        set collisions [lmap access $found {expr {[lindex $access 0] == [lindex $access 1] ? $access : [continue]}}]
+        set reads [lmap line $plan {expr {[lindex $line 0] eq "level" && [lindex $line 2] eq "v(doutb3)" ? [lindex $line 3] : [continue]}}]
+        report [expr {$collisions eq {} && $reads eq {0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1}}] "$pairing: collisions '$collisions', doutb3 expected as $reads"
+    }
+    clear_bench
+    rename preset preset_word
+    proc preset {address value} {
+        global held
+        dict set held $address $value
+        preset_word $address $value
+    }
+    set held [dict create]
+    bench_power_toggle $netlist a 0.0 14 7 a_odd
+    rename preset {}
+    rename preset_word preset
+    set flipped 1
+    foreach access [accesses a 14 0.0] {
+        lassign $access address - data
+        if {[dict get $held $address] != ($data ^ 0xff)} { set flipped 0 }
+        dict set held $address $data
+    }
+    report $flipped "a_odd writes flip every cell of their word"
+
+    # reads that hold dout, and the reader's din
+    clear_bench
+    bench_power_toggle $netlist a 0.0 14 7 same 0 hold
+    set reads [lmap line $plan {expr {[lindex $line 0] eq "level" && [lindex $line 2] eq "v(doutb0)" ? [lindex $line 3] : [continue]}}]
+    report [expr {[lsort -unique $reads] eq {1}}] "reads that hold expect doutb0 as $reads"
+    set found [accesses a 14 0.0]
+    report [expr {[lsort -unique [lmap a $found {lindex $a 3}]] eq {0}}] "the reader's din stays 0 without reader_din"
+    clear_bench
+    bench_power_toggle $netlist a 0.0 14 7 alternate 1
+    set found [accesses a 14 0.0]
+    set din [lmap a $found {lindex $a 3}]
+    set toggles 1
+    foreach before [lrange $din 0 end-1] after [lrange $din 1 end] { if {$after != ($before ^ 0xff)} { set toggles 0 } }
+    report [expr {$toggles && [lindex $din 0] == 0x55}] "the reader's din with reader_din is $din"
+
+    foreach {option arguments} {
+        pairing {a 0.0 14 7 diagonal}
+        reads {a 0.0 14 7 same 0 maybe}
+        reader_din {a 0.0 14 7 same 2}
+        writer {c 0.0 14 7 same}
+    } {
+        clear_bench
+        report [catch {bench_power_toggle $netlist {*}$arguments}] "a bad $option must fail"
+    }
+
     # per-cycle figures: each cycle's own window and the running mean from the first edge
     clear_bench
     dict set options per_cycle 1

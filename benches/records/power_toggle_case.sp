@@ -1,11 +1,11 @@
-* power_toggle_all
+* power_toggle_case
 .include $ROOT/spice/dp10_cell.spice
 .include $ROOT/spice/dp10_pair.spice
 .include $ROOT/build/spice/array.spice
 .include $ROOT/spice/periphery.spice
 .include $ROOT/build/spice/tiadp10_seq.spice
 .include $ROOT/spice/tiadp10.spice
-.include $ROOT/build/records/power_toggle_all.stim.spice
+.include $ROOT/build/records/power_toggle_case.stim.spice
 .options klu
 
 .control
