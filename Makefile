@@ -157,36 +157,62 @@ power-split: all build/spice/split/tiadp10_split.spice
 	    status=$$?; cat $(RECORDS)/$$bench.log; [ $$status -eq 0 ] || exit 1; \
 	done
 
-# Toggle cases, one full-array run at a time through the one record deck, whose stimulus and
-# plan each case writes under the name power_toggle_case. Each entry is NAME:OPTIONS, with commas
-# for the spaces between the generator's options, and the case's log, plan and the user time
-# and peak memory from /usr/bin/time go to build/records/NAME.*.
-define toggle_runs
-for entry in $(1); do \
+# Toggle cases, two full-array runs at once (8.4 GB). Each slot has its own record deck, under
+# whose name each of its cases writes its stimulus and plan, and runs every other entry of the
+# list in turn. An entry is NAME:OPTIONS, with commas for the spaces between the generator's
+# options. The case's log, plan, samples, ngspice's log with its rusage, and the user time and
+# peak memory from /usr/bin/time go to build/records/NAME.*.
+define toggle_slot
+( for entry in $(2); do \
     name=$${entry%%:*}; \
-    tclsh scripts/gen_bench.tcl power_toggle $(RECORDS) -name power_toggle_case $$(echo $${entry#*:} | tr , ' ') || exit 1; \
-    cp $(RECORDS)/power_toggle_case.plan $(RECORDS)/$$name.plan; \
+    tclsh scripts/gen_bench.tcl power_toggle $(RECORDS) -name power_toggle_slot$(1) $$(echo $${entry#*:} | tr , ' ') || exit 1; \
+    cp $(RECORDS)/power_toggle_slot$(1).plan $(RECORDS)/$$name.plan; \
     /usr/bin/time -v -o $(RECORDS)/$$name.time \
-        signoff sim $(RECORD_CONFIG) power_toggle_case --corner tt > $(RECORDS)/$$name.log 2>&1; \
-    status=$$?; cat $(RECORDS)/$$name.log; grep -E 'User time|Maximum resident' $(RECORDS)/$$name.time; \
-    [ $$status -eq 0 ] || exit 1; \
-done
+        signoff sim $(RECORD_CONFIG) power_toggle_slot$(1) --corner tt > $(RECORDS)/$$name.log 2>&1; \
+    status=$$?; \
+    run=build/signoff/power.sim.power_toggle_slot$(1)/spec/power_toggle_slot$(1)/tt; \
+    cp $$run/samples.txt $(RECORDS)/$$name.samples.txt; cp $$run/run.log $(RECORDS)/$$name.run.log; \
+    [ $$status -eq 0 ] || { echo "$$name failed, see $(RECORDS)/$$name.log"; exit 1; }; \
+done )
 endef
 
-# The row's pattern with port B writing (clocks in phase) and at other clock offsets (in phase,
-# clkb 0.9, 1.8 and 3.0 ns ahead of clka, 5.0 ns behind it); the bench cannot start a port more
-# than 3 ns ahead, and 5.0 ns behind is the same as ahead. Then the pattern of two words, whose
-# writes flip no cell, and the flip pattern of three words, both with the clocks in phase.
-TOGGLE_CASES := power_toggle_writer_b:-writer,b,-offset,0 \
-                power_toggle_phase:-offset,0 \
-                power_toggle_lead_09:-offset,-0.9 \
-                power_toggle_lead:-offset,-1.8 \
-                power_toggle_lead_30:-offset,-3.0 \
-                power_toggle_half:-offset,5.0 \
-                power_toggle_all:-flip,0,-cycles,4,-offset,0 \
-                power_toggle_flip:-flip,3,-cycles,6,-offset,0
+# Every word pairing of the seven-word flip with one port writing and clkb 1.8 ns behind clka,
+# then the reader's din toggling, reads that hold dout, port B writing, both ports reading (two
+# words) and both writing. Both writing with port A on odd words and port B on even ones costs
+# the most, and runs again at the other clock offsets (in phase, clkb 0.9, 1.8 and 3.0 ns
+# ahead, and 5.0 ns behind, the same as ahead) and with the word lists swapped. The bench
+# cannot start a port more than 3 ns ahead.
+TOGGLE_CASES := toggle_row:-traffic,write_read,-pairing,alternate \
+                toggle_a_odd:-traffic,write_read,-pairing,a_odd \
+                toggle_a_even:-traffic,write_read,-pairing,a_even \
+                toggle_same:-traffic,write_read,-pairing,same \
+                toggle_opposite:-traffic,write_read,-pairing,opposite \
+                toggle_shared:-traffic,write_read,-pairing,shared \
+                toggle_reader_din:-traffic,write_read,-pairing,alternate,-reader_din,1 \
+                toggle_hold:-traffic,write_read,-pairing,alternate,-reads,hold \
+                toggle_writer_b:-traffic,write_read,-pairing,alternate,-writer,b \
+                toggle_both_read:-traffic,read_read,-pairing,alternate,-flip,0 \
+                toggle_both_write_alternate:-traffic,write_write,-pairing,alternate \
+                toggle_both_write:-traffic,write_write,-pairing,a_odd \
+                toggle_both_write_phase:-traffic,write_write,-pairing,a_odd,-offset,0 \
+                toggle_both_write_lead_09:-traffic,write_write,-pairing,a_odd,-offset,-0.9 \
+                toggle_both_write_lead_18:-traffic,write_write,-pairing,a_odd,-offset,-1.8 \
+                toggle_both_write_lead_30:-traffic,write_write,-pairing,a_odd,-offset,-3.0 \
+                toggle_both_write_lag_50:-traffic,write_write,-pairing,a_odd,-offset,5.0 \
+                toggle_both_write_writer_b:-traffic,write_write,-pairing,a_odd,-writer,b
+TOGGLE_ODD   := $(foreach index,$(shell seq 1 2 $(words $(TOGGLE_CASES))),$(word $(index),$(TOGGLE_CASES)))
+TOGGLE_EVEN  := $(filter-out $(TOGGLE_ODD),$(TOGGLE_CASES))
 power-toggle-cases: all
-	$(call toggle_runs,$(TOGGLE_CASES))
+	mkdir -p $(RECORDS)
+	$(call toggle_slot,1,$(TOGGLE_ODD)) & first=$$!; \
+	$(call toggle_slot,2,$(TOGGLE_EVEN)); second=$$?; \
+	wait $$first; status=$$?; \
+	for entry in $(TOGGLE_CASES); do \
+	    name=$${entry%%:*}; \
+	    echo "$$name: $$(grep -hE 'power_mw|errors' $(RECORDS)/$$name.log | tr -s ' \n' ' ')"; \
+	    grep -E 'User time|Maximum resident' $(RECORDS)/$$name.time; \
+	done; \
+	[ $$status -eq 0 ] && [ $$second -eq 0 ]
 
 # READY SYNCHRONISER RECORDS
 # ready_sync at the corners that CI leaves out, outside CI; results in the note on the synchroniser

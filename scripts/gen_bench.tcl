@@ -35,7 +35,7 @@ array set dout {}      ;# port -> dict of bit and the level its output latch hol
 # found: the flip pattern of seven words over its whole period of 14 cycles, with clkb 1.8 ns
 # behind clka (the worst of the offsets that make power-toggle-cases runs). -flip 0 gives the
 # pattern of two words, whose period is two cycles, and -offset 0 the clocks in phase.
-set options [dict create name {} seed 47 cycles {} writer a offset {} flip {} pairing alternate reader_din 0 reads toggle per_cycle 0 split {}]
+set options [dict create name {} seed 47 cycles {} writer a offset {} flip {} pairing alternate reader_din 0 reads toggle traffic write_read per_cycle 0 split {}]
 set default_cycles [dict create power 16 power_toggle 14]
 set default_flip [dict create power_toggle 7]
 set default_offset [dict create power_toggle 1.8]
@@ -374,32 +374,53 @@ proc bench_power {netlist seed cycles} {
 
 # Every address, din and dout bit toggles each cycle on both ports, and each port's Y line
 # switches on every access. The writer alternates between words 0 and 31 and the reader
-# between words 2 and 29, so both ports always select the same word of their pair in
-# different rows. With flip set to 3 or 7, the writer cycles through that many words instead,
-# so din still toggles every cycle and each write flips every cell of its word. The words of an
-# odd period are written with alternating data, at the cost of some address-bit toggles (10 in
-# 3 cycles, 30 in 7, against 5 a cycle).
+# between words 2 and 29, in rows that neither port shares. With flip set to 3 or 7, the writer
+# cycles through that many words instead, so din still toggles every cycle and each write flips
+# every cell of its word. The words of an odd period are written with alternating data, at the
+# cost of some address-bit toggles (10 in 3 cycles, 30 in 7, against 5 a cycle).
 #
 # pairing sets which word of its pair each port selects, and so which Y lines switch together.
 # ay1 and by0 are neighbouring tracks (87 fF), so the pairing and the clock offset decide how
 # often that coupling is charged.
-#   alternate  each port moves to the other word of its pair on every access
-#   same       the reader follows the writer onto the same word of its pair
-#   opposite   the reader takes the other word of the pair from the writer
+#   alternate  the second port moves to the other word of its pair on every access
+#   same       the second port follows the writer onto the same word of its pair
+#   opposite   the second port takes the other word of the pair from the writer
 #   a_odd      port A stays on odd words and port B on even ones (ay1 and by0 every cycle)
 #   a_even     port A stays on even words and port B on odd ones
+#   shared     the second port takes the writer's own word of that cycle
 # The reader picks from four words in rows 1 and 14 by the word of the pair and by the cycle,
 # so its address still toggles in four or five bits. With reads set to toggle, words 2 and 3
 # hold one value and words 28 and 29 its complement, so dout toggles in every bit; with hold,
 # all four hold the same value. With reader_din set, the reader's din toggles in every bit
 # as well, which its data registers take on every access.
-proc bench_power_toggle {netlist writer offset cycles {flip 0} {pairing alternate} {reader_din 0} {reads toggle}} {
+#
+# traffic sets what the two ports do. write_read is the pattern above. In write_write the
+# second port writes too, on the writer's address with bit 2 inverted where both ports take
+# the same word of their pairs and with bits 0 and 3 inverted where they take different ones,
+# so the ports never share a word. In read_read the writer's port reads its two words instead,
+# which hold complementary values as the reader's do. A shared word is read only outside the
+# overlap of the two accesses (1.1 ns at ss), so the read starts 1.5 to 8.5 ns after the write.
+proc bench_power_toggle {netlist writer offset cycles {flip 0} {pairing alternate} {reader_din 0} {reads toggle} {traffic write_read}} {
     global top
     set top tiadp10
     if {$writer ni {a b}} { fail "no port $writer" }
     if {$reads ni {toggle hold}} { fail "reads must toggle or hold, not $reads" }
     if {$reader_din ni {0 1}} { fail "reader_din must be 0 or 1, not $reader_din" }
-    set reader [expr {$writer eq "a" ? "b" : "a"}]
+    switch -- $traffic {
+        write_read  { set operations {write read} }
+        write_write { set operations {write write} }
+        read_read   { set operations {read read} }
+        default     { fail "no traffic $traffic" }
+    }
+    set second [expr {$writer eq "a" ? "b" : "a"}]
+    set ports [list $writer $second]
+    if {$traffic eq "read_read" && $flip != 0} { fail "reads flip no cell, so read_read takes the two-word pattern (flip 0), not $flip" }
+    if {$traffic eq "write_write" && ($reader_din || $reads ne "toggle")} { fail "with both ports writing, reader_din and reads have no port to act on" }
+    if {$pairing eq "shared" && $traffic eq "write_write"} { fail "both ports writing one word is a collision" }
+    if {$pairing eq "shared" && $traffic eq "write_read"} {
+        if {$offset < 1.5 || $offset > 8.5} { fail "a read of the word just written must start 1.5 to 8.5 ns after the write, not $offset" }
+        if {$reads ne "toggle"} { fail "a read of the word just written takes its data, which toggles" }
+    }
 
     # WRITER WORDS
     # Rows 0, 15, 8, 7, 12, 3 and 13 toggle every row bit they can around an odd cycle.
@@ -409,7 +430,7 @@ proc bench_power_toggle {netlist writer offset cycles {flip 0} {pairing alternat
         even {0 {0 30} 3 {0 30 6} 7 {0 30 16 14 24 6 26}}
     }
     switch -- $pairing {
-        alternate - same - opposite { set kind any }
+        alternate - same - opposite - shared { set kind any }
         a_odd  { set kind [expr {$writer eq "a" ? "odd" : "even"}] }
         a_even { set kind [expr {$writer eq "a" ? "even" : "odd"}] }
         default { fail "no word pairing $pairing" }
@@ -419,38 +440,51 @@ proc bench_power_toggle {netlist writer offset cycles {flip 0} {pairing alternat
     set period [expr {$flip ? 2 * $flip : 2}]
     if {$cycles % $period} { fail "the toggle pattern is measured over whole periods of $period cycles, not $cycles" }
 
-    # READER WORDS
-    # keyed by the word of the pair and the cycle's parity
+    # SECOND PORT WORDS
+    # reads keyed by the word of the pair and the cycle's parity
     set reader_words [dict create {0 0} 2 {1 1} 29 {1 0} 3 {0 1} 28]
     set plan_words {}
     for {set cycle 0} {$cycle < $period} {incr cycle} {
-        set write_address [lindex $words [expr {$cycle % [llength $words]}]]
-        set word [expr {$write_address % 2}]
+        set first_address [lindex $words [expr {$cycle % [llength $words]}]]
+        set first_word [expr {$first_address % 2}]
         switch -- $pairing {
-            alternate { set read_word [expr {$cycle % 2}] }
-            same      { set read_word $word }
-            opposite  { set read_word [expr {1 - $word}] }
-            a_odd     { set read_word [expr {$reader eq "b" ? 0 : 1}] }
-            a_even    { set read_word [expr {$reader eq "b" ? 1 : 0}] }
+            alternate     { set word [expr {$cycle % 2}] }
+            same - shared { set word $first_word }
+            opposite      { set word [expr {1 - $first_word}] }
+            a_odd         { set word [expr {$second eq "b" ? 0 : 1}] }
+            a_even        { set word [expr {$second eq "b" ? 1 : 0}] }
         }
-        set read_address [dict get $reader_words [list $read_word [expr {$cycle % 2}]]]
-        if {$read_address in $words} { fail "port $reader reads word $read_address, which port $writer writes" }
-        lappend plan_words [list $write_address $read_address]
+        if {$pairing eq "shared"} {
+            set second_address $first_address
+        } elseif {$traffic eq "write_write"} {
+            set second_address [expr {$first_address ^ ($word == $first_word ? 4 : 9)}]
+        } else {
+            set second_address [dict get $reader_words [list $word [expr {$cycle % 2}]]]
+        }
+        if {$pairing ne "shared" && $second_address in $words} { fail "port $second takes word $second_address, which port $writer takes" }
+        lappend plan_words [list $first_address $second_address]
     }
 
     # PRESETS
+    # Each written word starts with the complement of its first write, so the two-word pattern
+    # writes what its words hold after the settling cycles and an odd period flips every cell.
+    # A read word in rows 0 to 7 holds read_data and one in rows 8 to 15 its complement.
     expr {srand(53)}
     set data 0x55
     set read_data 0xa5
     set fixed [dict create]
-    foreach address [lsort -unique [lmap pair $plan_words {lindex $pair 1}]] {
-        set complement [expr {$reads eq "toggle" && $address in {28 29}}]
-        dict set fixed $address [expr {$complement ? $read_data ^ 0xff : $read_data}]
-    }
-    # each word of the writer starts with the complement of its first write, so the two-word
-    # pattern writes what its words hold and an odd period flips every cell
-    foreach address $words index [lsearch -all $words *] {
-        dict set fixed $address [expr {$index % 2 ? $data : $data ^ 0xff}]
+    for {set cycle 0} {$cycle < $period} {incr cycle} {
+        set value [expr {$cycle % 2 ? $data ^ 0xff : $data}]
+        foreach address [lindex $plan_words $cycle] operation $operations {
+            if {[dict exists $fixed $address]} { continue }
+            if {$operation eq "write"} {
+                dict set fixed $address [expr {$value ^ 0xff}]
+            } elseif {$reads eq "toggle" && $address >= 16} {
+                dict set fixed $address [expr {$read_data ^ 0xff}]
+            } else {
+                dict set fixed $address $read_data
+            }
+        }
     }
     for {set address 0} {$address < 32} {incr address} {
         if {[dict exists $fixed $address]} {
@@ -459,7 +493,12 @@ proc bench_power_toggle {netlist writer offset cycles {flip 0} {pairing alternat
             preset $address [random_byte]
         }
     }
-    preset_dout $reader [expr {$read_data ^ 0xff}]
+    # each reading port's output latch holds the complement of its first read
+    foreach port $ports address [lindex $plan_words 0] operation $operations {
+        if {$operation ne "read"} { continue }
+        set first_read [expr {$pairing eq "shared" && $traffic eq "write_read" ? $data : [dict get $fixed $address]}]
+        preset_dout $port [expr {$first_read ^ 0xff}]
+    }
     preset_sequencer ready $netlist
     preset_ready_sync
     drive rst_n 0 1
@@ -467,19 +506,25 @@ proc bench_power_toggle {netlist writer offset cycles {flip 0} {pairing alternat
 
     # Two cycles settle, so the measured window holds whole periods of the pattern. One more
     # access on each port follows the window, so that the window holds the same part of every
-    # period of both ports whatever the clock offset.
+    # period of both ports whatever the clock offset. With no read to check, the cells are
+    # checked before the last accesses start.
     set first 5.0
     set count [expr {$cycles + 3}]
     for {set cycle 0} {$cycle < $count} {incr cycle} {
         set t [expr {$first + 10.0 * $cycle}]
-        set odd [expr {$cycle % 2}]
-        lassign [lindex $plan_words [expr {$cycle % $period}]] write_address read_address
-        access $writer $t write $write_address [expr {$odd ? $data ^ 0xff : $data}]
-        set din [expr {$reader_din ? ($odd ? $data ^ 0xff : $data) : 0}]
-        access $reader [expr {$t + $offset}] read $read_address $din
-        # checked 0.5 ns before the reader's next edge, so that its next read cannot have
+        set value [expr {$cycle % 2 ? $data ^ 0xff : $data}]
+        set starts [list $t [expr {$t + $offset}]]
+        if {$traffic eq "write_write" && $cycle == $count - 1} { expect_cells [expr {$t + min($offset, 0.0) - 0.2}] }
+        foreach port $ports start $starts address [lindex $plan_words [expr {$cycle % $period}]] operation $operations {
+            set din [expr {$operation eq "write" || $reader_din ? $value : 0}]
+            access $port $start $operation $address $din
+        }
+        # checked 0.5 ns before the port's next edge, so that its next read cannot have
         # reached dout whatever the offset
-        if {$cycle < $count - 1} { expect_read $reader [expr {$t + $offset + 9.5}] $read_address }
+        if {$cycle == $count - 1} { continue }
+        foreach port $ports start $starts address [lindex $plan_words [expr {$cycle % $period}]] operation $operations {
+            if {$operation eq "read"} { expect_read $port [expr {$start + 9.5}] $address }
+        }
     }
     return [power_window [expr {$first + 20.0}] $cycles [expr {max($offset, 0.0)}]]
 }
@@ -1058,7 +1103,7 @@ proc write_stimulus {path bench end} {
 # sourced by its test without arguments, which then calls the procedures itself
 if {[info exists ::gen_bench_test]} { return }
 if {$argc < 2 || $argc % 2} {
-    puts stderr "usage: gen_bench.tcl BENCH FOLDER ?-name NAME? ?-seed N? ?-cycles N? ?-writer a|b? ?-offset NS? ?-flip 0|3|7? ?-pairing alternate|same|opposite|a_odd|a_even? ?-reader_din 0|1? ?-reads toggle|hold? ?-per_cycle 0|1? ?-split PROBES?"
+    puts stderr "usage: gen_bench.tcl BENCH FOLDER ?-name NAME? ?-seed N? ?-cycles N? ?-writer a|b? ?-offset NS? ?-flip 0|3|7? ?-pairing alternate|same|opposite|a_odd|a_even|shared? ?-reader_din 0|1? ?-reads toggle|hold? ?-traffic write_read|write_write|read_read? ?-per_cycle 0|1? ?-split PROBES?"
     exit 2
 }
 set argv [lassign $argv bench folder]
@@ -1103,7 +1148,8 @@ switch -- $bench {
     power       { set end [bench_power $sequencer_netlist [dict get $options seed] [dict get $options cycles]] }
     power_toggle {
         set end [bench_power_toggle $sequencer_netlist [dict get $options writer] [dict get $options offset] [dict get $options cycles] \
-            [dict get $options flip] [dict get $options pairing] [dict get $options reader_din] [dict get $options reads]]
+            [dict get $options flip] [dict get $options pairing] [dict get $options reader_din] [dict get $options reads] \
+            [dict get $options traffic]]
     }
     sleep_entry { set end [bench_sleep_entry $sequencer_netlist] }
     default     { fail "unknown bench $bench" }

@@ -290,6 +290,111 @@ if {[file exists $netlist]} {
         report [catch {bench_power_toggle $netlist {*}$arguments}] "a bad $option must fail"
     }
 
+    # TRAFFIC
+    # both ports writing: the second port's words are the writer's with bit 2 inverted on the
+    # same word of the pair and bits 0 and 3 on the other, and every write flips its word
+    proc flips_every_write {port found column data_column} {
+        global held
+        set flipped 1
+        foreach access $found {
+            set address [lindex $access $column]
+            set data [lindex $access $data_column]
+            if {[dict get $held $address] != ($data ^ 0xff)} { set flipped 0 }
+            dict set held $address $data
+        }
+        return $flipped
+    }
+    rename preset preset_word
+    proc preset {address value} {
+        global held
+        dict set held $address $value
+        preset_word $address $value
+    }
+    foreach {pairing second_words} {
+        a_odd {8 22 24 6 16 14 18 8 22 24 6 16 14 18 8 22 24}
+        same  {4 27 20 11 28 3 30 4 27 20 11 28 3 30 4 27 20}
+    } {
+        clear_bench
+        set held [dict create]
+        bench_power_toggle $netlist a 1.8 14 7 $pairing 0 toggle write_write
+        set found [accesses a 14 1.8]
+        set first_flips [flips_every_write a $found 0 2]
+        set second_flips [flips_every_write b $found 1 3]
+        set addresses [lmap a $found {lindex $a 1}]
+        report [expr {$addresses eq $second_words && $first_flips && $second_flips && [level_at web 20.0] == 1 && [level_at wea 20.0] == 1}] \
+            "write_write, $pairing: port b writes $addresses, flips $first_flips and $second_flips"
+    }
+    rename preset {}
+    rename preset_word preset
+
+    # with no read, every word is checked once, before the last accesses start
+    foreach {offset wanted} {1.8 164.80 -3.0 161.80} {
+        clear_bench
+        bench_power_toggle $netlist a $offset 14 7 a_odd 0 toggle write_write
+        set words [lsearch -all -inline $plan "word *"]
+        set times [lsort -unique [lmap line $words {format %.2f [expr {[lindex $line 1] * 1e9}]}]]
+        report [expr {[llength $words] == 32 && $times eq $wanted && [lsearch $plan "level *"] < 0}] \
+            "write_write with clkb $offset ns checks [llength $words] words at $times, wanted 32 at $wanted"
+    }
+    clear_bench
+    bench_power_toggle $netlist a 0.0 14 7 a_odd 0 toggle write_write
+    set held [lindex [lsearch -all -inline $plan "word *"] 1 2]
+    report [expr {$held == 0x55}] "word 1, last written at cycle 14, is checked for $held"
+
+    # both ports reading: port a reads words 0 and 31, which hold complements like 2 and 29
+    clear_bench
+    bench_power_toggle $netlist a 0.0 4 0 alternate 0 toggle read_read
+    set found [accesses a 4 0.0]
+    set reads_a [lmap line $plan {expr {[lindex $line 0] eq "level" && [lindex $line 2] eq "v(douta0)" ? [lindex $line 3] : [continue]}}]
+    set reads_b [lmap line $plan {expr {[lindex $line 0] eq "level" && [lindex $line 2] eq "v(doutb0)" ? [lindex $line 3] : [continue]}}]
+    report [expr {[lmap a $found {lindex $a 0}] eq {0 31 0 31 0 31 0} && $reads_a eq {1 0 1 0 1 0} && $reads_b eq {1 0 1 0 1 0}
+        && [level_at wea 20.0] == 0 && [level_at web 20.0] == 0 && [lindex $memory(31) 0] == 0x5a}] \
+        "read_read reads words [lmap a $found {lindex $a 0}], douta0 $reads_a, doutb0 $reads_b"
+
+    # shared word: port b reads what port a wrote in the same cycle
+    clear_bench
+    bench_power_toggle $netlist a 5.0 14 7 shared
+    set found [accesses a 14 5.0]
+    set reads [lmap line $plan {expr {[lindex $line 0] eq "level" && [lindex $line 2] eq "v(doutb0)" ? [lindex $line 3] : [continue]}}]
+    set same [expr {[lmap a $found {lindex $a 0}] eq [lmap a $found {lindex $a 1}]}]
+    set checks [lmap line $plan {expr {[lindex $line 0] eq "level" && [lindex $line 2] eq "v(doutb0)" ? [format %.2f [expr {[lindex $line 1] * 1e9}]] : [continue]}}]
+    report [expr {$same && $reads eq {1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0} && [lindex $checks 0] == 19.5}] \
+        "shared: same words $same, doutb0 expected as $reads from [lindex $checks 0] ns"
+
+    foreach {case arguments} {
+        "an unknown traffic" {a 1.8 14 7 alternate 0 toggle both}
+        "read_read over the flip pattern" {a 0.0 14 7 alternate 0 toggle read_read}
+        "reader_din with both ports writing" {a 1.8 14 7 a_odd 1 toggle write_write}
+        "reads that hold with both ports writing" {a 1.8 14 7 a_odd 0 hold write_write}
+        "both ports writing one word" {a 5.0 14 7 shared 0 toggle write_write}
+        "a read of the word just written that overlaps the write" {a 1.0 14 7 shared}
+        "a read of the word just written after the next write" {a 9.0 14 7 shared}
+        "a read of the word just written ahead of it" {a -5.0 14 7 shared}
+        "reads that hold on the word just written" {a 5.0 14 7 shared 0 hold}
+    } {
+        clear_bench
+        report [catch {bench_power_toggle $netlist {*}$arguments}] "$case must fail"
+    }
+
+    # COMMAND LINE
+    # each new option reaches the pattern, and a garbled one stops the generator
+    set root [file normalize [file join $here .. ..]]
+    set folder [file join $root build test_gen_bench]
+    set script [file join $root scripts gen_bench.tcl]
+    set status [catch {exec tclsh $script power_toggle $folder -name case -traffic write_write -pairing a_odd -offset 0 2>@1} output]
+    set lines [split [read [set channel [open [file join $folder case.plan]]]] \n]
+    close $channel
+    report [expr {$status == 0 && [llength [lsearch -all $lines "word *"]] == 32}] "-traffic write_write gives [llength [lsearch -all $lines {word *}]] word checks ($output)"
+    set status [catch {exec tclsh $script power_toggle $folder -name case -traffic read_read -flip 0 -cycles 4 -reader_din 1 -reads hold -pairing shared 2>@1} output]
+    set lines [split [read [set channel [open [file join $folder case.plan]]]] \n]
+    close $channel
+    report [expr {$status == 0 && [llength [lsearch -all $lines "level * v(douta0) 1"]] == 6 && [llength [lsearch -all $lines "level * v(doutb0) 1"]] == 6}] \
+        "-traffic read_read -reads hold -pairing shared expects both douts at 1 six times each ($output)"
+    foreach garbled {{-traffic both} {-pairing diagonal} {-reads maybe} {-reader_din yes} {-traffic}} {
+        set status [catch {exec tclsh $script power_toggle $folder -name case {*}$garbled 2>@1} output]
+        report [expr {$status != 0}] "power_toggle $garbled must fail, gave '$output'"
+    }
+
     # per-cycle figures: each cycle's own window and the running mean from the first edge
     clear_bench
     dict set options per_cycle 1

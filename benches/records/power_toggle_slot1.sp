@@ -1,11 +1,11 @@
-* power_toggle_case
+* power_toggle_slot1
 .include $ROOT/spice/dp10_cell.spice
 .include $ROOT/spice/dp10_pair.spice
 .include $ROOT/build/spice/array.spice
 .include $ROOT/spice/periphery.spice
 .include $ROOT/build/spice/tiadp10_seq.spice
 .include $ROOT/spice/tiadp10.spice
-.include $ROOT/build/records/power_toggle_case.stim.spice
+.include $ROOT/build/records/power_toggle_slot1.stim.spice
 .options klu
 
 .control
