@@ -61,6 +61,11 @@ stimuli: $(BENCHES:%=build/bench/%.stim.spice)
 build/bench/%.stim.spice: scripts/gen_bench.tcl build/spice/tiadp10_seq.spice
 	tclsh scripts/gen_bench.tcl $* build/bench
 
+# the power_toggle row runs the costliest pattern found within the specification's power
+# condition, which has the reader's din toggling as well (note on power)
+build/bench/power_toggle.stim.spice: scripts/gen_bench.tcl build/spice/tiadp10_seq.spice
+	tclsh scripts/gen_bench.tcl power_toggle build/bench -reader_din 1
+
 # TESTS
 test: all test-scripts test-seq test-model signoff
 
