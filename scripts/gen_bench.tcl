@@ -447,7 +447,7 @@ proc bench_power {netlist seed cycles} {
 # so its address still toggles in four or five bits. With reads set to toggle, words 2 and 3
 # hold one value and words 28 and 29 its complement, so dout toggles in every bit; with hold,
 # all four hold the same value. With reader_din set, the reader's din toggles in every bit
-# as well, which its data registers take on every access.
+# as well, which reaches its data registers, clocked only by writes.
 #
 # traffic sets what the two ports do. write_read is the pattern above. In write_write the
 # second port writes too, on the writer's address with bit 2 inverted where both ports take

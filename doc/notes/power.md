@@ -324,13 +324,78 @@ row's pattern gave 1.4062 mW, 0.4% less, with the split at fs down from 310 to 2
 3.771 and 3.640 ns, and write_time at ss up from 3.221 to 3.340 ns. We did not keep it,
 because it spent a tenth of the write-time margin for 0.006 mW.
 
+## Patterns searched after the word-line change
+
+The search went beyond offsets and flip lengths to which words each port takes, what the
+reader's din does, and what both ports do. Each case is the row's seven-word flip pattern with
+clkb 1.8 ns behind clka unless the case says otherwise, run with `make power-toggle-cases`
+(two full-array runs at once, options of scripts/gen_bench.tcl in the second column) by
+`signoff sim` at tt on the circuits of commit d33fef9, with every read and, where both ports
+write, every cell checked:
+
+| Case | Options | power_mw | wrong bits | User time (s) | Peak memory (MB) |
+|---|---|---|---|---|---|
+| the row's pattern | | 1.4118 | 0 of 128 | 641 | 4107 |
+| A on odd words, B on even (ay1 and by0 every cycle) | -pairing a_odd | 1.4083 | 0 of 128 | 615 | 4107 |
+| A on even words, B on odd | -pairing a_even | 1.3523 | 0 of 128 | 616 | 4107 |
+| B follows A onto the same word of its pair | -pairing same | 1.4003 | 0 of 128 | 638 | 4107 |
+| B on the other word of A's pair | -pairing opposite | 1.4063 | 0 of 128 | 656 | 4107 |
+| B reads the word that A writes in that cycle | -pairing shared | 1.4020 | 0 of 128 | 672 | 4107 |
+| port B writing | -writer b | 1.4153 | 0 of 128 | 663 | 4107 |
+| reads that hold dout | -reads hold | 1.3753 | 0 of 128 | 630 | 4107 |
+| the reader's din toggling in every bit | -reader_din 1 | 1.4526 | 0 of 128 | 683 | 4107 |
+| both ports reading | -traffic read_read -flip 0 | 1.3000 | 0 of 256 | 695 | 4107 |
+
+The reader's din was the costliest term found. The reading port's data registers were clocked
+on every access, so a din that toggles in every bit reached the eight write drivers' inputs
+although no write used it. The data registers are now clocked only by a write, through their
+own clock gate (and4 of en, the port's copy of ready, the lockout and we, into a dlclkp_1), and
+the same two cases on the circuits of commit a325157 gave:
+
+| Case | power_mw, d33fef9 | power_mw, a325157 | User time (s) |
+|---|---|---|---|
+| the row's pattern | 1.4118 | 1.4107 | 667 |
+| the reader's din toggling in every bit | 1.4526 | 1.4180 | 668 |
+
+The gate's own clock input toggles on every clk edge, so the row's pattern gains only 0.001 mW.
+access at ss gave read_cq 3.796 and 3.691 ns (against 3.770 and 3.713 ns) and write_time 3.159
+and 3.193 ns at -40 and 125 C (against 3.115 and 3.221 ns), because clkr now drives two clock
+gates. The power_toggle row runs the row's pattern with the reader's din toggling, the costliest
+found with one port writing and one reading, which is the specification's power condition.
+
+Both ports writing is outside that condition, and it costs more than the limit. Each port
+writes its seven words in turn, with the addresses kept apart so that no word is shared
+(-traffic write_write), on the same circuits:
+
+| Case | clkb against clka | power_mw | wrong bits | User time (s) |
+|---|---|---|---|---|
+| A on odd words, B on even | 1.8 ns behind | 1.5252 | 0 of 256 | 620 |
+| the same | 1.6 ns behind | 1.5269 | 0 of 256 | 695 |
+| the same | 1.2 ns behind | 1.4854 | 0 of 256 | 666 |
+| the same | 2.0 ns behind | 1.4989 | 0 of 256 | 645 |
+| the same | 2.4 ns behind | 1.4987 | 0 of 256 | 648 |
+| the same | 5.0 ns behind | 1.5023 | 0 of 256 | 659 |
+| the same | in phase | 1.4355 | 0 of 256 | 450 |
+| the same | 0.9 ns ahead | 1.4971 | 0 of 256 | 624 |
+| the same | 1.8 ns ahead | 1.5222 | 0 of 256 | 657 |
+| the same | 3.0 ns ahead | 1.4994 | 0 of 256 | 646 |
+| the same, port B taking the first port's words | 1.8 ns behind | 1.5210 | 0 of 256 | 621 |
+| both moving between the words of their pairs | 1.8 ns behind | 1.5147 | 0 of 256 | 636 |
+
+Peak memory was 4152 to 4156 MB. The datasheet gives the figure of both ports writing as a
+condition beyond the specification's. The data-register gate does not change it, because both
+ports write.
+
 ## Open
 
-The costliest pattern found stays at 1.41 mW against the 1.35 mW aimed at, with the rows at
+The costliest pattern found with one writer and one reader is 1.418 mW (the row's pattern with
+the reader's din toggling, circuits of a325157), against the 1.35 mW aimed at, with the rows at
 1.5 mW met. The cuts on record are the Y driver (twice), the dummy row's start line, the read
-word line ended at t2, and the trials dropped above: the read word line through the predecode,
-the precharge after the word line, the data registers clocked only by writes, and the dummy
-lead with a 32 um Y driver. What every access still pays is the Y lines (0.36 mW), the
-full-swing write bit-lines (0.15 mW) and the write drivers (0.15 mW). The Y lines' 130 to 148 fF
-to the other line of their port and 87 fF to the other port's line sit on neighbouring tracks of
-the pair tile, so the next cut is in the array's drawing.
+word line ended at t2 and the data registers clocked only by writes, and the trials dropped
+above: the read word line through the predecode, the precharge after the word line, the data
+registers behind a gate of take and we on the circuits of 8a83da8, and the dummy lead with a
+32 um Y driver. What every access still pays is the Y lines (0.36 mW), the full-swing write
+bit-lines (0.15 mW) and the write drivers (0.15 mW). The Y lines' 130 to 148 fF to the other line
+of their port and 87 fF to the other port's line sit on neighbouring tracks of the pair tile, so
+the next cut is in the array's drawing. Both ports writing, outside the specification's power
+condition, costs up to 1.527 mW.
