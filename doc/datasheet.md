@@ -160,6 +160,7 @@ The project's own rows, which hold the circuits to their design rules:
 | Leakage, tt, 1.8 V, 25 C: the whole macro in ACTIVE with every clock stopped, inputs held | 0.0106 uA (10.6 nA), mean from 10 to 30 ns after the operating point, every cell kept and both douts held | extracted full array; record run `make leakage-record` on commit 4e1a2c6 (143 s of user time, 4.2 GB) |
 | Energy per write, tt, every data bit toggling and the word flipping, with its clock and registers | 7.20 pJ | port A's branches of the split copy, record run power_toggle_split on the circuits of commit d33fef9, before the data registers were clocked only by writes (note on power); schematic periphery, extracted array |
 | Energy per read, tt, every dout bit toggling | 6.33 pJ | port B's branches of the same run |
+| Power with both ports writing at 100 MHz, tt, beyond the specification's condition of one writer and one reader | up to 1.527 mW (seven words in turn on each port, every cell flipping, the ports on neighbouring Y lines, clkb 1.6 ns behind clka) | record runs of make power-toggle-cases on the circuits of d33fef9 (note on power); schematic periphery, extracted array |
 | Energy per access, tt, random data, A writing and B reading at 100 MHz | 6.63 pJ (1.3269 mW over two accesses each 10 ns) | CI (power); schematic periphery, extracted array |
 
 The retention current is the mean supply current over two clock periods with every clock
