@@ -11,9 +11,11 @@ and a defined wake-up.
 Every figure below names the run that made it and whether it comes from the model, the schematic
 or the extracted layout. "Extracted" rows simulate Magic's extraction of the drawn array
 (capacitance only) with every other block from its schematic; the periphery is not drawn.
-CI is the clean-clone `.ci/run` of commit 80b4c56, which ran `signoff run` whole on each
+CI is the clean-clone `.ci/run` of commit 862eca2, which ran `signoff run` whole on each
 configuration in signoff/. The datasheet runs are `make datasheet-runs`, started on commits
-083d892 to 0a5d22c, whose circuits are those of CI (note on the datasheet curves).
+083d892 to 0a5d22c, on circuits from before the read word line ended at t2 and the data
+registers were clocked only by writes (note on the datasheet curves). They were not repeated
+on CI's circuits, so their figures (marked "datasheet runs") are of the earlier circuits.
 
 ## Pins
 
@@ -43,12 +45,12 @@ edge that comes while an access is in flight is ignored and the registers hold.
 
 | Figure | tt, 1.8 V, 25 C | ss, 1.62 V, -40 C | ss, 1.62 V, 125 C | Source, run |
 |---|---|---|---|---|
-| Read clock-to-Q, clka at 50% to the last dout bit at 90% (rising) or 10% (falling) | 2.385 ns | 3.733 ns | 3.669 ns | extracted; tt: datasheet runs, ss: CI (read_cq) |
-| Write time, clka at 50% to the last cell flipped | 2.035 ns | 3.135 ns | 3.220 ns | extracted; tt: datasheet runs, ss: CI (write_time) |
+| Read clock-to-Q, clka at 50% to the last dout bit at 90% (rising) or 10% (falling) | 2.385 ns | 3.796 ns | 3.691 ns | extracted; tt: datasheet runs, ss: CI (read_cq) |
+| Write time, clka at 50% to the last cell flipped | 2.035 ns | 3.159 ns | 3.193 ns | extracted; tt: datasheet runs, ss: CI (write_time) |
 | Shortest cycle tested | 10 ns | 10 ns | 10 ns | every transistor bench runs 10 ns cycles |
 
 Read clock-to-Q at the other corners, from the model bench's reference read in CI (extracted):
-ff 1.98 V 125 C 1.957 ns, sf 1.62 V 125 C 2.956 ns, fs 1.62 V -40 C 2.981 ns.
+ff 1.98 V 125 C 2.011 ns, sf 1.62 V 125 C 2.996 ns, fs 1.62 V -40 C 2.936 ns, and tt 2.423 ns.
 
 Inputs are driven in every bench from 2 ns before the edge until 2 ns before the next one, through
 a kit inverter. Setup and hold times were not characterised, and no Liberty view is shipped.
@@ -97,7 +99,8 @@ fs), collision (fs, ss) and collision_mismatch (fs, 30 samples), all with 0 wron
   within 10 mV of vdd 3.0 ns later (ss, -40 C, read from the waveform of the wake record below,
   extracted full array), ready rises at the following edge, a port's copy of ready is taken at
   its next edge and the first read at the one after. From the request to the first correct
-  read: 43.57 ns at ss, 1.62 V, -40 C (CI, wake_up; extracted full array).
+  read: 44.83 ns at ss, 1.62 V, -40 C, with sleep_req and the port clocks at their worst phases
+  (CI, wake_up; extracted full array; note on wake-up at its worst phase).
 
 ![Wake-up waveform](plots/wake_ss.png)
 
@@ -112,15 +115,15 @@ Limits are the specification's. The margin is the distance to the limit as a sha
 |---|---|---|---|---|---|---|
 | pattern_tt: every word written and read back on both ports | 0 bits | 0 of 256 | | tt | extracted full array | CI |
 | same_row: A writes one word while B reads the other word of the row, then the roles swap | 0 bits | 0 at each corner | | tt, ss, ff, sf, fs | extracted array_crit | CI |
-| read_cq: read clock-to-Q | at most 5 ns | 3.733 ns (-40 C), 3.669 ns (125 C) | 25% | ss, 1.62 V | extracted array_crit | CI |
-| read_cq_stretch (gates nothing) | at most 4 ns | 3.733 ns | 7% | ss, 1.62 V | extracted array_crit | CI |
-| write_time | at most 4 ns | 3.135 ns (-40 C), 3.220 ns (125 C) | 20% | ss, 1.62 V | extracted array_crit | CI |
+| read_cq: read clock-to-Q | at most 5 ns | 3.796 ns (-40 C), 3.691 ns (125 C) | 24% | ss, 1.62 V | extracted array_crit | CI |
+| read_cq_stretch (gates nothing) | at most 4 ns | 3.796 ns | 5% | ss, 1.62 V | extracted array_crit | CI |
+| write_time | at most 4 ns | 3.159 ns (-40 C), 3.193 ns (125 C) | 20% | ss, 1.62 V | extracted array_crit | CI |
 | hold_snm: unselected-column cell of an active row, mean - 3 sigma | at least 200 mV | 612.8 mV, 50 samples | 206% | tt, 1.62 V | schematic cell | CI |
-| retention_current | at most 20 uA | 2.87 uA | 86% | ff, 1.98 V, 125 C | extracted full array | CI |
+| retention_current | at most 20 uA | 2.64 uA | 87% | ff, 1.98 V, 125 C | extracted full array | CI |
 | retention_data | 0 bits | 0 of 272 at each corner | | tt, ss, ff, sf, fs | extracted full array | CI |
-| wake_up: request to the first correct read | at most 50 ns | 43.57 ns | 13% | ss, 1.62 V, -40 C | extracted full array | CI |
-| power: A writes, B reads random data at 100 MHz | at most 1.5 mW | 1.3269 mW | 11.5% | tt | extracted full array | CI |
-| model_tcq: model against the extracted read | at most 15% | 5.05% (fs); 2.36, 2.18, 2.34, 3.46% at tt, ss, ff, sf | 66% | every corner | model against extracted array_crit | CI |
+| wake_up: request to the first correct read | at most 50 ns | 44.83 ns, worst phases | 10% | ss, 1.62 V, -40 C | extracted full array | CI |
+| power: A writes, B reads random data at 100 MHz | at most 1.5 mW | 1.2774 mW, 16 cycles | 14.8% | tt | extracted full array | CI |
+| model_tcq: model against the extracted read | at most 15% | 2.61% (ff); 1.91, 1.30, 1.64, 2.17% at tt, ss, sf, fs | 83% | every corner | model against extracted array_crit | CI |
 | seq_bench: sequencer bench around the model | 0 failures | 0 | | logic | model with the sequencer's RTL | CI |
 | seq_reset: unknown outputs after reset | 0 | 0 | | logic | RTL and synthesised netlist, Icarus | CI |
 | flow_violations | 0 | 0 | | sky130hd | stock OpenROAD flow | CI |
@@ -131,20 +134,24 @@ The project's own rows, which hold the circuits to their design rules:
 
 | Row | Limit | Figure | Corner | Source | Run |
 |---|---|---|---|---|---|
-| power_toggle: the costliest pattern found | at most 1.5 mW | 1.4660 mW (margin 2.3%) | tt | extracted full array | CI |
+| power_toggle: the costliest pattern found with one writer and one reader | at most 1.5 mW | 1.4180 mW (margin 5.5%) | tt | extracted full array | CI |
 | power_toggle_reads | 0 bits | 0 of 128 | tt | extracted full array | CI |
-| sense_split: split at sae | at least 104 mV | 372 mV (fs); 487, 429, 496, 456 mV at tt, ss, ff, sf | every corner | one column with extracted wiring | CI |
-| sense_resolve | 0 | 0 | every corner | one column with extracted wiring | CI |
+| sense_split: split at sae | at least 104 mV | 315 mV (fs); 432, 364 mV at ff, sf | ff, sf, fs | one column with extracted wiring | CI |
+| sense_resolve | 0 | 0 | ff, sf, fs | one column with extracted wiring | CI |
+| sense_tail_margin: isolation off to tail on, at the devices' thresholds | at least 20 ps | 54.9 ps (ff); 151.2, 165.1 ps at sf, fs | ff, sf, fs | one column with extracted wiring | CI |
+| sense_tail_margin_ff_cold | at least 20 ps | 82.0 ps | ff, -40 C | one column with extracted wiring | CI |
+| sense rows at tt and ss | as above | split 409.5, 362.9 mV; tail margin 120.8, 249.3 ps; 0 errors | tt, ss | one column with extracted wiring | make sense-records, circuits of d33fef9 |
 | clock_offset | 0 bits | 0 | ss, fs | extracted array_crit | CI |
 | disturb | 0 bits | 0 | sf, fs | extracted array_crit | CI |
 | second_edge | 0 bits | 0 | ss, ff | extracted array_crit | CI |
 | collision | 0 bits | 0 | fs, ss | extracted array_crit | CI |
 | sleep_entry_tt | 0 bits | 0 of 196 | tt | extracted array_crit | CI |
-| ready_sync, ready_sync_late | 0 runs, at most 20 ps | 0 of 33, 3.79 ps | ss | port_ctrl schematic | CI |
+| ready_sync, ready_sync_late | 0 runs, at most 20 ps | 0 of 25, 2.38 ps | ss | port_ctrl schematic | CI |
 | row_decode, row_decode_margin | 0, at least 0.3 ns | 0, 0.531 ns (ss) | every corner | row decoder schematic | CI |
-| y_line_margin | at least 0.1 ns | 0.206 ns (ff) | every corner | one port's timing, extracted loads | CI |
-| y_line_margin_ff_cold | at least 0.1 ns | 0.132 ns | ff, -40 C | one port's timing, extracted loads | CI |
-| y_line_hold | 0 accesses | 0 | every corner | one port's timing, extracted loads | CI |
+| y_line_margin | at least 0.1 ns | 0.249 ns | ff | one port's timing, extracted loads | CI |
+| y_line_margin_ff_cold | at least 0.1 ns | 0.177 ns | ff, -40 C | one port's timing, extracted loads | CI |
+| y_line_hold | 0 accesses | 0 | ff | one port's timing, extracted loads | CI |
+| Y-line rows at tt, ss, sf, fs | as above | lead 0.331 to 0.534 ns, 0 accesses | tt, ss, sf, fs | one port's timing, extracted loads | make y-decoder-records, circuits of d33fef9 |
 | hold_snm_sf | at least 200 mV, mean - 3 sigma | 533.3 mV, 30 samples | sf, 1.62 V, 125 C | schematic cell | CI |
 | sense_mismatch, collision_mismatch, disturb_mismatch | 0 bits in every sample | 0 in each of 30 samples | ss, fs, sf | slices with extracted wiring | CI |
 
@@ -161,7 +168,7 @@ The project's own rows, which hold the circuits to their design rules:
 | Energy per write, tt, every data bit toggling and the word flipping, with its clock and registers | 7.20 pJ | port A's branches of the split copy, record run power_toggle_split on the circuits of commit d33fef9, before the data registers were clocked only by writes (note on power); schematic periphery, extracted array |
 | Energy per read, tt, every dout bit toggling | 6.33 pJ | port B's branches of the same run |
 | Power with both ports writing at 100 MHz, tt, beyond the specification's condition of one writer and one reader | up to 1.527 mW (seven words in turn on each port, every cell flipping, the ports on neighbouring Y lines, clkb 1.6 ns behind clka) | record runs of make power-toggle-cases on the circuits of d33fef9 (note on power); schematic periphery, extracted array |
-| Energy per access, tt, random data, A writing and B reading at 100 MHz | 6.63 pJ (1.3269 mW over two accesses each 10 ns) | CI (power); schematic periphery, extracted array |
+| Energy per access, tt, random data, A writing and B reading at 100 MHz | 6.39 pJ (1.2774 mW over two accesses each 10 ns) | CI (power); schematic periphery, extracted array |
 
 The retention current is the mean supply current over two clock periods with every clock
 running, so it holds the charge of the clock gate and input edges as well as leakage; with the
