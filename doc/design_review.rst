@@ -5,7 +5,8 @@ The plan was reviewed before design work by reading and hand calculation, and a 
 reading of the plan and the specification added two cases. Runs of the first landing gave
 R13 to R16, and the read path that answers R13 was reviewed by reading before it was built,
 which gave R17 to R19. Runs of the drawn macro on copies of its decks, with more probes and
-other patterns, gave R20 to R23. Each finding below is written as its failing case, with the fix
+other patterns, gave R20 to R23. A review of the views and of CI's cost gave R24 to R37, of
+which R24, R29, R30 and R35 are answered below and the others are not built yet. Each finding below is written as its failing case, with the fix
 that the design carries and the run that covers it.
 A run named here is in CI unless the table says otherwise.
 
@@ -236,3 +237,26 @@ A run named here is in CI unless the table says otherwise.
        a run whose phases did not land (note on wake-up at its worst phase).
      - wake at ss (extracted full array). The searches are recorded runs outside CI (make
        wake-phases).
+   * - R30
+     - CI ran five full-array simulations of 4.2 GB at once on 24 GB with no swap. One more 4 GB
+       simulation on the machine made the kernel kill pattern_tt (exit -9), so the row gave no
+       value and the verdict was SIGNOFF FAIL.
+     - moderate
+     - make signoff starts as many runs at once as leave 3 GB free with 4.2 GB a run and 1 GB
+       for the system (four on 8 cores and 24 GB), samples the available memory every second
+       through the runs and prints the least, and the own rows are ordered longest first
+       (note on CI cost).
+     - the memory and the runs at once that every CI run prints: 7.22 GB least free with four
+       runs at once in the clean-clone CI of 862eca2
+   * - R35
+     - The specification's own runs took about 99 CPU-minutes at the cost of 5d5657a, leaving
+       no room in CI's 120 for the own rows, the drawn blocks' configurations or the
+       interface rows.
+     - serious
+     - Presets through resistors that open at 1 ps in place of .ic, power at 16 cycles,
+       ready_sync at 22 steps, the Y-decoder and sense rows at the corners that bound them with
+       the others as recorded runs, and retention without the wake cycles. Tolerances, gear and
+       bypass were tried and not taken. A bench-by-bench budget with a reserve of 15 minutes
+       for the drawn blocks and the interface is in the note on CI cost.
+     - the times printed by every CI run; the clean-clone CI of 862eca2 took 134.5 CPU-minutes
+       and 39.1 minutes of wall time, over the budget, so ci_cpu is open in signoff/pending

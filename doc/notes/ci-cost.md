@@ -217,3 +217,65 @@ no analysis makes their worst:
   wake has its own stimulus at the worst phases (note on wake-up at its worst phase).
 
 The design review names each recorded run as the one that covers its finding.
+
+## The clean-clone run of 862eca2, and the budget
+
+The clean-clone `.ci/run` of commit 862eca2, with an empty HOME on eight cores and 24 GB with
+four simulations at once, ended with exit status 0, all three configurations SIGNOFF PASS:
+
+| Part | Wall (s) | User (s) |
+|---|---|---|
+| signoff/array.toml | 109 | 116 |
+| signoff/array_crit.toml | 57 | 104 |
+| signoff/tiadp10.toml | 2161 | 7829 |
+| the whole of make test | 2347 | 8068 |
+
+The least memory available during the signoff runs was 7.22 GB (2317 samples), against the
+3 GB that R30 asks for. The 207 ngspice runs of tiadp10.toml summed 117.3 minutes, against 144.9
+for the same rows in the run of 6bf8acc, and the user time of the whole fell from 160.1 to 134.5
+minutes. It is still over the 105 minutes held for today's rows and the 120 of CI, and the
+wall time of 39.1 minutes is over the 30. Not every bench followed its cut: retention fell from
+1472 s over five runs to 627, the Y decoder's deck from 467 to 225, and power from 1017 to 623,
+but power_toggle rose from 620 to 761 s and ready_sync from 522 to 601 s with fewer steps, on
+the same decks. The same decks have moved by a fifth between CI runs on this kind of machine
+before (note above), and this run was not repeated to separate the load from the cuts.
+
+The budget below holds the 120 CPU-minutes of CI. The figures of this run are ngspice's elapsed
+times summed by bench (run_costs.tcl, and the model bench's own logs), the user time of the two
+array configurations, and the rest of make test by difference.
+
+| Part | Runs | This run (min) | Budget (min) |
+|---|---|---|---|
+| pattern | 1 | 14.0 | 14 |
+| same_row | 5 | 11.0 | 11 |
+| retention and wake | 6 | 12.9 | 13 |
+| power | 1 | 10.4 | 10 |
+| access | 2 | 3.4 | 3 |
+| model bench | 5 | 9.9 | 10 |
+| snm and hold_snm_sf | 80 | 1.6 | 2 |
+| arrays' configurations | 3 | 3.7 | 4 |
+| faults, flow, logic benches, tests, build and signoff's own work (by difference) | | 3.6 | 4 |
+| the specification's runs and the rest | | 70.5 | 71 |
+| power_toggle | 1 | 12.7 | 7 |
+| ready_sync | 1 | 10.0 | 6 |
+| sense | 4 | 11.1 | 7 |
+| collision, offset, disturb and second_edge | 8 | 18.6 | 8 |
+| sleep_entry | 1 | 3.2 | 2 |
+| unit_y_decoder and unit_row_decoder | 7 | 4.6 | 2 |
+| mismatch slices | 90 | 3.8 | 2 |
+| the own rows | | 64.0 | 34 |
+| today's rows | | 134.5 | 105 |
+| reserve: the drawn column tiles, the retention switch and the core (DRC, LVS and one row each) | | | 9 |
+| reserve: the interface rows (setup, hold, widths and period at ss and ff) | | | 6 |
+| CI | | | 120 |
+
+ngspice's elapsed time also counts waits for memory under load, so the rest by difference is
+small and holds the three faults (202 s of wall time) and the flow. The specification's runs fit
+their budget. The own rows take 30 minutes more than theirs, and that is where the next cuts
+must come from: power_toggle and ready_sync each cost as much as a specification row, and the
+four array_crit benches of the own rows run eight simulations that each pay about 30 s of
+netlist expansion and parsing (29 s of 97 s in a `signoff sim` of access at ss, 125 C). Merging those four into
+one deck per corner, and a ready_sync search that starts each step from a saved state near the
+edge, are the levers not yet tried. The wall time follows the user time at four runs at once
+(2161 s for 7829 s of user time on tiadp10.toml). ci_cpu stays open with 134.5 minutes as its
+best figure.
