@@ -221,7 +221,7 @@ A run named here is in CI unless the table says otherwise.
        were barely off when the tail fired, and no row watched that crossing.
      - moderate
      - The margin is taken at the devices' own thresholds, from the isolation PMOS turning off
-       (sae one |vth| below the higher bit-line) to the tail NMOS turning on (fire at its vth),
+       (sae one threshold below the higher bit-line) to the tail NMOS turning on (fire at its vth),
        least over every read of the bench, with each vth printed from the run's operating
        point. The tail's first pull-down is 0.5 um long, so fire trips later on the sae rise
        (note on the read path, Sense amplifier).
