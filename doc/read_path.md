@@ -136,14 +136,15 @@ isolation PMOS turning off to the tail NMOS turning on, each at its own threshol
 thresholds are the devices' vth at the run's operating point, printed as vtp_iso_mv and
 vtn_tail_mv, and each crossing must fall inside its own access. Each measure has its own name,
 so a failed one voids the run. The rows sense_split (at least 104 mV), sense_resolve (0) and
-sense_tail_margin (at least 20 ps) hold at every corner, and sense_tail_margin_ff_cold at ff
-with -40 C.
+sense_tail_margin (at least 20 ps) run in CI at ff, sf and fs, which bound them, and
+sense_tail_margin_ff_cold at ff with -40 C. tt and ss are a recorded run (make sense-records).
 
-The Y decoder's unit deck (unit_y_decoder) checks the settling rule at every corner. It runs
+The Y decoder's unit deck (unit_y_decoder) checks the settling rule. It runs
 port_ctrl, the delay chain, the dummy row, the row decoder and the Y decoder of one port, with
 word lines loaded like the extracted bwl15 and Y lines loaded like the extracted by0, and the
 other port's Y line coupled to y0. The rows y_line_margin (at least 0.1 ns, with
 y_line_margin_ff_cold at ff and -40 C) and y_line_hold (no access in which a Y line leaves its
-level while the word line is high) hold at every corner.
+level while the word line is high) run in CI at ff, where the word line follows t1 most
+closely, and the other corners are a recorded run (make y-decoder-records, note on Y-line load).
 
 same_row at every corner and wake at ss cover the read path in the whole macro.

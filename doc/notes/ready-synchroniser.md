@@ -58,7 +58,10 @@ ready through kit inverters. ready also carries a second dfrtp_1 for the other p
 load. clk rises at 1.5 ns, which reads word 0 and samples ready, and again 10 ns later at the
 edge under test. ready's fall is placed by successive approximation, 30 steps over a 2 ns
 bracket around the sampling edge, each step keeping half of the span before it while the edge
-under test is still blocked. This closes on the synchroniser's balance point to about 2 as. The
+under test is still blocked. This closes on the synchroniser's balance point to about 2 as.
+The row now runs 22 steps, to 0.5 fs, because ngspice's least breakpoint spacing at the deck's
+10 ps step is 0.5 fs and finer steps no longer move the source (note on CI cost); the figures
+below are of the 30-step runs. The
 source is altered with a vector (`alter @v_ready[pwl]`), which keeps full precision. Moving it
 with alterparam and reset instead re-parsed the netlist on every step (about 30 s each) and
 grew the run to 3.7 GB over 33 runs. The brackets, ready held high (the normal delay) and ready
