@@ -198,7 +198,9 @@ printed for the whole of `make test` a wall time of 2347 s (39.1 minutes) and a 
 Per configuration: tiadp10.toml 2161 s wall and 7829 s user, array.toml 109 s and 116 s,
 array_crit.toml 57 s and 104 s. That is 25.9 minutes less user time than the CI of 6bf8acc
 (160.1), but over both the 120 CPU-minutes that CI may spend and the 105 and 30 minutes held
-for today's rows, so ci_cpu stays open in signoff/pending (note on CI cost).
+for today's rows, so ci_cpu stays open in signoff/pending (note on CI cost). A second clean-clone run, of 655c771
+(documents only since), gave the same figures in 38.1 minutes of wall time and 132.0 minutes of
+user time.
 
 ## Use
 

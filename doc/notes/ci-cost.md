@@ -279,3 +279,8 @@ one deck per corner, and a ready_sync search that starts each step from a saved 
 edge, are the levers not yet tried. The wall time follows the user time at four runs at once
 (2161 s for 7829 s of user time on tiadp10.toml). ci_cpu stays open with 134.5 minutes as its
 best figure.
+
+A second clean-clone run, of commit 655c771 (documents since 862eca2), ended with exit status 0,
+all three configurations SIGNOFF PASS with the same figures, in 2289 s (38.1 minutes) of wall time
+and 7920 s (132.0 minutes) of user time, with 7.19 GB least free; its 207 runs summed 116.6
+minutes. 132.0 minutes is the best figure of ci_cpu.
