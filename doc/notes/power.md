@@ -386,6 +386,14 @@ Peak memory was 4152 to 4156 MB. The datasheet gives the figure of both ports wr
 condition beyond the specification's. The data-register gate does not change it, because both
 ports write.
 
+The peak at 1.6 ns behind was probed on the Y lines: ay1 falls at 87.69 ns while by0 rises at
+87.62 ns, so the 87 fF between them swings by twice the supply, about 0.028 mW over separate
+edges. The split copy of that case (make power-split, 1.5271 mW, 595 s, 4158 MB) puts 0.400 mW
+in the Y lines, 0.072 in the Y decoders, 0.303 in the bit-line restore and 0.286 in the write
+drivers. Random traffic on the same circuits splits at 1.2827 mW over 16 cycles (519 s, 4108
+MB), and only the bit-line restore moved against f5182e6 (0.255 against 0.302 mW), from the
+read word line ending at t2.
+
 ## Open
 
 The costliest pattern found with one writer and one reader is 1.418 mW (the row's pattern with
