@@ -185,7 +185,7 @@ endef
 # then the reader's din toggling, reads that hold dout, port B writing, both ports reading (two
 # words) and both writing. Both writing with port A on odd words and port B on even ones costs
 # the most, and runs again at the other clock offsets (in phase, clkb 0.9, 1.8 and 3.0 ns
-# ahead, and 5.0 ns behind, the same as ahead) and with the word lists swapped. The bench
+# ahead, and 1.2, 1.6, 2.0, 2.4 and 5.0 ns behind) and with the word lists swapped. The bench
 # cannot start a port more than 3 ns ahead.
 TOGGLE_CASES := toggle_row:-traffic,write_read,-pairing,alternate \
                 toggle_a_odd:-traffic,write_read,-pairing,a_odd \
@@ -203,6 +203,10 @@ TOGGLE_CASES := toggle_row:-traffic,write_read,-pairing,alternate \
                 toggle_both_write_lead_09:-traffic,write_write,-pairing,a_odd,-offset,-0.9 \
                 toggle_both_write_lead_18:-traffic,write_write,-pairing,a_odd,-offset,-1.8 \
                 toggle_both_write_lead_30:-traffic,write_write,-pairing,a_odd,-offset,-3.0 \
+                toggle_both_write_lag_12:-traffic,write_write,-pairing,a_odd,-offset,1.2 \
+                toggle_both_write_lag_16:-traffic,write_write,-pairing,a_odd,-offset,1.6 \
+                toggle_both_write_lag_20:-traffic,write_write,-pairing,a_odd,-offset,2.0 \
+                toggle_both_write_lag_24:-traffic,write_write,-pairing,a_odd,-offset,2.4 \
                 toggle_both_write_lag_50:-traffic,write_write,-pairing,a_odd,-offset,5.0 \
                 toggle_both_write_writer_b:-traffic,write_write,-pairing,a_odd,-writer,b
 TOGGLE_ODD   := $(foreach index,$(shell seq 1 2 $(words $(TOGGLE_CASES))),$(word $(index),$(TOGGLE_CASES)))

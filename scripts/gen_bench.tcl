@@ -548,9 +548,13 @@ proc bench_power_toggle {netlist writer offset cycles {flip 0} {pairing alternat
             preset $address [random_byte]
         }
     }
-    # each reading port's output latch holds the complement of its first read
+    # Each reading port's output latch holds the complement of its first read, and each writing
+    # port's holds 0x00, which its own writes must leave alone.
     foreach port $ports address [lindex $plan_words 0] operation $operations {
-        if {$operation ne "read"} { continue }
+        if {$operation ne "read"} {
+            preset_dout $port 0x00
+            continue
+        }
         set first_read [expr {$pairing eq "shared" && $traffic eq "write_read" ? $data : [dict get $fixed $address]}]
         preset_dout $port [expr {$first_read ^ 0xff}]
     }
@@ -561,15 +565,15 @@ proc bench_power_toggle {netlist writer offset cycles {flip 0} {pairing alternat
 
     # Two cycles settle, so the measured window holds whole periods of the pattern. One more
     # access on each port follows the window, so that the window holds the same part of every
-    # period of both ports whatever the clock offset. With no read to check, the cells are
-    # checked before the last accesses start.
+    # period of both ports whatever the clock offset. Every cell is checked before the last
+    # accesses start, and each writing port's dout through the window.
     set first 5.0
     set count [expr {$cycles + 3}]
     for {set cycle 0} {$cycle < $count} {incr cycle} {
         set t [expr {$first + 10.0 * $cycle}]
         set value [expr {$cycle % 2 ? $data ^ 0xff : $data}]
         set starts [list $t [expr {$t + $offset}]]
-        if {$traffic eq "write_write" && $cycle == $count - 1} { expect_cells [expr {$t + min($offset, 0.0) - 0.2}] }
+        if {$cycle == $count - 1} { expect_cells [expr {$t + min($offset, 0.0) - 0.2}] }
         foreach port $ports start $starts address [lindex $plan_words [expr {$cycle % $period}]] operation $operations {
             set din [expr {$operation eq "write" || $reader_din ? $value : 0}]
             access $port $start $operation $address $din
@@ -580,6 +584,9 @@ proc bench_power_toggle {netlist writer offset cycles {flip 0} {pairing alternat
         foreach port $ports start $starts address [lindex $plan_words [expr {$cycle % $period}]] operation $operations {
             if {$operation eq "read"} { expect_read $port [expr {$start + 9.5}] $address }
         }
+    }
+    foreach port $ports operation $operations {
+        if {$operation eq "write"} { expect_hold $port [expr {$first + 20.0}] [expr {$first + 20.0 + 10.0 * $cycles}] }
     }
     return [power_window [expr {$first + 20.0}] $cycles [expr {max($offset, 0.0)}]]
 }
