@@ -258,5 +258,5 @@ A run named here is in CI unless the table says otherwise.
        the others as recorded runs, and retention without the wake cycles. Tolerances, gear and
        bypass were tried and not taken. A bench-by-bench budget with a reserve of 15 minutes
        for the drawn blocks and the interface is in the note on CI cost.
-     - the times printed by every CI run; the clean-clone CI of 655c771 took 132.0 CPU-minutes
-       and 38.1 minutes of wall time, over the budget, so ci_cpu is open in signoff/pending
+     - the times printed by every CI run; the clean-clone CI of 7fa8d16 took 125.8 CPU-minutes
+       and 37.1 minutes of wall time, over the budget, so ci_cpu is open in signoff/pending

@@ -87,7 +87,7 @@ The project's own rows, from the same run:
 | Row | Limit | Figure | Corners |
 |---|---|---|---|
 | power_toggle | at most 1.5 mW | 1.4180 mW, margin 5.5% (seven-word flip pattern with the reader's din toggling, clkb 1.8 ns behind clka) | tt |
-| power_toggle_reads | 0 bits | 0 of 128 | tt |
+| power_toggle_reads | 0 bits | 0 of 392 in the CI of 7fa8d16 (128 read bits, 256 cells, the writing port's 8 dout bits held); 0 of 128 reads in 862eca2 | tt |
 | sense_split | at least 104 mV | 315 mV at the worst corner (fs); 432 and 364 mV at ff and sf | ff, sf, fs |
 | sense_resolve | 0 | 0, with doutb held within a quarter of vdd of 0 through port B's own write | ff, sf, fs |
 | sense_tail_margin | at least 20 ps | 54.9 ps at the worst corner (ff); 151.2 and 165.1 ps at sf and fs | ff, sf, fs |
@@ -200,7 +200,9 @@ array_crit.toml 57 s and 104 s. That is 25.9 minutes less user time than the CI 
 (160.1), but over both the 120 CPU-minutes that CI may spend and the 105 and 30 minutes held
 for today's rows, so ci_cpu stays open in signoff/pending (note on CI cost). A second clean-clone run, of 655c771
 (documents only since), gave the same figures in 38.1 minutes of wall time and 132.0 minutes of
-user time.
+user time, and a third, of 7fa8d16 (power_toggle also checks every cell and the writing port's
+dout), gave the same figures in 37.1 minutes of wall time and 125.8 minutes of user time, with
+7.18 GB least free.
 
 ## Use
 

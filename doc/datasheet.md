@@ -135,7 +135,7 @@ The project's own rows, which hold the circuits to their design rules:
 | Row | Limit | Figure | Corner | Source | Run |
 |---|---|---|---|---|---|
 | power_toggle: the costliest pattern found with one writer and one reader | at most 1.5 mW | 1.4180 mW (margin 5.5%) | tt | extracted full array | CI |
-| power_toggle_reads | 0 bits | 0 of 128 | tt | extracted full array | CI |
+| power_toggle_reads: reads, every cell and the writing port's dout | 0 bits | 0 of 392 (CI of 7fa8d16, same power figure) | tt | extracted full array | CI |
 | sense_split: split at sae | at least 104 mV | 315 mV (fs); 432, 364 mV at ff, sf | ff, sf, fs | one column with extracted wiring | CI |
 | sense_resolve | 0 | 0 | ff, sf, fs | one column with extracted wiring | CI |
 | sense_tail_margin: isolation off to tail on, at the devices' thresholds | at least 20 ps | 54.9 ps (ff); 151.2, 165.1 ps at sf, fs | ff, sf, fs | one column with extracted wiring | CI |

@@ -283,4 +283,8 @@ best figure.
 A second clean-clone run, of commit 655c771 (documents since 862eca2), ended with exit status 0,
 all three configurations SIGNOFF PASS with the same figures, in 2289 s (38.1 minutes) of wall time
 and 7920 s (132.0 minutes) of user time, with 7.19 GB least free; its 207 runs summed 116.6
-minutes. 132.0 minutes is the best figure of ci_cpu.
+minutes. A third, of commit 7fa8d16 (power_toggle also checks every cell and the writing port's
+dout), ended the same way with the same figures in 2224 s (37.1 minutes) of wall time and 7546 s
+(125.8 minutes) of user time, with 7.18 GB least free; its runs summed 109.6 minutes. 125.8
+minutes is the best figure of ci_cpu, and the spread of the three runs (125.8 to 134.5) is the
+machine's, since the decks differ only in that check.
