@@ -79,6 +79,9 @@ test-scripts:
 	tclsh tests/split/test_gen_split.tcl
 	tclsh tests/model/test_model_bench.tcl
 	tclsh tests/plots/test_datasheet_plots.tcl
+	tclsh tests/kit/test_check_kit_views.tcl
+	tclsh scripts/check_kit_views.tcl signoff/tiadp10.toml spice/*.spice benches/*.sp benches/model/*.sp \
+	    benches/records/*.sp scripts/gen_bench.tcl build/bench/*.stim.spice build/spice/tiadp10_seq.spice
 
 test-seq: build/seq/tiadp10_seq.v
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o build/seq/tb_seq.vvp \

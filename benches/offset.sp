@@ -4,6 +4,7 @@
 .include $ROOT/spice/dp10_load.spice
 .include $ROOT/build/spice/array_crit.spice
 .include $ROOT/spice/periphery.spice
+.include $ROOT/spice/port_ctrl.spice
 .include $ROOT/build/spice/tiadp10_seq.spice
 .include $ROOT/build/spice/tiadp10_crit.spice
 .include $ROOT/build/bench/offset.stim.spice

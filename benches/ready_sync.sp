@@ -1,5 +1,6 @@
 * ready_sync
 .include $ROOT/spice/periphery.spice
+.include $ROOT/spice/port_ctrl.spice
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -84,9 +85,9 @@ c_q7 q7 vss 10f $ 50 um
 * PRESET
 * the port idle in ACTIVE with ready already taken: go low, the synchroniser's master and slave
 * at 1, and the output latches at 0, which the operating point would leave metastable
-.ic v(xport.xctrl.xgo.a_1108_47#)=0
-.ic v(xport.xctrl.xready.a_543_47#)=0 v(xport.xctrl.xready.a_1283_21#)=0
-.ic v(xready_other.a_543_47#)=0 v(xready_other.a_1283_21#)=0
+.ic v(xport.xctrl.xgo.a_1108_47)=0
+.ic v(xport.xctrl.xready.a_543_47)=0 v(xport.xctrl.xready.a_1283_21)=0
+.ic v(xready_other.a_543_47)=0 v(xready_other.a_1283_21)=0
 .ic v(xport.xctrl.ql0)=0 v(xport.xctrl.ql1)=0 v(xport.xctrl.ql2)=0 v(xport.xctrl.ql3)=0
 .ic v(xport.xctrl.ql4)=0 v(xport.xctrl.ql5)=0 v(xport.xctrl.ql6)=0 v(xport.xctrl.ql7)=0
 

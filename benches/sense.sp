@@ -3,6 +3,7 @@
 .include $ROOT/spice/dp10_pair_drawn.spice
 .include $ROOT/spice/dp10_load_drawn.spice
 .include $ROOT/spice/dp10_column_wires.spice
+.include $ROOT/spice/port_ctrl.spice
 
 vdd vdd 0 {vdd}
 vss vss 0 0

@@ -1,5 +1,6 @@
 * unit_retention_leakage
 .include $ROOT/build/spice/tiadp10_seq.spice
+.include $ROOT/spice/port_ctrl.spice
 vdd vdd 0 {vdd}
 vss vss 0 0
 vbench vbench 0 {vdd}
@@ -27,8 +28,8 @@ xlow vbench vss vss vbench vbench low sky130_fd_sc_hd__inv_2
 
 * SEQUENCER IN RETAIN
 xseq clk high high ready retain vdd_seq vss tiadp10_seq
-.ic v(xseq.x_45_.a_1283_21#)=0 v(xseq.x_41_.a_1108_47#)=0 v(xseq.x_42_.a_1108_47#)=0
-+ v(xseq.x_43_.a_1108_47#)=0 v(xseq.x_44_.a_1108_47#)=0
+.ic v(xseq.x_45_.a_1283_21)=0 v(xseq.x_41_.a_1108_47)=0 v(xseq.x_42_.a_1108_47)=0
++ v(xseq.x_43_.a_1108_47)=0 v(xseq.x_44_.a_1108_47)=0
 
 * RETENTION SWITCH
 * the array rail is held at the level the retention bench settled to

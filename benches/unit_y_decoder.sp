@@ -1,4 +1,5 @@
 * unit_y_decoder
+.include $ROOT/spice/port_ctrl.spice
 vdd vdd 0 {vdd}
 vss vss 0 0
 vbench vbench 0 {vdd}
@@ -45,7 +46,7 @@ xctrl clk vdd vss a0 vdd vdd vdd vdd vss vss vss vss vss vss vss vss
 xchain go t1 detect t2 t3 vdd vss delay_chain
 xdummy dummy_start detect vdd vss dummy_wordline
 .ic v(ra0)={vdd} v(ra1)={vdd} v(ra2)={vdd} v(ra3)={vdd} v(ra4)={vdd}
-.ic v(xctrl.xgo.a_1108_47#)=0 v(xctrl.xready.a_543_47#)=0 v(xctrl.xready.a_1283_21#)=0
+.ic v(xctrl.xgo.a_1108_47)=0 v(xctrl.xready.a_543_47)=0 v(xctrl.xready.a_1283_21)=0
 
 * DECODERS
 xrow ra1 ra2 ra3 ra4 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss row_decoder

@@ -139,9 +139,9 @@ proc preset_sequencer {state_bit netlist} {
         incr flops
         if {$q eq $state_bit} {
             incr found
-            lappend initial "v(xdut.xseq.$instance.a_1283_21#)=0"
+            lappend initial "v(xdut.xseq.$instance.a_1283_21)=0"
         } else {
-            lappend initial "v(xdut.xseq.$instance.a_1108_47#)=0"
+            lappend initial "v(xdut.xseq.$instance.a_1108_47)=0"
         }
     }
     if {$flops == 0 || $found != 1} { fail "no single sequencer flip-flop drives $state_bit in $netlist" }
@@ -152,8 +152,8 @@ proc preset_sequencer {state_bit netlist} {
 proc preset_ready_sync {} {
     global initial
     foreach port {a b} {
-        lappend initial "v(xdut.xport$port.xctrl.xready.a_543_47#)=0"
-        lappend initial "v(xdut.xport$port.xctrl.xready.a_1283_21#)=0"
+        lappend initial "v(xdut.xport$port.xctrl.xready.a_543_47)=0"
+        lappend initial "v(xdut.xport$port.xctrl.xready.a_1283_21)=0"
     }
 }
 
@@ -636,7 +636,7 @@ proc active_start {netlist} {
     global initial
     preset_sequencer ready $netlist
     preset_ready_sync
-    foreach port {a b} { lappend initial "v(xdut.xport$port.xctrl.xgo.a_1108_47#)=0" }
+    foreach port {a b} { lappend initial "v(xdut.xport$port.xctrl.xgo.a_1108_47)=0" }
     drive rst_n 0 1
     drive sleep_req 0 0
     return 5.0

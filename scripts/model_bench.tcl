@@ -13,7 +13,6 @@
 # measured by scripts/measure.tcl as the access bench measures read_cq.
 
 set split_min_mv 104.0   ;# 2 x 27 mV (3-sigma sense offset) + 50 mV of coupled aggressor edges
-set kit_cells_file $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 proc fail {message} {
     puts stderr "model_bench: $message"
@@ -101,32 +100,22 @@ proc error_pct {model reference} {
 }
 
 # KIT CELLS
-# signoff's netlist holds the kit cells that the listed blocks use. The levels above them, the
-# sequencer's netlist and the bench drivers use others, which come from the kit's library.
-proc kit_cells {texts netlist library} {
+# Every kit cell that the decks use must come from signoff's netlist, where each is Magic's
+# extraction of the kit's layout. A cell missing there would fall back to no netlist at all, or
+# to the kit's SPICE library without junction areas or wiring, so the bench refuses it.
+proc missing_kit_cells {texts netlist} {
     set defined {}
-    foreach match [regexp -all -inline -nocase {\.subckt\s+(sky130_fd_sc_hd__\S+)} [read_file $netlist]] {
-        lappend defined [string tolower $match]
+    foreach {match name} [regexp -all -inline -nocase {\.subckt\s+(sky130_fd_sc_hd__\S+)} [read_file $netlist]] {
+        lappend defined [string tolower $name]
     }
-    set wanted {}
+    set missing {}
     foreach text $texts {
         foreach name [regexp -all -inline -nocase {sky130_fd_sc_hd__[a-z0-9_]+} $text] {
             set name [string tolower $name]
-            if {$name ni $wanted && ".subckt $name" ni $defined} { lappend wanted $name }
+            if {$name ni $defined && $name ni $missing} { lappend missing $name }
         }
     }
-    set out {}
-    set copying 0
-    foreach line [split [read_file $library] \n] {
-        if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> name]} {
-            set copying [expr {[string tolower $name] in $wanted}]
-            if {$copying} { set wanted [lsearch -all -inline -not -exact $wanted [string tolower $name]] }
-        }
-        if {$copying} { append out $line \n }
-        if {$copying && [regexp -nocase {^\.ends} $line]} { set copying 0 }
-    }
-    if {[llength $wanted] > 0} { fail "kit cells not in $library: [join $wanted {, }]" }
-    return $out
+    return [lsort $missing]
 }
 
 proc read_file {path} {
@@ -148,7 +137,7 @@ proc write_file {path text} {
 proc run_deck {name body params} {
     global dir header netlist levels
     set deck "* model block run $name, written by scripts/model_bench.tcl\n"
-    append deck ".include $header\n.include $netlist\n.include [file join $dir kit_cells.spice]\n"
+    append deck ".include $header\n.include $netlist\n"
     foreach level $levels { append deck ".include [file normalize $level]\n" }
     dict for {param value} $params { append deck ".param $param=$value\n" }
     append deck [read_file $body]
@@ -164,6 +153,21 @@ proc run_deck {name body params} {
     return $log
 }
 
+# The model in Icarus on the reference read: the terms given as parameters of the testbench, or
+# none with MODEL_DEFAULTS, where the testbench leaves the model's own defaults in place
+proc model_tcq {parameters defines name} {
+    global dir
+    set command [list iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 {*}$defines -o [file join $dir $name.vvp]]
+    dict for {parameter value} $parameters { lappend command -Ptb_model_tcq.$parameter=$value }
+    lappend command benches/model/tb_model_tcq.sv model/tiadp10.sv rtl/tiadp10_seq.sv \
+        $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog/primitives.v \
+        $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v
+    if {[catch {exec {*}$command} message]} { fail "iverilog: $message" }
+    if {[catch {exec vvp -n [file join $dir $name.vvp]} simulated]} { fail "vvp: $simulated" }
+    write_file [file join $dir $name.log] $simulated
+    return [figure $simulated tcq_ns "the model ($name)"]
+}
+
 # MAIN
 if {[info exists ::model_bench_test]} { return }
 foreach key {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
@@ -172,7 +176,7 @@ foreach key {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
 set dir $::env(SIGNOFF_DIR)
 set header $::env(SIGNOFF_HEADER)
 set netlist $::env(SIGNOFF_NETLIST)
-set levels {spice/dp10_cell.spice spice/dp10_pair.spice spice/periphery.spice
+set levels {spice/dp10_cell.spice spice/dp10_pair.spice spice/periphery.spice spice/port_ctrl.spice
     build/spice/tiadp10_seq.spice build/spice/tiadp10_crit.spice}
 foreach path [list {*}$levels build/bench/model_ref.stim.spice build/bench/model_ref.plan] {
     if {![file readable $path]} { fail "$path is missing; run make all" }
@@ -188,7 +192,8 @@ set texts {}
 foreach path [list {*}[glob benches/model/*.sp] {*}$levels build/bench/model_ref.stim.spice] {
     lappend texts [read_file $path]
 }
-write_file [file join $dir kit_cells.spice] [kit_cells $texts $netlist $kit_cells_file]
+set missing [missing_kit_cells $texts $netlist]
+if {[llength $missing] > 0} { fail "kit cells not in signoff's netlist, so not extracted: [join $missing {, }]; list them in the bench's cell" }
 
 # BLOCK RUNS
 set cell [measures [run_deck cell benches/model/cell.sp [dict create split_min_mv $split_min_mv]]]
@@ -235,15 +240,14 @@ set parameters [dict create \
     T_WL_NS [dict get $terms t_wl_ns] T_WL_OFF_NS [dict get $terms t_wl_off_ns] \
     T_IDLE_NS [dict get $terms t_idle_ns] T_FLIP_NS [dict get $terms t_flip_ns] \
     C_BL_FF $c_bl_ff I_CELL_UA $i_cell_ua V_SPLIT_MIN_MV $split_min_mv]
-set command [list iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o [file join $dir model_tcq.vvp]]
-dict for {name value} $parameters { lappend command -Ptb_model_tcq.$name=$value }
-lappend command benches/model/tb_model_tcq.sv model/tiadp10.sv rtl/tiadp10_seq.sv \
-    $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog/primitives.v \
-    $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v
-if {[catch {exec {*}$command} message]} { fail "iverilog: $message" }
-if {[catch {exec vvp -n [file join $dir model_tcq.vvp]} simulated]} { fail "vvp: $simulated" }
-write_file [file join $dir model_tcq.log] $simulated
-set tcq_model [figure $simulated tcq_ns "the model"]
+set tcq_model [model_tcq $parameters {} model_tcq]
+
+# The model's own defaults are the tt terms, so at tt the model also reads with no term given.
+# That catches defaults left behind when the circuits or their view move the transistors' read.
+set defaults_corner tt
+if {$::env(SIGNOFF_CORNER) eq $defaults_corner} {
+    set tcq_defaults [model_tcq {} {-DMODEL_DEFAULTS} model_tcq_defaults]
+}
 
 # FIGURES
 # each term is printed under a line that names the block run that gave it
@@ -277,3 +281,8 @@ puts [format "tcq_model_ns = %.4f" $tcq_model]
 puts "run reference: read clock-to-Q of the macro with the extracted array_crit"
 puts [format "tcq_extracted_ns = %.4f" $tcq_extracted]
 puts [format "tcq_error_pct = %.3f" [error_pct $tcq_model $tcq_extracted]]
+if {[info exists tcq_defaults]} {
+    puts "model in Icarus with its own defaults, the $defaults_corner terms"
+    puts [format "tcq_defaults_ns = %.4f" $tcq_defaults]
+    puts [format "tcq_defaults_error_pct = %.3f" [error_pct $tcq_defaults $tcq_extracted]]
+}

@@ -25,7 +25,7 @@ xctrl clk vdd we vss vdd vdd vdd vdd vss vss vss vss vss vss vss vdd
 xchain go t1 detect t2 t3 vdd vss delay_chain
 xdummy dummy_start detect vdd vss dummy_wordline
 .ic v(ra0)=0 v(ra1)={vdd} v(ra2)={vdd} v(ra3)={vdd} v(ra4)={vdd}
-.ic v(xctrl.xgo.a_1108_47#)=0 v(xctrl.xready.a_543_47#)=0 v(xctrl.xready.a_1283_21#)=0
+.ic v(xctrl.xgo.a_1108_47)=0 v(xctrl.xready.a_543_47)=0 v(xctrl.xready.a_1283_21)=0
 .ic v(xpair.xcell0.q)=0 v(xpair.xcell1.q)=0 v(xctrl.ql7)=0
 
 * DECODERS

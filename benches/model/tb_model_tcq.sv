@@ -1,6 +1,7 @@
 // The model bench's Icarus run: one read clock-to-Q of the timed model, with the terms that
-// scripts/model_bench.tcl measured in the block runs passed as parameters. The read is the
-// reference read of the extracted array: word 31 and then word 30 on port A, each bit moving.
+// scripts/model_bench.tcl measured in the block runs passed as parameters, or with the model's
+// own defaults under MODEL_DEFAULTS. The read is the reference read of the extracted array:
+// word 31 and then word 30 on port A, each bit moving.
 `timescale 1ns / 1ps
 
 module tb_model_tcq;
@@ -26,6 +27,9 @@ module tb_model_tcq;
   wire        ready;
   realtime    edge_time, settled_time;
 
+`ifdef MODEL_DEFAULTS
+  tiadp10 dut (.*);
+`else
   tiadp10 #(
     .T_CLK_NS       (T_CLK_NS),
     .T_SAE_NS       (T_SAE_NS),
@@ -39,6 +43,7 @@ module tb_model_tcq;
     .I_CELL_UA      (I_CELL_UA),
     .V_SPLIT_MIN_MV (V_SPLIT_MIN_MV)
   ) dut (.*);
+`endif
 
   always #5 clk = ~clk;
 

@@ -3,6 +3,7 @@
 .include $ROOT/spice/dp10_pair.spice
 .include $ROOT/build/spice/array.spice
 .include $ROOT/spice/periphery.spice
+.include $ROOT/spice/port_ctrl.spice
 .include $ROOT/build/spice/tiadp10_seq.spice
 .include $ROOT/spice/tiadp10.spice
 .include $ROOT/build/records/power_toggle_slot2.stim.spice

@@ -1,5 +1,6 @@
 * wake_port
 .include $ROOT/spice/periphery.spice
+.include $ROOT/spice/port_ctrl.spice
 .include $ROOT/build/spice/tiadp10_seq.spice
 
 vdd vdd 0 {vdd}
@@ -100,10 +101,10 @@ c_q7 q7 vss 10f $ 50 um
 * PRESET
 * The sequencer in WAKE (the state_0 flop at 1, every other flop at 0), both synchronisers and
 * go at 0, and the output latches at 0, which the operating point would leave metastable.
-.ic v(xseq.x_42_.a_1283_21#)=0
-.ic v(xseq.x_41_.a_1108_47#)=0 v(xseq.x_43_.a_1108_47#)=0 v(xseq.x_44_.a_1108_47#)=0 v(xseq.x_45_.a_1108_47#)=0
-.ic v(xport.xctrl.xready.a_1108_47#)=0 v(xready_b.a_1108_47#)=0
-.ic v(xport.xctrl.xgo.a_1108_47#)=0
+.ic v(xseq.x_42_.a_1283_21)=0
+.ic v(xseq.x_41_.a_1108_47)=0 v(xseq.x_43_.a_1108_47)=0 v(xseq.x_44_.a_1108_47)=0 v(xseq.x_45_.a_1108_47)=0
+.ic v(xport.xctrl.xready.a_1108_47)=0 v(xready_b.a_1108_47)=0
+.ic v(xport.xctrl.xgo.a_1108_47)=0
 .ic v(xport.xctrl.ql0)=0 v(xport.xctrl.ql1)=0 v(xport.xctrl.ql2)=0 v(xport.xctrl.ql3)=0
 .ic v(xport.xctrl.ql4)=0 v(xport.xctrl.ql5)=0 v(xport.xctrl.ql6)=0 v(xport.xctrl.ql7)=0
 

@@ -35,9 +35,9 @@ c_ready ready vss 10f $ 50 um
 
 * PRESET
 * the sequencer in RETAIN: the retain flop holds 1 and every other flop 0
-.ic v(xseq.x_45_.a_1283_21#)=0
-.ic v(xseq.x_41_.a_1108_47#)=0 v(xseq.x_42_.a_1108_47#)=0 v(xseq.x_43_.a_1108_47#)=0 v(xseq.x_44_.a_1108_47#)=0
-.ic v(xready_a.a_1108_47#)=0 v(xready_b.a_1108_47#)=0
+.ic v(xseq.x_45_.a_1283_21)=0
+.ic v(xseq.x_41_.a_1108_47)=0 v(xseq.x_42_.a_1108_47)=0 v(xseq.x_43_.a_1108_47)=0 v(xseq.x_44_.a_1108_47)=0
+.ic v(xready_a.a_1108_47)=0 v(xready_b.a_1108_47)=0
 
 .control
 set num_threads=1

@@ -1,5 +1,5 @@
 # The model bench's own measurement code: capacitance read from a netlist, measures read from an
-# ngspice log, the split equation, the error against the reference, and the kit cells it copies.
+# ngspice log, the split equation, the error against the reference, and the missing kit cells.
 set here [file dirname [file normalize [info script]]]
 set cases [file normalize [file join $here .. cases model_bench]]
 set model_bench_test 1
@@ -73,13 +73,15 @@ report [fails {check_terms [dict replace $good t_wl_off_ns 0.85]}] "a word line 
 report [fails {check_terms [dict replace $good t_sense_ns 0]}] "a sense time of zero is refused"
 
 # KIT CELLS
+# cells.spice defines inv_2 and buf_4; every other kit cell named in a deck is missing
 set text "xdrive a vss vss vb vb b sky130_fd_sc_hd__inv_1\nxd2 a vss vss vb vb c sky130_fd_sc_hd__inv_2\n"
-set copied [kit_cells [list $text] [file join $cases cells.spice] [file join $cases kit.spice]]
-report [string match "*.subckt sky130_fd_sc_hd__inv_1 *X1 Y A VPWR VPB*.ends*" $copied] "inv_1 is copied whole"
-report [expr {![string match "*inv_2*" $copied]}] "inv_2, already in the netlist, is not copied"
-report [expr {![string match "*buf_1*" $copied]}] "buf_1, not used, is not copied"
-report [fails {kit_cells [list "x1 a b sky130_fd_sc_hd__nand9_1"] [file join $cases cells.spice] [file join $cases kit.spice]}] \
-    "a cell missing from the library is refused"
+set missing [missing_kit_cells [list $text "xb a vss vss vb vb d SKY130_FD_SC_HD__BUF_4"] [file join $cases cells.spice]]
+report [expr {$missing eq "sky130_fd_sc_hd__inv_1"}] "inv_1 alone is missing, got '$missing'"
+set missing [missing_kit_cells [list "x1 a b sky130_fd_sc_hd__nand2_1" $text] [file join $cases cells.spice]]
+report [expr {$missing eq "sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1"}] "both missing cells are named, got '$missing'"
+report [expr {[missing_kit_cells [list "xd2 a vss vss vb vb c sky130_fd_sc_hd__inv_2"] [file join $cases cells.spice]] eq ""}] \
+    "a deck of defined cells misses nothing"
+report [fails {missing_kit_cells [list $text] [file join $cases absent.spice]}] "a missing netlist is refused"
 
 puts "$passed passed, $failed failed"
 if {$failed > 0} { exit 1 }

@@ -1,0 +1,4 @@
+cell = [
+    {name = "sky130_fd_sc_hd__inv_1", schematic = "", parasitics = "c"},
+    {name = "sky130_fd_sc_hd__inv_2", schematic = "", parasitics = "c"},
+]

@@ -1,0 +1,2 @@
+[library]
+cells = ["sky130_fd_sc_hd__inv_1"]

@@ -1,0 +1,5 @@
+cell = [
+    {name = "sky130_fd_sc_hd__inv_1", schematic = "", parasitics = "c"},
+    {name = "sky130_fd_sc_hd__inv_2", schematic = ""},
+    {name = "sky130_fd_sc_hd__dfxtp_1", schematic = "", parasitics = "c"},
+]
