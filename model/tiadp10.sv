@@ -2,18 +2,18 @@
 `timescale 1ns / 1ps
 
 module tiadp10 #(
-  parameter real T_CLK_NS       = 0.514, // tt, from the model bench
-  parameter real T_SAE_NS       = 1.194, // tt, from the model bench
-  parameter real T_SENSE_NS     = 0.210, // tt, from the model bench
-  parameter real T_OUT_NS       = 0.410, // tt, from the model bench
-  parameter real T_WL_NS        = 0.855, // tt, from the model bench
-  parameter real T_WL_OFF_NS    = 1.609, // tt, from the model bench
-  parameter real T_IDLE_NS      = 2.769, // tt, from the model bench
-  parameter real T_FLIP_NS      = 0.341, // tt, from the model bench
+  parameter real T_CLK_NS       = 0.784, // tt, from the model bench
+  parameter real T_SAE_NS       = 1.434, // tt, from the model bench
+  parameter real T_SENSE_NS     = 0.249, // tt, from the model bench
+  parameter real T_OUT_NS       = 0.498, // tt, from the model bench
+  parameter real T_WL_NS        = 1.086, // tt, from the model bench
+  parameter real T_WL_OFF_NS    = 1.940, // tt, from the model bench
+  parameter real T_IDLE_NS      = 3.376, // tt, from the model bench
+  parameter real T_FLIP_NS      = 0.285, // tt, from the model bench
   parameter real C_BL_FF        = 57.5,  // tt, from the model bench
   parameter real I_CELL_UA      = 91.8,  // tt, from the model bench
   parameter real V_SPLIT_MIN_MV = 104.0,
-  parameter real T_RAIL_NS      = 3.0    // placeholder, set from the model bench
+  parameter real T_RAIL_NS      = 3.0    // ss, -40 C, from the wake record
 ) (
   input  logic       clka,
   input  logic       clkb,
