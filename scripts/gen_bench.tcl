@@ -361,10 +361,10 @@ proc bench_retention {netlist} {
 # ahead of the synchronisers' balance point against ready's rise after 45 ns, the latest edge that
 # still reads ready low, so the next edge samples it and the first read is taken two port cycles
 # after the rise. Each 10 ps guard keeps its latch from hanging at the balance point, where the
-# sequencer's gated clock came up to 4.6 ns late. This run's 200 ps maximum step puts ready 69 ps
-# later than the searches' 10 ps step does, so its edge after 45 ns reads ready low with room to spare.
-set wake_request_ns -0.224909
-set wake_port_ns 0.841799
+# sequencer's gated clock came up to 4.4 ns late. This run's 200 ps maximum step puts ready later
+# than the searches' 10 ps step does, so its edge after 45 ns reads ready low with room to spare.
+set wake_request_ns -0.292443
+set wake_port_ns 1.239605
 
 proc bench_wake {netlist} {
     global plan wake_request_ns wake_port_ns
