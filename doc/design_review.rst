@@ -6,8 +6,9 @@ reading of the plan and the specification added two cases. Runs of the first lan
 R13 to R16, and the read path that answers R13 was reviewed by reading before it was built,
 which gave R17 to R19. Runs of the drawn macro on copies of its decks, with more probes and
 other patterns, gave R20 to R23. A review of the views and of CI's cost gave R24 to R37, of
-which R24, R29, R30 and R35 are answered below and the others are not built yet. Each finding below is written as its failing case, with the fix
-that the design carries and the run that covers it.
+which R24, R29, R30 and R35 are answered below and the others are not built yet, and a run of
+the macro with the kit cells extracted gave R38. Each finding below is written as its failing
+case, with the fix that the design carries and the run that covers it.
 A run named here is in CI unless the table says otherwise.
 
 .. list-table::
@@ -260,3 +261,9 @@ A run named here is in CI unless the table says otherwise.
        for the drawn blocks and the interface is in the note on CI cost.
      - the times printed by every CI run; the clean-clone CI of 7fa8d16 took 125.8 CPU-minutes
        and 37.1 minutes of wall time, over the budget, so ci_cpu is open in signoff/pending
+   * - R38
+     - Kit cells simulated without junction areas or wiring, so the model's tt defaults read
+       22.9% fast.
+     - serious
+     - Every kit cell from Magic's extraction of its layout, with the defaults remade.
+     - model_tcq_defaults at tt, model_tcq at every corner

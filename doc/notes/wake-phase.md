@@ -43,42 +43,48 @@ run resolved before the next edge (the next clk edge took the missed request, an
 sat at a rail at the edge under test), and the count then runs from that next edge. The phase
 used is therefore at most 10 ps short of the worst, and the two guards together at most 20 ps.
 
-Both searches ran on the tree of commit d5c2ddd, from the schematics, one after the other. The
-user time of each is ngspice's elapsed time, and the two add up to the 872 s of user time that
-/usr/bin/time gave for the whole `make wake-phases`. Peak memory is ngspice's maximum program size.
+Both searches ran on the tree of commit 3f5ff1f, with the kit cells from Magic's extraction of
+their layouts, one after the other. The user time of each is ngspice's elapsed time, and the two
+add up to the 2025 s of user time that /usr/bin/time gave for the whole `make wake-phases`. Peak
+memory is ngspice's maximum program size.
 
 | Search | Balance from clk's source edge | Last gap | Phase used | At the pins, phase used | Other figures | User time (s) | Peak memory (MB) |
 |---|---|---|---|---|---|---|---|
-| wake_request | sleep_req's source 234.902 ps ahead | 0.017 ps | 224.909 ps ahead | sleep_req falls 237.6 ps before clk rises | 0 errors in 23 runs, one runt of 1.32 V that left retain at a rail | 147 | 280 |
-| wake_port | port clocks' source 851.800 ps behind | 0.002 ps | 841.799 ps behind | clka rises 9.0 ps after ready crosses half the supply | 0 errors in 23 runs, no runt, every gclk within 0.03 ps of its delay | 724 | 1106 |
+| wake_request | sleep_req's source 302.414 ps ahead | 0.092 ps | 292.443 ps ahead | sleep_req falls 317.6 ps before clk rises | 0 errors in 23 runs, five runts of 1.06 to 1.33 V that each left retain at a rail, the taken pulse up to 4.40 ns late | 366 | 281 |
+| wake_port | port clocks' source 1249.606 ps behind | 0.002 ps | 1239.605 ps behind | clka rises 78.0 ps after ready crosses half the supply | 0 errors in 23 runs, no runt, every gclk within 1.44 ps of its delay, ready_sync settled up to 9.70 ns after the sampling edge | 1621 | 1126 |
+
+The same searches on the kit's plain netlists (commit d5c2ddd) balanced at 234.902 ps ahead and
+851.800 ps behind, and took 147 and 724 s.
 
 ## Wake bench
 
 The wake bench now has its own stimulus (scripts/gen_bench.tcl wake). It starts in RETAIN like
-the retention run, starts the edge of sleep_req's source 224.909 ps ahead of that of clk at
-25 ns, and runs both port clocks' sources 841.799 ps behind clk's. WAKE follows at 35 ns and ACTIVE at 45 ns,
-the port edge at 45.84 ns reads ready low, the edge at 55.84 ns samples it, and the read at
-65.84 ns is the first one taken. Five require lines hold the run to that plan, so the bench gives
+the retention run, starts the edge of sleep_req's source 292.443 ps ahead of that of clk at
+25 ns, and runs both port clocks' sources 1239.605 ps behind clk's. WAKE follows at 35 ns and ACTIVE at 45 ns,
+the port edge at 46.24 ns reads ready low, the edge at 56.24 ns samples it, and the read at
+66.24 ns is the first one taken. Five require lines hold the run to that plan, so the bench gives
 no figure if a phase did not land: retain still high at 34.5 ns, and each port's ready_sync low
-9.5 ns after the edge at 45.84 ns and high 19.5 ns after it.
+9.5 ns after the edge at 46.24 ns and high 19.5 ns after it.
 
 The full-array run takes 200 ps as its maximum time step, and with that step ready crosses half
-the supply 69 ps later than with the searches' 10 ps. We ran the wake_port deck at the phase used
-with both steps to see it: ready at 0.896 ns after the clk source edge with 10 ps and 0.965 ns with
-200 ps, the same 0.965 ns as in the wake run, while clka moved by 1 ps. The port's edge therefore
-reads ready low in the wake run with about 79 ps to spare. The figure counts from the request to
-the port edges that the stimulus places, so it is taken at the phase found with the finer step.
+the supply later than with the searches' 10 ps. On the plain netlists we ran the wake_port deck at
+the phase then used with both steps to see it: ready at 0.896 ns after the clk source edge with
+10 ps and 0.965 ns with 200 ps, the same 0.965 ns as in the wake run, while clka moved by 1 ps.
+The figure counts from the request to the port edges that the stimulus places, so it is taken at
+the phase found with the finer step.
 
 | Run | Figures | User time (s) | Peak memory (MB) |
 |---|---|---|---|
-| wake, ss, 1.62 V, -40 C | twake_ns 44.84, errors 0 of 16, vdda_retain_v 1.122 | 140 | 4105 |
+| wake, ss, 1.62 V, -40 C | twake_ns 46.408, errors 0 of 16, vdda_retain_v 1.122 | 267 | 4157 |
 
 The run is `signoff sim signoff/tiadp10.toml wake --corner ss` on the extracted full array with
-the other blocks from their schematics, on the tree of commit d5c2ddd with the stimulus of the
-commit that adds this note. In it sleep_req crosses half the supply at 24.83 ns, ready rises at
-45.97 ns, both copies of ready rise at 56.41 ns and the last douta bit settles at 69.68 ns.
+the kit cells from their extracted layouts and the other blocks from their schematics, on the
+tree of commit 2527608. In it sleep_req crosses half the supply at 24.78 ns, ready rises at
+46.47 ns, 0.23 ns after the port edge that reads it low, both copies of ready rise at 57.34 ns
+and the last douta bit settles at 71.19 ns.
 
-The 44.84 ns is 1.27 ns more than the 43.57 ns of one phase. That matches, to 2 ps, the sum of
+On the kit's plain netlists the bench gave 44.84 ns at the phases of the first searches, 1.27 ns
+more than the 43.57 ns of one phase. That matches, to 2 ps, the sum of
 the two moves against the old stimulus: the request 0.425 ns earlier and the port edges 0.842 ns
 later. The note on ready sampled into each port clock estimated 44.7 ns at the worst port phase,
 from a run that gave 43.75 ns and a shift of 0.9 ns, and the design review (R29) put up to 0.43 ns
@@ -106,10 +112,11 @@ their read levels from the start, so no input but the clocks moves inside the cu
 | retention, ss, after | iddq_ua 1.191, errors 0 of 272, vdda_retain_v 1.122 | 133 | 4123 |
 | retention, sf, after | iddq_ua 0.920, errors 0 of 272, vdda_retain_v 1.353 | 130 | 4124 |
 
-Each run is `signoff sim signoff/tiadp10.toml retention --corner C` on the extracted full array,
-one full-array run at a time, with other work sharing the machine. The before runs used the
-stimulus of commit d5c2ddd, and the after runs that of the commit that adds this note. At fs the
-run takes 14% less user time and at ff 20% less. The five corners now take 605 s of user time.
+Each run is `signoff sim signoff/tiadp10.toml retention --corner C` on the extracted full array
+with the kit cells from the kit's plain netlists, one full-array run at a time, with other work
+sharing the machine. The before runs used the stimulus of commit d5c2ddd, and the after runs
+that of the commit that adds this note. At fs the run takes 14% less user time and at ff 20%
+less. The five corners now take 605 s of user time.
 
 The retention current moved by 2% at ff and 12% at fs, both far inside the 20 uA limit. The
 window holds the same number of port clock edges, 2 ns later, and no input change. The inputs
