@@ -479,11 +479,11 @@ if {[file exists $netlist]} {
     report [expr {[llength [dict get $transitions sleep_req]] == 2}] "wake: sleep_req changes [dict get $transitions sleep_req]"
 
     # both port clocks rise the searched phase after the clk edge at 45 ns, near ready's rise about
-    # 0.95 ns after that edge at ss; the first read is checked 9.5 ns after the edge that it is
+    # 1.47 ns after that edge at ss; the first read is checked 9.5 ns after the edge that it is
     # taken at, two port cycles later
     set ready_edge [change_at clk 1 44.0]
     set sampling [change_at clka 1 44.0]
-    report [expr {[near $ready_edge 45.0] && [near [expr {$sampling - $ready_edge}] $wake_port_ns] && $sampling > $ready_edge + 0.5 && $sampling < $ready_edge + 1.2}] \
+    report [expr {[near $ready_edge 45.0] && [near [expr {$sampling - $ready_edge}] $wake_port_ns] && $sampling > $ready_edge + 1.0 && $sampling < $ready_edge + 1.7}] \
         "wake: clka rises at $sampling, [format %.6f [expr {$sampling - $ready_edge}]] ns after the clk edge at $ready_edge"
     report [expr {[near [change_at clkb 1 44.0] $sampling] && [near [change_at clka 1 $sampling] [expr {$sampling + 10.0}]]}] \
         "wake: clkb rises with clka, and clka again 10 ns later"
