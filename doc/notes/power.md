@@ -394,16 +394,50 @@ drivers. Random traffic on the same circuits splits at 1.2827 mW over 16 cycles 
 MB), and only the bit-line restore moved against f5182e6 (0.255 against 0.302 mW), from the
 read word line ending at t2.
 
+## With the kit cells' extracted layouts
+
+The runs above simulated the kit cells of port_ctrl and the sequencer from the kit's SPICE
+library, which has no junction areas and none of the cells' wiring. With each kit cell taken
+from Magic's extraction of its layout (note on kit-cell parasitics), the split copies of both
+patterns on the circuits of commit 2527608 (`make power-split`, 1796 s of user time for both,
+4.1 GB each) give, in mW, against the plain runs named:
+
+| Branch | Row's pattern, plain (d33fef9, without the reader's din) | Row's pattern, extracted | Random, plain (f5182e6, 40 cycles) | Random, extracted (16 cycles) |
+|---|---|---|---|---|
+| Y lines | 0.361 | 0.360 | 0.343 | 0.346 |
+| Y decoder and yen buffer | 0.083 | 0.085 | 0.079 | 0.081 |
+| Row decoder, word lines and wlen buffer | 0.126 | 0.132 | 0.112 | 0.116 |
+| Bit-line restore (precharge) and pch buffer | 0.255 | 0.268 | 0.302 | 0.262 |
+| Write drivers and wen buffer | 0.145 | 0.154 | 0.120 | 0.123 |
+| Sense amplifiers and sae buffer | 0.081 | 0.088 | 0.080 | 0.088 |
+| Output latches and buffers | 0.051 | 0.064 | 0.033 | 0.041 |
+| Clock: blocking gate, synchroniser, lockout, clock gates, go | 0.072 | 0.127 | 0.072 | 0.126 |
+| Address, we and data registers | 0.112 | 0.174 | 0.081 | 0.134 |
+| Delay chain, dummy row and its start buffer | 0.066 | 0.074 | 0.070 | 0.074 |
+| Sequencer, array rail and wells | 0.058 | 0.074 | 0.038 | 0.056 |
+| Total | 1.4110 | 1.6006 | 1.3278 | 1.4484 |
+
+Both ports' columns are summed. The cells' own wiring and junctions add most where kit cells
+switch on every access: the port clock groups (+0.055 mW), the registers (+0.062 mW on the
+row's pattern, which on the extracted view also carries the reader's din toggling the data
+registers' input stages, and +0.053 mW on random traffic) and the sequencer (+0.016 mW). The
+blocks that we drew by hand move by a few percent, through the slower edges of the kit buffers
+that drive them. The row's own netlist gives 1.6125 mW on the same pattern (`signoff sim` on
+3f5ff1f, 0 of 392 wrong), over the 1.5 mW limit, and the random row 1.4484 mW on the split copy.
+
 ## Open
 
-The costliest pattern found with one writer and one reader is 1.418 mW (the row's pattern with
-the reader's din toggling, circuits of a325157), against the 1.35 mW aimed at, with the rows at
-1.5 mW met. The cuts on record are the Y driver (twice), the dummy row's start line, the read
-word line ended at t2 and the data registers clocked only by writes, and the trials dropped
-above: the read word line through the predecode, the precharge after the word line, the data
-registers behind a gate of take and we on the circuits of 8a83da8, and the dummy lead with a
-32 um Y driver. What every access still pays is the Y lines (0.36 mW), the full-swing write
-bit-lines (0.15 mW) and the write drivers (0.15 mW). The Y lines' 130 to 148 fF to the other line
-of their port and 87 fF to the other port's line sit on neighbouring tracks of the pair tile, so
-the next cut is in the array's drawing. Both ports writing, outside the specification's power
-condition, costs up to 1.527 mW.
+The costliest pattern found with one writer and one reader is 1.6125 mW with the kit cells
+extracted (1.418 mW on the kit's plain netlists, circuits of a325157), over the row's 1.5 mW and
+far from the 1.35 mW aimed at, so power_toggle and power_margin are in signoff/pending. Every cut
+and trial above ran on the plain netlists: the Y driver (twice), the dummy row's start line, the
+read word line ended at t2 and the data registers clocked only by writes were kept, and the read
+word line through the predecode, the precharge after the word line, the data registers behind a
+gate of take and we on the circuits of 8a83da8, and the dummy lead with a 32 um Y driver were
+dropped. What every access still pays is the Y lines (0.36 mW), the port clock groups and
+registers (0.30 mW on the extracted view), the full-swing write bit-lines and the write drivers.
+The Y lines' 130 to 148 fF to the other line of their port and 87 fF to the other port's line
+sit on neighbouring tracks of the pair tile, and the clock groups are kit cells, so the next
+cuts are in the array's drawing and in the choice of kit cells. Both ports writing, outside the
+specification's power condition, costs up to 1.527 mW on the plain netlists and was not run on
+the extracted view.
