@@ -8,9 +8,11 @@ vss vss 0 0
 vbench vbench 0 {vdd}
 
 * INPUT DRIVERS
-v_clk clk_source 0 pwl(0 {vdd} 0.600n {vdd} 0.650n 0 3.600n 0 3.650n {vdd} 5.800n {vdd} 5.850n 0)
+* The two reads are one shortest cycle (10 ns) apart, because go stays reset until the first
+* access's t3 falls, 6.7 ns after its edge at ss.
+v_clk clk_source 0 pwl(0 {vdd} 0.600n {vdd} 0.650n 0 5.600n 0 5.650n {vdd} 10.600n {vdd} 10.650n 0)
 xdrive_clk clk_source vss vss vbench vbench gclk sky130_fd_sc_hd__inv_4
-v_a0 a0_source 0 pwl(0 {vdd} 5.500n {vdd} 5.550n 0)
+v_a0 a0_source 0 pwl(0 {vdd} 10.300n {vdd} 10.350n 0)
 xdrive_a0 a0_source vss vss vbench vbench a0 sky130_fd_sc_hd__inv_2
 v_rst rst_source 0 pwl(0 {vdd} 0.300n {vdd} 0.350n 0)
 xdrive_rst rst_source vss vss vbench vbench rst_n sky130_fd_sc_hd__inv_2
@@ -92,7 +94,7 @@ c_by by0 by1 148f
 .ic v(xpair.tb)={vdd} v(xpair.cb)=0
 
 .options klu
-.tran 10p 9.5n 0 40p
+.tran 10p 15.5n 0 40p
 .control
 set num_threads=1
 save v(vdd) v(bbl) v(bblb) v(sae) v(so) v(sob) v(t1) v(t3) v(bwl15) v(by0) v(by1) v(xpair.tb) v(xpair.cb) v(xpair.xcell0.q) v(xpair.xcell1.q) v(xsa.sense_t) v(xsa.sense_c) v(gclk) v(go) v(pch_n)
@@ -109,7 +111,7 @@ let sample0 = sae0 + 0.8n
 meas tran latch0 find latch at=sample0
 
 * READ OF WORD 1, VALUE 1
-meas tran sae1 when v(sae)=$&half rise=1 td=5.8n
+meas tran sae1 when v(sae)=$&half rise=1 td=10.6n
 meas tran split1 find bit_split at=sae1
 let sample1 = sae1 + 0.8n
 meas tran latch1 find latch at=sample1

@@ -8,7 +8,7 @@ project, and each must turn a passing item into a failing one.
 | row_decoder_copied_input | predecode line 2 takes a2_n, as a copied line of line 0 would | row_decode |
 | ablb_via_on_abl_track (signoff/array.toml) | a bit-line via moved onto the neighbouring track | lvs of array |
 | drain_ignores_wake | DRAIN no longer goes back to ACTIVE when sleep_req falls | seq_bench |
-| t1_stage_length | the four devices of the t1 stages drawn at L = 1.5 um, not 0.68 um | read_cq |
+| t1_stage_length | the four devices of the t1 stages drawn at L = 1.0 um, not 0.68 um | read_cq |
 
 ## The circuit fault that moves a figure of the model
 
@@ -53,5 +53,22 @@ signoff/tiadp10.toml access --corner ss`):
 | 1.5 um | 5.091 | 5.283 | 4.582 | 4.962 | 0 |
 | 1.68 um | not measured | not measured | | | the read after a read is ignored by the lockout |
 
-At 1.5 um every read is right and read_cq fails at both temperatures, so that is the planted
-fault. It also fails write_time. The design's delay chain is unchanged.
+At 1.5 um every read was right and read_cq failed at both temperatures, so that was the planted
+fault on the plain netlists. The design's delay chain is unchanged.
+
+## With the kit cells extracted
+
+The tables above ran with the kit cells from the kit's plain netlists. With each kit cell from
+Magic's extraction of its layout (note on kit-cell parasitics), the design reads in 4.846 ns at
+-40 C and 4.623 ns at 125 C at ss, and the access takes longer before t1 and after it. At 1.5 um
+the read at ss then no longer came within its window in the clean-clone CI of e637c70 (douta0 did
+not rise by 9.5 ns after the edge), so read_cq gave no value and the fault was not caught. A copy
+of the project with the stages at 1.0 um, on the access bench at ss:
+
+| t1 stage length | tcq -40 C | tcq 125 C | twrite -40 C | twrite 125 C | Wrong bits |
+|---|---|---|---|---|---|
+| 0.68 um (the design, CI of e637c70) | 4.846 | 4.623 | 3.896 | 3.932 | 0 |
+| 1.0 um | 5.358 | 5.190 | 4.458 | 4.513 | 0 |
+
+At 1.0 um every read is right and read_cq fails at both temperatures, so that is the planted
+fault now. It also fails write_time.
