@@ -3,7 +3,9 @@
 Each block's shortest bench is run once, outside CI, where the supply and temperature ranges
 cross: slow and cold, fast and hot at low supply, sf hot and fs cold at 1.62 V, and slow and
 hot. `make crossings` runs them with `signoff sim` on the schematic, without mismatch. Every
-result is recorded here, failures too.
+result is recorded here, failures too. Every run below simulated the kit cells from the kit's
+plain SPICE library, without junction areas or wiring, and was not repeated with the cells'
+extracted layouts (note on kit-cell parasitics), which lengthen the read at tt by a quarter.
 
 | Bench | ss, 1.62 V, -40 C | ff, 1.62 V, 125 C | sf, 1.62 V, 125 C | fs, 1.62 V, -40 C | ss, 1.62 V, 125 C |
 |---|---|---|---|---|---|

@@ -10,7 +10,9 @@ or footnote.
 
 The access, retention and wake runs simulate the extracted arrays (array_crit for access, the
 full array for retention and wake) with every other block from its schematic. The snm bench is a
-schematic cell alone, so its plot says so.
+schematic cell alone, so its plot says so. Every run below simulated the kit cells from the kit's
+plain SPICE library, without junction areas or wiring, and was not repeated with the cells'
+extracted layouts (note on kit-cell parasitics).
 
 At most two full-array runs and four runs in all go at once, because a full-array run peaks at
 about 4.1 GB and the machine is shared. `make datasheet-runs DATASHEET_RUNS='access_tt_*'` reruns

@@ -63,11 +63,40 @@ The plain figures are from the clean-clone CI of 862eca2, except the former defa
 at tt on 0a5d22c, note on the timed model) and same_row, which ran beside the extracted run on
 the tree of 877f903. The extracted runs are on the trees of fb5c368 to 2527608.
 
-The cells' wiring and junctions slow every gate by about a quarter at tt, and most of the read's
-path before the word line is kit cells: the clock blocking gate, the take gate, the clock gate
-and the go flip-flop (T_CLK), and the wlen and dummy-start buffers. T_FLIP is shorter, because
-the word line now rises slower and is counted from its 50% point.
+The cells' wiring and junctions lengthen the read at tt by a quarter. T_CLK, the clock
+blocking gate, the clock gate and the go flip-flop, is kit cells alone and grows by half. T_SAE,
+T_SENSE and T_OUT grow by a fifth, through the wlen, dummy-start and sae buffers, the sae and
+latch-enable gates and the output latches and buffers. T_FLIP is shorter, because the word line
+now rises slower and T_FLIP is counted from its 50% point.
 
 The extraction costs little where the array dominates (same_row 3% more), but benches that are
 mostly kit cells take two to two and a half times as long: the wake phase searches took 366 and
 1621 s against 147 and 724 s.
+
+## Rows that the extracted view moved
+
+The clean-clone CI of e637c70, the first on the extracted view, met every row of the
+specification, read_cq with 3% to spare (4.846 ns at ss, -40 C) and write_time with 2% (3.932
+ns at ss, 125 C), and missed the stretch row. Of the project's own rows it failed three, and the
+planted t1 fault went uncaught:
+
+- power_toggle, 1.6125 mW against 1.5 mW. The split is in the note on power. It is in
+  signoff/pending.
+- second_edge at ss, 3 wrong bits. A probe of the CI's deck (go, idle, take, clkr and gclk of
+  port A and the two word lines saved, 50 ps step) shows the bench's second clka edge, 1.40 ns
+  after the first, landing before the lockout starts. clkr follows clka by 0.34 ns through the
+  blocking gate and gclk by 0.63 ns through the clock gate, go rises 1.30 ns and idle falls
+  1.39 ns after the first edge, and take, an and3, falls only at 1.73 ns. The second edge raises
+  clkr at 1.68 ns, so the clock gate's latch closes on a take that is still high, a second gclk
+  at 2.0 ns registers row 7 word 1 over the access in flight, and rows 3 and 7 both get a
+  word-line pulse. On the plain netlists go rose 0.82 ns after the edge at ss, and the same edge
+  was ignored. The bench was meant to land the second edge while the word line is high, which
+  on this view is 3.1 ns after the edge. It is in signoff/pending and not chased here.
+- sense_mismatch gave no value: its second read came 5.2 ns after the first, inside the first
+  access, whose go stays reset until t3 falls 6.7 ns after its edge. The reads are now 10 ns
+  apart, the least cycle.
+- The t1 fault at L = 1.5 um stretched the read at ss past its window, so read_cq gave no value,
+  which is no catch. It is now planted at L = 1.0 um (note on the planted faults).
+
+Runs recorded in the other notes on commits before fb5c368 simulated the kit cells from the kit's
+SPICE library. Those that were not repeated keep their figures, which are of that view.

@@ -26,13 +26,15 @@ aggressor edges) is reported once, and every read then returns X.
 
 The defaults in the model are the terms of the model bench's tt run below. T_RAIL is not
 measured by the model bench: its 3.0 ns is read from the wake record at ss, -40 C (note on the
-datasheet curves), where vdda comes within 10 mV of vdd 3.0 ns after the clk edge that turns the
-header on.
+datasheet curves, kit cells from the kit's plain netlists), where vdda comes within 10 mV of vdd
+3.0 ns after the clk edge that turns the header on.
 
 ## Model bench
 
 `signoff run` runs the model bench (scripts/model_bench.tcl, a command bench whose cell list
-holds every leaf block and the extracted array_crit) at each of the five corners. At the corner
+holds every leaf block, the extracted array_crit and every kit cell that its decks use) at each of
+the five corners. signoff's netlist gives each kit cell as Magic's extraction of the kit's layout,
+and the bench fails if a deck names a kit cell that the netlist does not define. At the corner
 being judged it:
 
 1. reads the extracted capacitance of abl7, ablb7, awl15, ay0 and ay1 from signoff's netlist
@@ -52,38 +54,43 @@ being judged it:
    (word 31, then word 30 with every bit moving; build/bench/model_ref.*), measured by
    scripts/measure.tcl as read_cq is;
 4. runs the model in Icarus with those terms (benches/model/tb_model_tcq.sv, the same read), and
-   prints model.tcq_error_pct = |T_CQ,model - T_CQ,extracted| / T_CQ,extracted.
+   prints model.tcq_error_pct = |T_CQ,model - T_CQ,extracted| / T_CQ,extracted;
+5. at tt, runs the model once more with no term given, so with its own defaults, and prints
+   model.tcq_defaults_error_pct against the same reference.
 
 Every term that it prints stands under a line that names the block run that gave it.
 tests/model/test_model_bench.tcl tests the bench's own arithmetic and parsing: capacitance from
 a netlist with known values in either order and with a garbled value, measures from an ngspice
-log with a failed and a missing one, the split equation against a known answer, and the error
-with model and reference in both orders.
+log with a failed and a missing one, the split equation against a known answer, the error
+with model and reference in both orders, and the kit cells that a deck names and a netlist
+lacks.
 
 ## Runs
 
-`signoff sim signoff/tiadp10.toml model --corner C`, one corner at a time, on the circuits and
-bench of 0a5d22c; the tt run was repeated on 859174c, which changed only how the terms are
-printed, and gave the same figures. Times in ns, the split in mV. The extracted figure is the
-transistor read; the model's is the Icarus run of the model.
+The model bench at each corner in the clean-clone CI of commit e637c70, with every kit cell
+from Magic's extraction of its layout (note on kit-cell parasitics). Times in ns, the split in
+mV. The extracted figure is the transistor read; the model's is the Icarus run of the model.
 
-| Corner | T_CLK | T_SAE | T_SENSE | T_OUT | T_WL | T_FLIP | I_CELL (uA) | C_BL (fF) | Split, model | Split, read_path | T_CQ model | T_CQ extracted | Error |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.514 | 1.194 | 0.210 | 0.410 | 0.855 | 0.341 | 91.8 | 57.5 | 541 | 511 | 2.328 | 2.384 | 2.36% |
-| ss | 0.823 | 1.829 | 0.322 | 0.691 | 1.315 | 0.527 | 59.2 | 58.2 | 522 | 492 | 3.664 | 3.746 | 2.18% |
-| ff | 0.412 | 0.989 | 0.177 | 0.334 | 0.719 | 0.287 | 121.8 | 57.4 | 572 | 529 | 1.911 | 1.957 | 2.34% |
-| sf | 0.614 | 1.481 | 0.263 | 0.496 | 1.095 | 0.389 | 74.4 | 57.5 | 501 | 474 | 2.854 | 2.956 | 3.46% |
-| fs | 0.630 | 1.465 | 0.253 | 0.482 | 1.049 | 0.453 | 60.9 | 57.9 | 437 | 409 | 2.830 | 2.981 | 5.05% |
+| Corner | T_CLK | T_SAE | T_SENSE | T_OUT | T_WL | T_WL_OFF | T_IDLE | T_FLIP | I_CELL (uA) | C_BL (fF) | Split, model | Split, read_path | T_CQ model | T_CQ extracted | Error |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.784 | 1.434 | 0.249 | 0.498 | 1.086 | 1.940 | 3.376 | 0.285 | 91.8 | 57.5 | 556 | 525 | 2.966 | 3.018 | 1.72% |
+| ss | 1.314 | 2.288 | 0.379 | 0.857 | 1.762 | 3.051 | 5.335 | 0.411 | 59.2 | 58.2 | 535 | 507 | 4.838 | 4.832 | 0.12% |
+| ff | 0.602 | 1.152 | 0.215 | 0.397 | 0.871 | 1.538 | 2.655 | 0.250 | 121.8 | 57.4 | 595 | 553 | 2.366 | 2.434 | 2.81% |
+| sf | 0.936 | 1.792 | 0.324 | 0.602 | 1.393 | 2.441 | 4.290 | 0.298 | 74.4 | 57.5 | 517 | 490 | 3.653 | 3.706 | 1.43% |
+| fs | 0.974 | 1.771 | 0.295 | 0.596 | 1.343 | 2.383 | 4.089 | 0.404 | 60.9 | 57.9 | 449 | 421 | 3.636 | 3.677 | 1.13% |
 
-The model is 2 to 5% fast at every corner. The lumped loads leave out the resistance of the
-lines, which the extraction does not hold either, and the other port, which is idle in the
-reference read. The model's split agrees with the one read in the read_path run at sae within 6
-to 7%: the equation takes the current at half the needed split for the whole development, while
-the cell's current falls a little as its bit-line drops further.
+The model is within 3% at every corner. The lumped loads leave out the resistance of the lines,
+which the extraction does not hold either, and the other port, which is idle in the reference
+read. The model's split agrees with the one read in the read_path run at sae within 6 to 8%: the
+equation takes the current at half the needed split for the whole development, while the cell's
+current falls a little as its bit-line drops further.
 
-Cost per corner, one run alone (`/usr/bin/time`): user 104 to 152 s, of which the reference
-read on array_crit takes about two thirds and the read_path run about 30 s; peak memory 3.52 GB
-(the reference read).
+The model's defaults are the tt terms of this table. At tt the bench also runs the model with no
+term given, so with its defaults, and prints model.tcq_defaults_error_pct against the same
+reference, which the row model_tcq_defaults holds to 15%: 2.965 ns, 1.75%.
+
+Cost per corner in that CI, from ngspice's own times: the reference read on array_crit takes
+about two thirds and the read_path run most of the rest; peak memory 3.5 GB (the reference read).
 
 ## Long records
 
@@ -95,7 +102,7 @@ their logs in build/records:
 | March C- on both ports over all 32 words, four backgrounds (tests/model/march.sv) | 2560 | 0 | 0 |
 | 10,000 cycles of seeded random traffic (seed 1213) with same-row and same-word collisions, against a reference memory that knows which words the table leaves X (tests/model/random.sv) | 8993 | 0 | 1601 seen, 1601 predicted (392 write and write, 827 write and read, 382 read and read) |
 
-Both ran on the model of 0a5d22c. The random record also had 1600 overlapping accesses to the
+Both ran on the model of 3f5ff1f, whose defaults are the tt terms above. The random record also had 1600 overlapping accesses to the
 other word of the same row, all read correctly.
 
 ## Limits of the model
