@@ -65,7 +65,7 @@ A run named here is in CI unless the table says otherwise.
      - serious
      - Clock-to-Q is modelled from the measured delay to sae (through t1 and the dummy word
        line, R13) plus sense and output times, each from a block run at the corner.
-     - model_tcq at every corner: the model within 5.1% of a read of the extracted array_crit
+     - model_tcq at every corner: the model within 2.8% of a read of the extracted array_crit
    * - R8
      - Accesses issued while ready falls at sleep entry are lost or half done.
      - serious
@@ -79,7 +79,8 @@ A run named here is in CI unless the table says otherwise.
      - The port ignores clock edges from the start of an access until its bit-lines are
        restored, and its registers hold.
      - second_edge at ss and ff: a second clka edge 1.4 ns after a write's edge carrying
-       another row and word, with every other cell unchanged
+       another row and word, with every other cell unchanged; with the kit cells extracted it
+       lands before the lockout at ss, so the row is open in signoff/pending
    * - R10
      - The kit's sf and fs sections are the reverse of the plan's first reading.
      - minor
@@ -204,7 +205,8 @@ A run named here is in CI unless the table says otherwise.
        The dummy row's start line no longer copies the wlen load, and the Y driver went from
        80 to 40 um PMOS and 22 to 16 um NMOS with its NAND3 scaled to match (note on power).
      - power (16 cycles) and power_toggle with power_toggle_reads at tt, y_line_margin at every
-       corner for the narrower driver. Outside CI: make power-seeds (a second seed and 60
+       corner for the narrower driver. With the kit cells extracted power_toggle prints
+       1.6125 mW and is open in signoff/pending. Outside CI: make power-seeds (a second seed and 60
        cycles), make power-split and make power-toggle-cases (port B writing, five other clock
        offsets, the pattern of two words, the flip pattern of three words), with figures in the
        note on power

@@ -2,7 +2,8 @@
 # The model bench. At the corner that signoff names (SIGNOFF_* in the environment) it measures
 # each term of the timed model in block runs, runs the model in Icarus with those terms, and
 # prints the model's read clock-to-Q error against a read of the extracted array at the same
-# corner. Run from the project's root; every file it writes goes to SIGNOFF_DIR.
+# corner; at tt it also prints the error of the model with its own defaults. Run from the
+# project's root; every file it writes goes to SIGNOFF_DIR.
 #
 # Block runs (benches/model/*.sp, each under the corner's header and signoff's netlist):
 #   cell       I_cell, the read current of one pair, bit-line halfway down the needed split

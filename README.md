@@ -51,31 +51,34 @@ sequencer handles power-down and a defined wake-up.
 
 ## Results
 
-Every figure below is from the clean-clone `.ci/run` of commit 862eca2, with an empty HOME, which
-ran the whole `signoff run` of each configuration in signoff/ and ended with exit status 0: all
-three configurations SIGNOFF PASS, every row of tiadp10.toml met and its three planted faults
-caught. The transistor rows run on Magic's extraction of the drawn arrays (capacitance only,
-less the dummy ring's transistors whose terminals are all on vss), with the other blocks from
-their schematics; signoff's table calls every row "met on the schematic" because the extraction
-is named as the cells' own netlist. The sense bench and the mismatch slices carry the extracted
-wiring of one column as capacitors (spice/dp10_column_wires.spice). model_tcq compares the timed
-model, run in Icarus with terms from block runs, against a read of the extracted array_crit.
-The margin is the distance to the limit as a share of the limit. doc/datasheet.md gives the same
-rows with their sources and the macro's other figures.
+Every figure below is from the clean-clone `.ci/run` of commit 484ae76, with an empty HOME, which
+ran the whole `signoff run` of each configuration in signoff/ and ended with exit status 0. The
+two array configurations are SIGNOFF PASS. tiadp10.toml is SIGNOFF OPEN: every row of the
+specification is met and its three planted faults are caught, and the two own rows that it
+misses, power_toggle and second_edge, are in signoff/pending. The transistor rows run on Magic's
+extraction of the drawn arrays (capacitance only, less the dummy ring's transistors whose
+terminals are all on vss) and on Magic's extraction of the kit's own layout of every standard
+cell (junction areas and the cell's wiring, note on kit-cell parasitics), with the other blocks
+from their schematics; signoff's table calls every row "met on the schematic" because each
+extraction is named as the cell's own netlist. The sense bench and the mismatch slices carry the
+extracted wiring of one column as capacitors (spice/dp10_column_wires.spice). model_tcq compares
+the timed model, run in Icarus with terms from block runs, against a read of the extracted
+array_crit. The margin is the distance to the limit as a share of the limit. doc/datasheet.md
+gives the same rows with their sources and the macro's other figures.
 
 | Row | Limit | Figure | Margin | Corners |
 |---|---|---|---|---|
 | pattern_tt | 0 bits | 0 of 256 | | tt |
 | same_row | 0 bits | 0 of 126 at each corner | | tt, ss, ff, sf, fs |
-| read_cq | at most 5 ns | 3.796 ns (-40 C), 3.691 ns (125 C) | 24% | ss, 1.62 V |
-| read_cq_stretch (gates nothing) | at most 4 ns | 3.796 ns | 5% | ss, 1.62 V |
-| write_time | at most 4 ns | 3.159 ns (-40 C), 3.193 ns (125 C) | 20% | ss, 1.62 V |
+| read_cq | at most 5 ns | 4.846 ns (-40 C), 4.623 ns (125 C) | 3.1% | ss, 1.62 V |
+| read_cq_stretch (gates nothing) | at most 4 ns | missed: 4.846 ns (-40 C), 4.623 ns (125 C) | | ss, 1.62 V |
+| write_time | at most 4 ns | 3.896 ns (-40 C), 3.932 ns (125 C) | 1.7% | ss, 1.62 V |
 | hold_snm | at least 200 mV, mean - 3 sigma | 612.7 mV, 50 samples (one cell) | | tt, 1.62 V |
-| retention_current | at most 20 uA | 2.64 uA | 87% | ff, 1.98 V, 125 C |
+| retention_current | at most 20 uA | 4.13 uA | 79% | ff, 1.98 V, 125 C |
 | retention_data | 0 bits | 0 of 272 at each corner | | tt, ss, ff, sf, fs |
-| wake_up | at most 50 ns | 44.83 ns, at the worst phases of sleep_req and of the port clocks | 10% | ss, 1.62 V, -40 C |
-| power | at most 1.5 mW | 1.2774 mW, 16 cycles of random traffic | 14.8% | tt |
-| model_tcq | at most 15% | 2.61% at ff; 1.91, 1.30, 1.64 and 2.17% at tt, ss, sf and fs | 83% | every corner |
+| wake_up | at most 50 ns | 46.41 ns, at the worst phases of sleep_req and of the port clocks | 7.2% | ss, 1.62 V, -40 C |
+| power | at most 1.5 mW | 1.4486 mW, 16 cycles of random traffic | 3.4% | tt |
+| model_tcq | at most 15% | 2.81% at ff; 1.72, 0.12, 1.43 and 1.13% at tt, ss, sf and fs | 81% | every corner |
 | seq_bench | 0 failures | 0 | | logic, around the model |
 | seq_reset | 0 unknowns | 0, RTL and synthesised netlist | | logic |
 | flow_violations | 0 | 0 (routing and antenna) | | stock OpenROAD flow, sky130hd |
@@ -86,34 +89,37 @@ The project's own rows, from the same run:
 
 | Row | Limit | Figure | Corners |
 |---|---|---|---|
-| power_toggle | at most 1.5 mW | 1.4180 mW, margin 5.5% (seven-word flip pattern with the reader's din toggling, clkb 1.8 ns behind clka) | tt |
-| power_toggle_reads | 0 bits | 0 of 392 in the CI of 7fa8d16 (128 read bits, 256 cells, the writing port's 8 dout bits held); 0 of 128 reads in 862eca2 | tt |
-| sense_split | at least 104 mV | 315 mV at the worst corner (fs); 432 and 364 mV at ff and sf | ff, sf, fs |
+| model_tcq_defaults | at most 15% | 1.75%, the model with its own tt defaults | tt |
+| power_toggle | at most 1.5 mW | missed: 1.6125 mW (seven-word flip pattern with the reader's din toggling, clkb 1.8 ns behind clka), in signoff/pending | tt |
+| power_toggle_reads | 0 bits | 0 of 392 (128 read bits, 256 cells, the writing port's 8 dout bits held) | tt |
+| sense_split | at least 104 mV | 362.9 mV at the worst corner (fs); 517.4 and 442.4 mV at ff and sf | ff, sf, fs |
 | sense_resolve | 0 | 0, with doutb held within a quarter of vdd of 0 through port B's own write | ff, sf, fs |
-| sense_tail_margin | at least 20 ps | 54.9 ps at the worst corner (ff); 151.2 and 165.1 ps at sf and fs | ff, sf, fs |
-| sense_tail_margin_ff_cold | at least 20 ps | 82.0 ps | ff, -40 C |
+| sense_tail_margin | at least 20 ps | 59.7 ps at the worst corner (ff); 155.0 and 169.7 ps at sf and fs | ff, sf, fs |
+| sense_tail_margin_ff_cold | at least 20 ps | 84.1 ps | ff, -40 C |
 | clock_offset | 0 bits | 0 | ss, fs |
 | disturb | 0 bits | 0 | sf, fs |
-| second_edge | 0 bits | 0 | ss, ff |
+| second_edge | 0 bits | missed at ss: 3 bits (0 at ff), in signoff/pending | ss, ff |
 | collision | 0 bits | 0 | fs, ss |
 | sleep_entry_tt | 0 bits | 0 of 196 | tt |
-| ready_sync, ready_sync_late | 0 runs, at most 20 ps | 0 of 25, 2.38 ps | ss |
-| row_decode, row_decode_margin | 0, at least 0.3 ns | 0, 0.531 ns at the worst corner (ss) | every corner |
-| y_line_margin | at least 0.1 ns | 0.249 ns | ff |
-| y_line_margin_ff_cold | at least 0.1 ns | 0.177 ns | ff, -40 C |
+| ready_sync, ready_sync_late | 0 runs, at most 20 ps | 0 of 25, 3.13 ps | ss |
+| row_decode, row_decode_margin | 0, at least 0.3 ns | 0, 0.512 ns at the worst corner (ss) | every corner |
+| y_line_margin | at least 0.1 ns | 0.345 ns | ff |
+| y_line_margin_ff_cold | at least 0.1 ns | 0.273 ns | ff, -40 C |
 | y_line_hold | 0 accesses | 0 | ff |
 | hold_snm_sf | at least 200 mV, mean - 3 sigma | 533.3 mV, 30 samples | sf, 1.62 V, 125 C |
 | sense_mismatch | 0 bits in every sample | 0 in each of 30 samples | ss |
 | collision_mismatch | 0 bits in every sample | 0 in each of 30 samples | fs |
 | disturb_mismatch | 0 bits in every sample | 0 in each of 30 samples | sf |
 
-The verdict of tiadp10.toml is SIGNOFF PASS: its 38 rows pass and its three planted faults are
-caught, the row decoder fault by row_decode, the DRAIN fault by seq_bench and the t1-stage fault
-by read_cq (5.322 ns at 125 C; note on the planted faults). The mismatch rows run on slices of
-the array, described in the note on mismatch slices. The open items are the CPU and wall time of
-CI (ci_cpu) and the power margin aimed at for the drawn periphery (power_margin), both in
-signoff/pending. The sense rows at tt and ss and the Y-line rows at tt, ss, sf and fs are
-recorded runs on the same circuits (below).
+The verdict of tiadp10.toml is SIGNOFF OPEN: every row of the specification passes, the
+stretch row is printed as missed and gates nothing, its three planted faults are caught (the row
+decoder fault by row_decode, the DRAIN fault by seq_bench and the t1-stage fault by read_cq;
+note on the planted faults), and what fails is on the open list. The open items in
+signoff/pending are power_toggle and second_edge, which the kit cells' extracted layouts moved
+past their limits (note on kit-cell parasitics), the CPU and wall time of CI (ci_cpu) and the
+power margin aimed at for the drawn periphery (power_margin). The mismatch rows run on slices of
+the array, described in the note on mismatch slices. The sense rows at tt and ss and the Y-line
+rows at tt, ss, sf and fs are recorded runs (below).
 
 The drawn arrays (doc/layout.md) have their own configurations, both SIGNOFF PASS in the same run:
 
@@ -130,32 +136,37 @@ The layout fault, a bit-line via moved onto the neighbouring track, is caught by
 ### Recorded runs outside CI
 
 Each on the extracted arrays where the bench uses one, with the other blocks from their
-schematics, `signoff sim` one corner at a time. Runs on circuits older than CI's say so, and
-none of them was repeated on the circuits of 862eca2:
+schematics, `signoff sim` one corner at a time. Runs before commit fb5c368 simulated the kit cells
+from the kit's plain SPICE library, without junction areas or wiring, and each such entry says
+"plain kit netlists"; none of those was repeated on the extracted view unless the list says so.
 
-- The sense bench at tt and ss (`make sense-records`, circuits of d33fef9, before the data
-  registers were clocked only by writes): split 409.5 and 362.9 mV, tail margin 120.8 and
-  249.3 ps, 0 errors (note on the sense tail margin).
+- The wake phase searches at ss (`make wake-phases`, circuits of 3f5ff1f, kit cells extracted)
+  that place the wake bench's stimulus (note on wake-up at its worst phase).
+- Power split by block (`make power-split`, circuits of 2527608, kit cells extracted): the row's
+  pattern 1.6006 mW and random traffic 1.4484 mW (note on power).
+- Access at tt, 1.8 V, 25 C (`make datasheet-runs DATASHEET_RUNS=access_tt_1v80_25c`, circuits
+  of 484ae76, kit cells extracted): read 2.997 ns, write 2.481 ns, 0 of 32 wrong.
+- The long records on the model with its present tt defaults: March C- on both ports (2560
+  reads) and 10,000 random cycles with 1601 collisions (8993 reads), 0 errors each.
+- The sense bench at tt and ss (`make sense-records`, circuits of d33fef9, plain kit netlists):
+  split 409.5 and 362.9 mV, tail margin 120.8 and 249.3 ps, 0 errors (note on the sense tail
+  margin).
 - The Y decoder's unit deck at tt, ss, sf and fs (`make y-decoder-records`, circuits of
-  d33fef9): lead 0.331 to 0.534 ns, 0 errors (note on Y-line load).
-- The wake phase searches at ss (`make wake-phases`, circuits of d33fef9) that place the wake
-  bench's stimulus (note on wake-up at its worst phase).
-- Power (note on power), circuits of d33fef9: every pattern searched with one writer and one
-  reader (1.3000 to 1.4526 mW), both ports writing (1.4355 to 1.5269 mW, beyond the
-  specification's condition), and the split by block of the row's pattern; and on a325157 the
-  row's pattern with and without the reader's din toggling (1.4180 and 1.4107 mW). On the
-  circuits of f5182e6: two seeds of random traffic agree within 0.13%.
+  d33fef9, plain kit netlists): lead 0.331 to 0.534 ns, 0 errors (note on Y-line load).
+- Power (note on power), circuits of d33fef9 and a325157, plain kit netlists: every pattern
+  searched with one writer and one reader (1.3000 to 1.4526 mW), both ports writing (1.4355 to
+  1.5269 mW, beyond the specification's condition), and the split by block of the row's pattern.
 - The datasheet's curves (note on the datasheet curves), on circuits before the read word line
-  ended at t2: read clock-to-Q and write time at ss and tt at 1.62, 1.8 and 1.98 V and -40, 25
-  and 125 C (ss read 2.27 to 3.73 ns, tt 1.97 to 3.02 ns), retention current at ff, 1.98 V and
-  tt, 1.8 V from -40 to 125 C, the wake waveform, and the butterfly at sf (592.6 mV nominal).
-- The long records on the model: March C- on both ports (2560 reads) and 10,000 random cycles
-  with 1601 collisions (8993 reads), 0 errors each.
-- Slips tried for the planted circuit fault (note on the planted faults).
-- ready_sync at ff and tt, circuits of e15b7ee (note on ready sampled into each port clock): 0
-  errors, 1.33 and 1.32 ps late.
-- Access at the crossings of supply and temperature, circuits of e15b7ee (doc/crossings.md):
-  read 2.59 to 3.75 ns and write 2.13 to 3.22 ns.
+  ended at t2, plain kit netlists: read clock-to-Q and write time at ss and tt at 1.62, 1.8 and
+  1.98 V and -40, 25 and 125 C (ss read 2.27 to 3.73 ns, tt 1.97 to 3.02 ns), retention current
+  at ff, 1.98 V and tt, 1.8 V from -40 to 125 C, the wake waveform, and the butterfly at sf
+  (592.6 mV nominal).
+- Slips tried for the planted circuit fault (note on the planted faults), plain kit netlists,
+  and the slip planted now, on the extracted view.
+- ready_sync at ff and tt, circuits of e15b7ee, plain kit netlists (note on ready sampled into
+  each port clock): 0 errors, 1.33 and 1.32 ps late.
+- Access at the crossings of supply and temperature, circuits of e15b7ee, plain kit netlists
+  (doc/crossings.md): read 2.59 to 3.75 ns and write 2.13 to 3.22 ns.
 
 ## Cost of each bench
 

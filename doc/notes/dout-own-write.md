@@ -50,4 +50,5 @@ schematics and the array's extraction where the bench uses it.
 | access, ss: write time at -40 C and 125 C | 3.11 ns, 3.18 ns (same) | 3.113 ns, 3.177 ns |
 
 The a21oi's series pair makes the latch about 25 to 40 ps slower than the NOR it replaces, so
-read clock-to-Q keeps 0.106 ns to the 4 ns stretch row at ss, -40 C.
+read clock-to-Q kept 0.106 ns to the 4 ns stretch row at ss, -40 C, on the kit's plain netlists.
+With the kit cells extracted the stretch row is missed (note on kit-cell parasitics).

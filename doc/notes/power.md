@@ -402,7 +402,7 @@ from Magic's extraction of its layout (note on kit-cell parasitics), the split c
 patterns on the circuits of commit 2527608 (`make power-split`, 1796 s of user time for both,
 4.1 GB each) give, in mW, against the plain runs named:
 
-| Branch | Row's pattern, plain (d33fef9, without the reader's din) | Row's pattern, extracted | Random, plain (f5182e6, 40 cycles) | Random, extracted (16 cycles) |
+| Branch | Row's pattern without the reader's din, plain (d33fef9) | The same, extracted | Random, plain (f5182e6, 40 cycles) | Random, extracted (16 cycles) |
 |---|---|---|---|---|
 | Y lines | 0.361 | 0.360 | 0.343 | 0.346 |
 | Y decoder and yen buffer | 0.083 | 0.085 | 0.079 | 0.081 |
@@ -419,11 +419,12 @@ patterns on the circuits of commit 2527608 (`make power-split`, 1796 s of user t
 
 Both ports' columns are summed. The cells' own wiring and junctions add most where kit cells
 switch on every access: the port clock groups (+0.055 mW), the registers (+0.062 mW on the
-row's pattern, which on the extracted view also carries the reader's din toggling the data
-registers' input stages, and +0.053 mW on random traffic) and the sequencer (+0.016 mW). The
-blocks that we drew by hand move by a few percent, through the slower edges of the kit buffers
-that drive them. The row's own netlist gives 1.6125 mW on the same pattern (`signoff sim` on
-3f5ff1f, 0 of 392 wrong), over the 1.5 mW limit, and the random row 1.4484 mW on the split copy.
+pattern, +0.053 mW on random traffic) and the sequencer (+0.016 mW). The blocks that we drew by
+hand move by a few percent, through the slower edges of the kit buffers that drive them. The
+row, whose pattern also toggles the reader's din, gives 1.6125 mW on its own netlist (`signoff
+sim` on 3f5ff1f, 0 of 392 wrong), over the 1.5 mW limit, and the random row 1.4484 mW on the
+split copy. Over the 10 ns cycle, port A's branches of the pattern's split draw 8.26 pJ a write
+and port B's 7.01 pJ a read.
 
 ## Open
 

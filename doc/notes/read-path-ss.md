@@ -84,7 +84,8 @@ at every corner, and it read the right value with one wlen and one t3 pulse per 
 
 The smallest split is far above the 104 mV row, because the sae gate and buffer alone take
 about 0.45 ns at ss after the far-end detector, so the development chain has no added delay.
-Read clock-to-Q is still within the 4 ns stretch figure at ss.
+Read clock-to-Q was still within the 4 ns stretch figure at ss in these runs, on the kit's plain
+netlists; with the kit cells extracted it is not (note on kit-cell parasitics).
 
 The isolation-to-tail margin is thinnest at ff and sf, both at 125 C (14 ps from sae at
 vdd - 0.45 V to the tail gate at 0.45 V). With a split near 1 V at sae it does not set the
