@@ -57,7 +57,10 @@ ff 1.98 V 125 C 2.434 ns, sf 1.62 V 125 C 3.706 ns, fs 1.62 V -40 C 3.677 ns, an
 -40 C 4.832 ns.
 
 Inputs are driven in every bench from 2 ns before the edge until 2 ns before the next one, through
-a kit inverter. Setup and hold times were not characterised, and no Liberty view is shipped.
+a kit inverter. Each dout is loaded by a kit inv_1 and 10 fF in every bench, and the timing and
+power figures are for that load. Setup and hold times were not characterised, and no Liberty view
+is shipped. Inputs that a kit flop launches on the same port clock edge, with no delay added, are
+registered wrongly at ss and ff, because the input registers are clocked after the pin's edge.
 
 ![Read clock-to-Q against temperature, ss](plots/access_tcq_ss.png)
 ![Read clock-to-Q against temperature, tt](plots/access_tcq_tt.png)
