@@ -43,8 +43,11 @@ self-timed access: the decoders settle, the precharge lets go and the word line 
 of the port's delay chain; a dummy word line started from t1 fires the sense amplifier (sae); a
 read's word line falls at t2, with sae, and a write's at t3, and the bit-lines are restored. The
 data registers are clocked only by a write, so din may toggle freely during reads, and we
-needs the setup of en. The access does not depend on the clock's duty cycle. An
-edge that comes while an access is in flight is ignored and the registers hold.
+needs the setup of en. The access does not depend on the clock's duty cycle. Edges must be at
+least the shortest cycle apart. At ss, 1.62 V, -40 C, a second edge 1.40 ns after the first is
+registered over the access in flight and corrupts it (second_edge fails at ss with 3 wrong bits
+in CI and is listed in signoff/pending); at ff, 1.98 V, 125 C the same edge is ignored and the
+registers hold.
 
 | Figure | tt, 1.8 V, 25 C | ss, 1.62 V, -40 C | ss, 1.62 V, 125 C | Source, run |
 |---|---|---|---|---|
