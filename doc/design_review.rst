@@ -249,8 +249,8 @@ A run named here is in CI unless the table says otherwise.
        for the system (four on 8 cores and 24 GB), samples the available memory every second
        through the runs and prints the least, and the own rows are ordered longest first
        (note on CI cost).
-     - the memory and the runs at once that every CI run prints: 7.22 GB least free with four
-       runs at once in the clean-clone CI of 862eca2
+     - the memory and the runs at once that every CI run prints: 7.25 GB least free with four
+       runs at once in the clean-clone CI of 364f594
    * - R35
      - The specification's own runs took about 99 CPU-minutes at the cost of 5d5657a, leaving
        no room in CI's 120 for the own rows, the drawn blocks' configurations or the
@@ -261,8 +261,9 @@ A run named here is in CI unless the table says otherwise.
        the others as recorded runs, and retention without the wake cycles. Tolerances, gear and
        bypass were tried and not taken. A bench-by-bench budget with a reserve of 15 minutes
        for the drawn blocks and the interface is in the note on CI cost.
-     - the times printed by every CI run; the clean-clone CI of 7fa8d16 took 125.8 CPU-minutes
-       and 37.1 minutes of wall time, over the budget, so ci_cpu is open in signoff/pending
+     - the times printed by every CI run; the clean-clone CI of 364f594, with the kit cells
+       extracted, took 147.3 CPU-minutes and 43.1 minutes of wall time, over the budget, so
+       ci_cpu is open in signoff/pending
    * - R38
      - Kit cells simulated without junction areas or wiring, so the model's tt defaults read
        22.9% fast.

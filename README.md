@@ -51,7 +51,7 @@ sequencer handles power-down and a defined wake-up.
 
 ## Results
 
-Every figure below is from the clean-clone `.ci/run` of commit 484ae76, with an empty HOME, which
+Every figure below is from the clean-clone `.ci/run` of commit 364f594, with an empty HOME, which
 ran the whole `signoff run` of each configuration in signoff/ and ended with exit status 0. The
 two array configurations are SIGNOFF PASS. tiadp10.toml is SIGNOFF OPEN: every row of the
 specification is met and its three planted faults are caught, and the two own rows that it
@@ -172,48 +172,47 @@ from the kit's plain SPICE library, without junction areas or wiring, and each s
 
 Each run is one ngspice thread. The time is the elapsed time that ngspice reports for the whole
 run (parsing, operating point and transient), and the memory is its peak program size, as
-scripts/run_costs.tcl prints them after each `signoff run`, in the clean-clone CI of 862eca2 with
-four simulations at once on eight cores. ngspice's elapsed time grows with the load of the
-machine, and the same decks have varied by a fifth between CI runs. The model bench's figures
-are the sums of its four ngspice runs, from their logs.
+scripts/run_costs.tcl prints them after each `signoff run`, in the clean-clone CI of 364f594 with
+four simulations at once on eight cores, every kit cell simulated from its extracted layout.
+ngspice's elapsed time grows with the load of the machine, and the same decks have varied by a
+fifth between CI runs. The model bench's figures are the sums of its four ngspice runs, from
+their logs.
 
 | Bench | Netlist | Time per run (s) | Peak memory (MB) |
 |---|---|---|---|
-| pattern | extracted full array | 839 (tt) | 4154 |
-| power | extracted full array, 16 cycles | 623 (tt) | 4155 |
-| power_toggle | extracted full array, 14 cycles | 761 (tt) | 4155 |
-| retention | extracted full array | 132 (tt), 126 (ss), 119 (ff), 121 (sf), 129 (fs) | 4171 |
-| wake | extracted full array | 147 (ss) | 4155 |
-| same_row | extracted array_crit | 142 (tt), 138 (ss), 128 (ff), 114 (sf), 139 (fs) | 3485 |
-| offset | extracted array_crit | 141 (ss), 136 (fs) | 3484 |
-| disturb | extracted array_crit | 83 (sf), 96 (fs) | 3485 |
-| second_edge | extracted array_crit | 65 (ss), 58 (ff) | 3484 |
-| collision | extracted array_crit | 263 (ss), 272 (fs) | 3488 |
-| access | extracted array_crit | 109 (ss -40), 97 (ss 125) | 3484 |
-| sleep_entry | extracted array_crit | 190 (tt) | 3487 |
-| model | block runs and a read of the extracted array_crit | 116 (tt), 121 (ss), 110 (ff), 100 (sf), 149 (fs) | 3484 |
-| sense | one column of each port, extracted wiring | 145 (ff), 233 (ff -40), 127 (sf), 160 (fs) | 1891 |
-| ready_sync | port_ctrl, 25 transients | 601 (ss) | 900 |
-| unit_y_decoder | one port's timing, row and Y decoders, extracted loads | 85 (ff), 141 (ff -40) | 1573 |
-| unit_row_decoder | row decoder | 9 to 11 at each corner | 370 |
+| pattern | extracted full array | 817 (tt) | 4156 |
+| power | extracted full array, 16 cycles | 642 (tt) | 4157 |
+| power_toggle | extracted full array, 14 cycles | 811 (tt) | 4179 |
+| retention | extracted full array | 129 (tt), 126 (ss), 126 (ff), 125 (sf), 127 (fs) | 4172 |
+| wake | extracted full array | 147 (ss) | 4157 |
+| same_row | extracted array_crit | 154 (tt), 151 (ss), 144 (ff), 143 (sf), 150 (fs) | 3486 |
+| offset | extracted array_crit | 140 (ss), 147 (fs) | 3486 |
+| disturb | extracted array_crit | 116 (sf), 104 (fs) | 3486 |
+| second_edge | extracted array_crit | 68 (ss), 69 (ff) | 3486 |
+| collision | extracted array_crit | 289 (ss), 282 (fs) | 3489 |
+| access | extracted array_crit | 120 (ss -40), 107 (ss 125) | 3486 |
+| sleep_entry | extracted array_crit | 228 (tt) | 3488 |
+| model | block runs and a read of the extracted array_crit | 104 (tt), 110 (ss), 101 (ff), 113 (sf), 118 (fs) | 3486 |
+| sense | one column of each port, extracted wiring | 193 (ff), 293 (ff -40), 163 (sf), 175 (fs) | 1893 |
+| ready_sync | port_ctrl, 25 transients | 849 (ss) | 901 |
+| unit_y_decoder | one port's timing, row and Y decoders, extracted loads | 116 (ff), 168 (ff -40) | 1573 |
+| unit_row_decoder | row decoder | 10 to 11 at each corner | 371 |
 | snm | one cell, 80 samples | 1.2 a sample | 37 |
-| sense_mismatch | column slice, 30 samples | 1.6 a sample | 231 |
-| collision_mismatch | column slice, 30 samples | 3.4 a sample | 434 |
-| disturb_mismatch | row slice, 30 samples | 2.7 a sample | 300 |
-| read (array) | extracted full array | 93 (ss) | 2867 |
-| read (array_crit) | extracted array_crit | 52 (ss), 43 (fs) | 2201 |
+| sense_mismatch | column slice, 30 samples | 2.2 a sample | 232 |
+| collision_mismatch | column slice, 30 samples | 2.8 a sample | 434 |
+| disturb_mismatch | row slice, 30 samples | 2.6 a sample | 300 |
+| read (array) | extracted full array | 98 (ss) | 2867 |
+| read (array_crit) | extracted array_crit | 58 (ss), 58 (fs) | 2201 |
 
-The 207 runs of tiadp10.toml summed 117.3 minutes, and the faults took 202 s of wall time. CI
-printed for the whole of `make test` a wall time of 2347 s (39.1 minutes) and a user time of
-8068 s (134.5 minutes), and the least memory available during the signoff runs was 7.22 GB.
-Per configuration: tiadp10.toml 2161 s wall and 7829 s user, array.toml 109 s and 116 s,
-array_crit.toml 57 s and 104 s. That is 25.9 minutes less user time than the CI of 6bf8acc
-(160.1), but over both the 120 CPU-minutes that CI may spend and the 105 and 30 minutes held
-for today's rows, so ci_cpu stays open in signoff/pending (note on CI cost). A second clean-clone run, of 655c771
-(documents only since), gave the same figures in 38.1 minutes of wall time and 132.0 minutes of
-user time, and a third, of 7fa8d16 (power_toggle also checks every cell and the writing port's
-dout), gave the same figures in 37.1 minutes of wall time and 125.8 minutes of user time, with
-7.18 GB least free.
+The 207 runs of tiadp10.toml summed 129.9 minutes, and the faults took 231 s of wall time. CI
+printed for the whole of `make test` a wall time of 2588 s (43.1 minutes) and a user time of
+8841 s (147.3 minutes), and the least memory available during the signoff runs was 7.25 GB.
+Per configuration: tiadp10.toml 2388 s wall and 8574 s user, array.toml 115 s and 122 s,
+array_crit.toml 65 s and 125 s. The ngspice time is about a tenth more than the 117.3 minutes
+of the CI of 862eca2 on the kit's plain netlists, most of the rise in ready_sync, sense and the
+Y decoder's deck; each is one run, and runs have varied by a fifth. That is over
+both the 120 CPU-minutes that CI may spend and the 105 and 30 minutes held for today's rows, so
+ci_cpu stays open in signoff/pending (note on CI cost).
 
 ## Use
 

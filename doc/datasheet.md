@@ -12,7 +12,7 @@ Every figure below names the run that made it and whether it comes from the mode
 or the extracted layout. "Extracted" rows simulate Magic's extraction of the drawn array
 (capacitance only) and of the kit's own layout of every standard cell, with every other block
 from its schematic; the periphery is not drawn. CI is the clean-clone `.ci/run` of commit
-484ae76, which ran `signoff run` whole on each configuration in signoff/. The datasheet runs are
+364f594, which ran `signoff run` whole on each configuration in signoff/. The datasheet runs are
 `make datasheet-runs`, started on commits 083d892 to 0a5d22c, on circuits from before the read
 word line ended at t2 and the data registers were clocked only by writes, with the kit cells
 from the kit's plain SPICE library, which has no junction areas and none of the cells' wiring

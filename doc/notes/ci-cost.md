@@ -288,3 +288,62 @@ dout), ended the same way with the same figures in 2224 s (37.1 minutes) of wall
 (125.8 minutes) of user time, with 7.18 GB least free; its runs summed 109.6 minutes. 125.8
 minutes is the best figure of ci_cpu, and the spread of the three runs (125.8 to 134.5) is the
 machine's, since the decks differ only in that check.
+
+## The kit cells extracted: the clean-clone runs of e637c70 and 364f594
+
+From commit fb5c368 every kit cell is simulated from Magic's extraction of the kit's own layout
+(note on kit-cell parasitics). The first clean-clone `.ci/run` on that view, of e637c70, took
+4418 s of wall time and 15412 s (256.9 minutes) of user time for `make test`, tiadp10.toml 4110 s
+and 15008 s, and its 207 runs summed 221.0 minutes, with pattern at 1401 s, ready_sync at 1437 s
+and power_toggle at 1301 s. The machine was slower that day, not the decks: the same deck run
+side by side, one on the kit's plain netlists and one on the extracted cells, took 224 and 231 s
+for same_row at tt, 256 and 270 s for the Y decoder's deck at ff and 429 and 371 s at ff, -40 C,
+so the extraction costs a few percent of a run, and plain same_row at tt took 224 s there
+against 142 s in the CI of 862eca2. The extraction of the 38 kit cells adds about 27 s of user
+time to each signoff process.
+
+The clean-clone run of 364f594 (documents only since the circuits and benches of 484ae76), with
+an empty HOME on eight cores and 24 GB with four simulations at once, ended with exit status 0,
+the two array configurations SIGNOFF PASS and tiadp10.toml SIGNOFF OPEN with power_toggle and
+second_edge missed as listed:
+
+| Part | Wall (s) | User (s) |
+|---|---|---|
+| signoff/array.toml | 115 | 122 |
+| signoff/array_crit.toml | 65 | 125 |
+| signoff/tiadp10.toml | 2388 | 8574 |
+| the whole of make test | 2588 | 8841 |
+
+The least memory available during the signoff runs was 7.25 GB (2556 samples). The 207 ngspice
+runs summed 129.9 minutes, against 117.3 in the CI of 862eca2 on the plain netlists; the rise
+is mostly ready_sync (601 to 849 s), sense (665 to 825 s) and the Y decoder's deck (225 to
+284 s), while pattern and the model bench fell a little. Each side is one run, and the same
+decks have moved by a fifth between runs, so the split of the rise between the view and the load
+is not known. The budget as above, with this run's figures:
+
+| Part | Runs | This run (min) | Budget (min) |
+|---|---|---|---|
+| pattern | 1 | 13.6 | 14 |
+| same_row | 5 | 12.4 | 11 |
+| retention and wake | 6 | 13.0 | 13 |
+| power | 1 | 10.7 | 10 |
+| access | 2 | 3.8 | 3 |
+| model bench | 5 | 9.1 | 10 |
+| snm and hold_snm_sf | 80 | 1.6 | 2 |
+| arrays' configurations | 3 | 4.1 | 4 |
+| faults, flow, logic benches, tests, build and signoff's own work (by difference) | | 4.3 | 4 |
+| the specification's runs and the rest | | 72.5 | 71 |
+| power_toggle | 1 | 13.5 | 7 |
+| ready_sync | 1 | 14.1 | 6 |
+| sense | 4 | 13.8 | 7 |
+| collision, offset, disturb and second_edge | 8 | 20.3 | 8 |
+| sleep_entry | 1 | 3.8 | 2 |
+| unit_y_decoder and unit_row_decoder | 7 | 5.6 | 2 |
+| mismatch slices | 90 | 3.8 | 2 |
+| the own rows | | 74.8 | 34 |
+| today's rows | | 147.3 | 105 |
+
+147.3 minutes is over the 120 of CI and the 105 held for today's rows, and 43.1 minutes of wall
+time over the 30, so ci_cpu stays open with the figures of this run. The levers named above,
+one array_crit deck per corner for the own rows and a ready_sync search from a saved state, are
+still untried.

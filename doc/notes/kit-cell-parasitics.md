@@ -98,5 +98,9 @@ planted t1 fault went uncaught:
 - The t1 fault at L = 1.5 um stretched the read at ss past its window, so read_cq gave no value,
   which is no catch. It is now planted at L = 1.0 um (note on the planted faults).
 
+The clean-clone CI of 364f594, with both changes, ended with exit status 0: every row of the
+specification met with the same figures, the three planted faults caught (the t1 fault by
+read_cq), sense_mismatch 0 in every sample, and power_toggle and second_edge missed as listed.
+
 Runs recorded in the other notes on commits before fb5c368 simulated the kit cells from the kit's
 SPICE library. Those that were not repeated keep their figures, which are of that view.

@@ -67,9 +67,9 @@ lacks.
 
 ## Runs
 
-The model bench at each corner in the clean-clone CI of commit e637c70, with every kit cell
-from Magic's extraction of its layout (note on kit-cell parasitics). Times in ns, the split in
-mV. The extracted figure is the transistor read; the model's is the Icarus run of the model.
+The model bench at each corner in the clean-clone CI of commit e637c70 (the same figures in that
+of 364f594), with every kit cell from Magic's extraction of its layout (note on kit-cell
+parasitics). Times in ns, the split in mV. The extracted figure is the transistor read; the model's is the Icarus run of the model.
 
 | Corner | T_CLK | T_SAE | T_SENSE | T_OUT | T_WL | T_WL_OFF | T_IDLE | T_FLIP | I_CELL (uA) | C_BL (fF) | Split, model | Split, read_path | T_CQ model | T_CQ extracted | Error |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
