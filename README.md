@@ -63,7 +63,7 @@ from their schematics; signoff's table calls every row "met on the schematic" be
 extraction is named as the cell's own netlist. The sense bench and the mismatch slices carry the
 extracted wiring of one column as capacitors (spice/dp10_column_wires.spice). model_tcq compares
 the timed model, run in Icarus with terms from block runs, against a read of the extracted
-array_crit. The margin is the distance to the limit as a share of the limit. doc/datasheet.md
+array_crit. The margin is the distance to the limit as a share of the limit. The datasheet
 gives the same rows with their sources and the macro's other figures.
 
 | Row | Limit | Figure | Margin | Corners |
@@ -166,7 +166,7 @@ from the kit's plain SPICE library, without junction areas or wiring, and each s
 - ready_sync at ff and tt, circuits of e15b7ee, plain kit netlists (note on ready sampled into
   each port clock): 0 errors, 1.33 and 1.32 ps late.
 - Access at the crossings of supply and temperature, circuits of e15b7ee, plain kit netlists
-  (doc/crossings.md): read 2.59 to 3.75 ns and write 2.13 to 3.22 ns.
+  (Crossings): read 2.59 to 3.75 ns and write 2.13 to 3.22 ns.
 
 ## Cost of each bench
 
