@@ -61,7 +61,8 @@ ff 1.98 V 125 C 2.434 ns, sf 1.62 V 125 C 3.706 ns, fs 1.62 V -40 C 3.677 ns, an
 
 Inputs are driven in every bench from 2 ns before the edge until 2 ns before the next one, through
 a kit inverter. Each dout is loaded by a kit inv_1 and 10 fF in every bench, and the timing and
-power figures are for that load. Setup and hold times were not characterised, and no Liberty view
+power figures are for that load. The model bench's read-path block run, which gives T_OUT, loads
+its dout with 10 fF more (note on the timed model). Setup and hold times were not characterised, and no Liberty view
 is shipped. Inputs that a kit flop launches on the same port clock edge, with no delay added, are
 registered wrongly at ss and ff, because the input registers are clocked after the pin's edge.
 
@@ -130,7 +131,7 @@ Limits are the specification's. The margin is the distance to the limit as a sha
 | read_cq: read clock-to-Q | at most 5 ns | 4.846 ns (-40 C), 4.623 ns (125 C) | 3.1% | ss, 1.62 V | extracted array_crit | CI |
 | read_cq_stretch (gates nothing) | at most 4 ns | missed: 4.846 ns (-40 C), 4.623 ns (125 C) | | ss, 1.62 V | extracted array_crit | CI |
 | write_time | at most 4 ns | 3.896 ns (-40 C), 3.932 ns (125 C) | 1.7% | ss, 1.62 V | extracted array_crit | CI |
-| hold_snm: unselected-column cell of an active row, mean - 3 sigma | at least 200 mV | 612.8 mV, 50 samples | 206% | tt, 1.62 V | schematic cell | CI |
+| hold_snm: unselected-column cell of an active row, mean - 3 sigma | at least 200 mV | 612.7 mV, 50 samples | 206% | tt, 1.62 V | schematic cell | CI |
 | retention_current | at most 20 uA | 4.13 uA | 79% | ff, 1.98 V, 125 C | extracted full array | CI |
 | retention_data | 0 bits | 0 of 272 at each corner | | tt, ss, ff, sf, fs | extracted full array | CI |
 | wake_up: request to the first correct read | at most 50 ns | 46.41 ns, worst phases | 7.2% | ss, 1.62 V, -40 C | extracted full array | CI |

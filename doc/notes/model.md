@@ -69,7 +69,8 @@ lacks.
 
 The model bench at each corner in the clean-clone CI of commit e637c70 (the same figures in that
 of 364f594), with every kit cell from Magic's extraction of its layout (note on kit-cell
-parasitics). Times in ns, the split in mV. The extracted figure is the transistor read; the model's is the Icarus run of the model.
+parasitics). Times in ns, the split in mV. The extracted figure is the transistor read; the
+model's is the Icarus run of the model.
 
 | Corner | T_CLK | T_SAE | T_SENSE | T_OUT | T_WL | T_WL_OFF | T_IDLE | T_FLIP | I_CELL (uA) | C_BL (fF) | Split, model | Split, read_path | T_CQ model | T_CQ extracted | Error |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -102,10 +103,16 @@ their logs in build/records:
 | March C- on both ports over all 32 words, four backgrounds (tests/model/march.sv) | 2560 | 0 | 0 |
 | 10,000 cycles of seeded random traffic (seed 1213) with same-row and same-word collisions, against a reference memory that knows which words the table leaves X (tests/model/random.sv) | 8993 | 0 | 1601 seen, 1601 predicted (392 write and write, 827 write and read, 382 read and read) |
 
-Both ran on the model of 3f5ff1f, whose defaults are the tt terms above. The random record also had 1600 overlapping accesses to the
-other word of the same row, all read correctly.
+Both ran on the model of 3f5ff1f, whose defaults are the tt terms above, and gave the same
+counts again on 37f698d. The random record also had 1600 overlapping accesses to the other word
+of the same row, all read correctly.
 
 ## Limits of the model
+
+- The read-path block run loads q7 with the bench's inv_1 and 10 fF and also with cq7, 10 fF
+  of wire from the output latch that the periphery's netlist does not carry, so T_OUT is
+  measured on 10 fF more than the macro benches put on dout. The model's error against the
+  extracted read (table above) includes it; the load has not been made equal.
 
 - The header turning off during an access in flight, and writes on a rail that has not
   recovered, are not modelled (reads are).
